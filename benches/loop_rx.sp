@@ -1,0 +1,73 @@
+cccii_loop X resistance and X current, corner {{ corner }}
+* ---------------------------------------------------------------------------
+* loop_rx.sp   translinear loop X resistance and X current
+* ---------------------------------------------------------------------------
+
+* ------------------------------------------------------------------ models --
+
+.lib {{ models }} {{ section }}
+.include {{ netlist }}
+.temp {{ temp }}
+.options seed=1
+
+* -------------------------------------------------------------- conditions --
+
+.param vdd  = {{ vdd }}
+.param vref = {{ vref }}
+.param iss  = {{ iss }}
+.param dvx  = {{ dvx }}
+
+.csparam iss  = {iss}
+.csparam vref = {vref}
+.csparam dvx  = {dvx}
+
+* --------------------------------------------------------------- testbench --
+
+VDD   vdd  0    dc {vdd}
+VY    y    0    dc {vref}
+VX    x    0    dc {vref}
+
+* ideal bias source and sink
+ISRC  vdd  a    dc {iss}
+ISNK  b    0    dc {iss}
+
+* X drains returned to supplies through ammeters
+VZT   zts  zt   dc 0
+VTOP  zts  0    dc {vdd}
+VZB   zb   zbs  dc 0
+VBOT  zbs  0    dc 0
+
+XDUT  vdd 0 y x a b zt zb cccii_loop
+
+* ----------------------------------------------------------------- control --
+
+.control
+set num_threads=1
+set numdgt=7
+
+* operating point at VX = VY
+op
+let ix_ua     = i(vzt) * 1e6
+let ix_ratio  = i(vzt) / iss
+let ix_net_na = -i(vx) * 1e9
+let va        = v(a)
+let vb        = v(b)
+
+print ix_ua
+print ix_ratio
+print ix_net_na
+print va
+print vb
+
+* X resistance from a symmetric step, taken as the secant of two points
+let vlow  = vref - dvx
+let vhigh = vref + dvx
+let vstep = 2 * dvx
+dc vx $&vlow $&vhigh $&vstep
+let ix_out  = -i(vx)
+let rx_kohm = (v(x)[1] - v(x)[0]) / (ix_out[1] - ix_out[0]) / 1e3
+
+print rx_kohm
+.endc
+
+.end

@@ -1,0 +1,177 @@
+================================
+Potwell CCIA design review table
+================================
+
+This document keeps the findings of the design review of the CCIA plan, the
+fix taken for each and the project's test or run that covers it. The findings
+are those of the CCIA design review, Section 1, and the plan in Potwell CCIA
+architecture has been changed for every one of them. Severity is as reported.
+
+1. Findings
+===========
+
+1.1 Failing cases and fixes
+---------------------------
+
+The table below states each failing case of the first plan and the fix now in
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 44 43
+
+   * - id
+     - severity
+     - failing case
+     - fix
+   * - R1
+     - high
+     - Y drove the gates of complementary followers with every body at a rail, so the X devices carried 0.95 V more back-bias than the followers. At tt, 27 C and mid code the X branch carried 2 nA instead of 1.8 µA (gain -39 dB), and width trims held at 27 C only (IX/ISS 0.46 at ss_cold and 1.61 at ff_hot).
+     - The conveyor is the reference paper's translinear loop. Y is the joined source of diode-connected M1 (nmos) and M5 (pmos), and M2 and M6 share their gates with their sources at X, so both devices of each matched pair have their sources at the same potential. With ideal bias the toy loop kept IX within 6% of ISS at every corner.
+   * - R2
+     - high
+     - A beta-multiplier reference without a start-up circuit converged at PD = 0 in every operating-point bench, while a transient from power-down stayed at 2 pA for 200 µs. No row of the specification would have failed.
+     - A binding startup_time row (100 µs, 40 samples) is part of the specification. The startup bench starts from the PD = 1 operating point and prints the simulated time when the output never settles, and a planted fault removes the start-up device.
+   * - R3
+     - medium
+     - With VC tied to VDD, RB ran at 2.6 V of overdrive against 0.63 V for RA, so RA/RB alone moved +1.65 dB at ss_cold and -1.0 dB at ff_hot. At VDD = 3.0 V the gain rose by 5.3 dB to 25.3 dB, and at VC = 2.8 V the bandwidth fell to 270 kHz at ss_cold.
+     - RB is biased at the gate drive and body bias that RA has at nominal VC (a pmos beta multiplier hung from REF), so the gain is a ratio of like conductances over supply as well. Binding rows hold at nominal VC, the VC range is reported beside them, and the 3.0 V case is a crossing of the study.
+   * - R4
+     - medium
+     - The centroid check grouped devices by drain net. Both halves of a pair can share a drain net, so a pair drawn AABB passed and a group that cannot be split raised no error.
+     - Matched groups are declared with the terminal nets of each device. Devices are assigned by the whole net tuple, and a declared group that is missing or cannot be split fails.
+   * - R5
+     - medium
+     - The guard-ring check asked for any closed ring around every nmos region. With a block's ring removed, each device still sat inside its primitive's ring, so the planted fault passed.
+     - Each listed cell must hold its own closed rings as declared. A ring of an enclosing or enclosed cell does not count.
+   * - R6
+     - medium
+     - The gain budget used gm2 + gm6 and left out the source transconductance and the body factor. The bandwidth row bounds RA(tt) at about 178 kΩ, which the first plan did not state.
+     - Rx is budgeted from the source transconductance in an all-region form. The bandwidth row is a sizing limit on RA, with Cb taken from the extracted output net at wcs.
+   * - R7
+     - medium
+     - A whole sign-off run holds about 364 ngspice runs, and ngspice here starts two threads per run by default (12.7 s to 37.8 s per codes bench run). The estimate of 25 to 44 minutes on two cores exceeded a 30 minute CI slot (the plan now allows 60 minutes).
+     - Every run uses one thread, set in [spice] init. The codes bench clocks the register only during writes with a step of 100 ns or more, and the first landing times a whole run pinned to two cores.
+   * - R8
+     - low
+     - Input noise came out at 172 nV/rtHz to 500 nV/rtHz from flicker noise, with the Z mirrors and bias sources as the largest contributors, while the first plan enlarged only the followers.
+     - Noise is budgeted device by device from the kit's .noise runs, and gate area goes to the mirrors and bias sources as well.
+   * - R9
+     - low
+     - Without mismatch the common-mode gain is solver residue (-244 dB), so a CMRR comparison of the Verilog-A model with the extracted netlist at tt cannot detect an error of a factor of 2.
+     - The model's CMRR is compared at one fixed mismatch seed.
+   * - R10
+     - low
+     - Halving M5 moved the gain to about 22.5 dB, which is inside the gain_mid row, so a mild form of the planted fault would not be caught.
+     - The planted fault narrows M5 to a quarter of its width, which moves the gain by about 6 dB and must fail at tt alone. The design is not changed for it.
+
+1.2 Coverage
+------------
+
+The first issue of the project contains the conveyor loop and the primitives
+below it. ``make signoff`` runs ``signoff run signoff/ccia.toml`` on five library
+cells (cccii_loop, cc_pair_n_test, cc_pair_p_test, ring_ptap_test and
+ring_ntap_test). The loop bench, ``python -m potwell.analysis.loop_bench``,
+prints Rx and IX/ISS of a cccii_loop netlist at tt, ss_cold and ff_hot. It
+takes the schematic by default and the extracted netlist through --netlist.
+The sizing file potwell/sizing.toml declares each matched group with the
+terminal nets of its devices and lists the rings that each cell draws itself.
+
+The table below gives the part of the project that covers each finding now and
+the parts that are pending. Pending parts stand in signoff/pending until they
+are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - id
+     - covered now
+     - pending
+   * - R1
+     - Loop bench IX/ISS at tt, ss_cold and ff_hot (in part).
+     - Supply bench ix_ratio at every corner. The gain_mid row.
+   * - R2
+     - None.
+     - Startup bench (startup_time row). Start-up fault.
+   * - R3
+     - None.
+     - Hand analysis of RA/RB per corner. Crossings study at 3.0 V and 3.6 V.
+   * - R4
+     - Matched groups with terminal nets in potwell/sizing.toml, and the cells cc_pair_n_test and cc_pair_p_test in ``make signoff`` (in part).
+     - potwell/checks/centroid.py with a test in which one pair is broken alone and must fail.
+   * - R5
+     - Rings that each cell draws itself, declared in potwell/sizing.toml, and the cells ring_ptap_test and ring_ntap_test in ``make signoff`` (in part).
+     - potwell/checks/guard_ring.py with a nested case whose outer ring is missing and must fail.
+   * - R6
+     - Loop bench Rx at tt, ss_cold and ff_hot (in part).
+     - Hand analysis of Rx against the Rx sweep. The bandwidth_mid row.
+   * - R7
+     - One ngspice thread for every deck, set in [spice] init of signoff/ccia.toml. The CI log prints the minutes of a whole sign-off run.
+     - Codes bench with the register clocked only during writes.
+   * - R8
+     - None.
+     - Noise bench. Noise table of the hand analysis.
+   * - R9
+     - None.
+     - CMRR comparison of the Verilog-A model at one fixed mismatch seed.
+   * - R10
+     - None.
+     - Fault entry that narrows M5 to a quarter of its width.
+
+2. Found sound
+==============
+
+The review found the following parts of the first plan sound. Every figure
+below is from the first plan, before the fixes of Section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - item
+     - result
+   * - shutdown current
+     - 1 pA to 3 pA at 27 C and 0.14 nA at ff_hot (case S1 of Section 3 adds a rule for how it is counted)
+   * - gain span
+     - over 20 dB against the 8 dB row
+   * - supply current at code 15
+     - about 46 µA in the first plan's accounting, less in the new loop
+   * - CMRR
+     - at least 60 dB in 40 samples at tt (case S2 of Section 3 extends it to the other corners)
+   * - THD
+     - within its row
+   * - RA sizing form
+     - within 8% of simulation from VC = 2.8 V to 3.3 V
+   * - register build
+     - ``ngspice vlnggen`` with Verilator
+   * - mismatch study
+     - ``signoff sim --samples 500``
+
+3. Cases from a second review of the plan
+=========================================
+
+A second review of the plan found three further cases. Each holds for the plan
+as it stands, and each gives a rule for a part that is not built yet. The
+parts are pending and stand in signoff/pending. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - id
+     - failing case
+     - rule
+     - status
+   * - S1
+     - In power-down the plan pulls the reference's pmos gate rail to VDD. The diode-connected pmos has its source and n-well at REF (1.65 V), so its p+ drain at 3.3 V forward-biases the junction to the n-well and current flows from VDD into REF. A shutdown figure that sums the VDD and REF currents with their signs can net this to zero.
+     - In power-down the bias generator pulls the pmos gate rail to REF, not to VDD. The supply and shutdown benches add only the current drawn out of each source, so current returned into REF cannot cancel current drawn from VDD.
+     - Pending (bias generator, shutdown bench).
+   * - S2
+     - CMRR runs with mismatch at tt only. Without mismatch the CMRR is solver residue, so the other six corners pass trivially, although the ISS sink is nearest to triode at ss_cold.
+     - The study of Potwell CCIA architecture, Section 8.3, runs the cmrr bench with the 40 mismatch seeds at each of the other six corners, and every sample must reach 50 dB.
+     - Pending (study).
+   * - S3
+     - The startup bench names no code. At code 0 ISS is 0.2 µA and start-up can take longer than 100 µs, while a run at code 8 passes.
+     - The startup bench runs at codes 0, 8 and 15 with a fixed non-zero differential input (a zero output has no 1% band). It takes the final value from the operating point at that code and prints the longest of the three times as t_settle_us.
+     - Pending (startup bench).

@@ -1,0 +1,206 @@
+# ---------------------------------------------------------------------------
+# sizing.py   reads and checks the sizing file
+# ---------------------------------------------------------------------------
+
+import pathlib
+import tomllib
+
+SIZING = pathlib.Path(__file__).with_name("sizing.toml")
+
+GENERATORS = {"guard_ring", "cc_pair", "cccii_loop"}
+TYPES      = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+RINGS      = {"ptap", "ntap"}
+TERMINALS  = ("d", "g", "s", "b")
+BODY       = {"nmos": "VSS", "pmos": "VDD"}
+
+
+class SizingError(ValueError):
+    """An entry of the sizing file is missing or garbled."""
+
+
+# ----------------------------------------------------------------- helpers --
+
+def _need(entry, key, kind, where):
+    if key not in entry:
+        raise SizingError(f"{where}: missing '{key}'")
+    value = entry[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizingError(f"{where}: '{key}' must be a positive number, not {value!r}")
+        return float(value)
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise SizingError(f"{where}: '{key}' must be a whole number of 0 or more, not {value!r}")
+        return value
+    if kind is str:
+        if not isinstance(value, str) or not value.strip() or any(c.isspace() for c in value):
+            raise SizingError(f"{where}: '{key}' must be a name without spaces, not {value!r}")
+        return value
+    if kind is dict:
+        if not isinstance(value, dict):
+            raise SizingError(f"{where}: '{key}' must be a table, not {value!r}")
+        return value
+    if kind is list:
+        if not isinstance(value, list) or not value:
+            raise SizingError(f"{where}: '{key}' must be a list that is not empty, not {value!r}")
+        return value
+    raise TypeError(kind)
+
+
+def _names(values, where, key):
+    for value in values:
+        if not isinstance(value, str) or not value or any(c.isspace() for c in value):
+            raise SizingError(f"{where}: '{key}' holds {value!r}, which is not a name")
+    if len(set(values)) != len(values):
+        raise SizingError(f"{where}: '{key}' repeats a name")
+    return list(values)
+
+
+# ------------------------------------------------------------------- check --
+
+def _check_cell(entry, index):
+    where = f"cell {index + 1}"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: not a table")
+    name = _need(entry, "name", str, where)
+    where = f"cell {name}"
+    generator = _need(entry, "generator", str, where)
+    if generator not in GENERATORS:
+        raise SizingError(f"{where}: unknown generator {generator!r} (known: {', '.join(sorted(GENERATORS))})")
+    ports = _names(_need(entry, "ports", list, where), where, "ports")
+    rings = _names(_need(entry, "rings", list, where), where, "rings")
+    for ring in rings:
+        if ring not in RINGS:
+            raise SizingError(f"{where}: unknown ring {ring!r} (known: ptap, ntap)")
+    if "ptap" not in rings:
+        raise SizingError(f"{where}: every cell draws its own ptap ring")
+    cell = {"name": name, "generator": generator, "ports": ports, "rings": rings, "groups": [], "devices": []}
+    if generator == "guard_ring":
+        cell["devices"].append(_check_device(_need(entry, "device", dict, where), where, cell))
+    elif "device" in entry:
+        raise SizingError(f"{where}: a lone 'device' belongs only to a guard_ring cell")
+    return cell
+
+
+def _check_device(device, where, cell):
+    """A lone device of a ring test instance, with its size and nets."""
+    name = _need(device, "name", str, where)
+    at = f"{where}, device {name}"
+    kind = _need(device, "type", str, at)
+    if kind not in TYPES:
+        raise SizingError(f"{at}: type must be nmos or pmos, not {kind!r}")
+    if kind == "pmos" and "ntap" not in cell["rings"]:
+        raise SizingError(f"{at}: a pmos sits in an n-well, so the cell's rings must hold ntap")
+    result = {"name": name, "type": kind, "model": TYPES[kind],
+              "w": _need(device, "w", float, at), "l": _need(device, "l", float, at)}
+    _nets(device, result, kind, at, cell)
+    return result
+
+
+def _nets(device, result, kind, at, cell):
+    nets = {terminal: _need(device, terminal, str, at) for terminal in TERMINALS}
+    if nets["b"] != BODY[kind]:
+        raise SizingError(f"{at}: the body of an {kind} is {BODY[kind]}, not {nets['b']}")
+    unknown = sorted(set(nets.values()) - set(cell["ports"]))
+    if unknown:
+        raise SizingError(f"{at}: nets {', '.join(unknown)} are not ports of {cell['name']}")
+    result.update(nets)
+
+
+def _check_group(entry, index, cells):
+    where = f"group {index + 1}"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: not a table")
+    name = _need(entry, "name", str, where)
+    where = f"group {name}"
+    cell = _need(entry, "cell", str, where)
+    if cell not in cells:
+        raise SizingError(f"{where}: its cell {cell!r} is not declared")
+    kind = _need(entry, "type", str, where)
+    if kind not in TYPES:
+        raise SizingError(f"{where}: type must be nmos or pmos, not {kind!r}")
+    group = {
+        "name":     name,
+        "cell":     cell,
+        "type":     kind,
+        "model":    TYPES[kind],
+        "l":        _need(entry, "l", float, where),
+        "finger_w": _need(entry, "finger_w", float, where),
+        "dummies":  _need(entry, "dummies", int, where),
+        "rings":    _names(_need(entry, "rings", list, where), where, "rings"),
+        "devices":  [],
+    }
+    if "ptap" not in group["rings"] or not set(group["rings"]) <= RINGS:
+        raise SizingError(f"{where}: rings must hold ptap, and ntap only besides")
+    if kind == "pmos" and "ntap" not in group["rings"]:
+        raise SizingError(f"{where}: a pmos pair sits in an n-well, so its rings must hold ntap")
+    if group["l"] < 0.45 or group["finger_w"] < 0.3:
+        raise SizingError(f"{where}: l must be at least 0.45 um and finger_w at least 0.3 um for the hv devices")
+    devices = _need(entry, "devices", list, where)
+    if len(devices) != 2:
+        raise SizingError(f"{where}: a matched pair holds exactly two devices, not {len(devices)}")
+    for device in devices:
+        if not isinstance(device, dict):
+            raise SizingError(f"{where}: a device is not a table")
+        device_name = _need(device, "name", str, where)
+        at = f"{where}, device {device_name}"
+        fingers = _need(device, "fingers", int, at)
+        if fingers < 1:
+            raise SizingError(f"{at}: 'fingers' must be 1 or more")
+        result = {"name": device_name, "fingers": fingers, "w": fingers * group["finger_w"]}
+        _nets(device, result, kind, at, cells[cell])
+        group["devices"].append(result)
+    first, second = group["devices"]
+    if first["name"] == second["name"]:
+        raise SizingError(f"{where}: both devices are named {first['name']}")
+    if first["fingers"] % 2 and second["fingers"] % 2:
+        raise SizingError(f"{where}: both devices have an odd finger count, so no row shares their centroid")
+    if tuple(first[t] for t in TERMINALS) == tuple(second[t] for t in TERMINALS):
+        raise SizingError(f"{where}: both devices have the same nets, so the group cannot be split")
+    return group
+
+
+def check(data):
+    """The sizing file's contents, checked, as cells with their groups."""
+    if not isinstance(data, dict):
+        raise SizingError("the sizing file is not a table")
+    if "cell" not in data or not isinstance(data["cell"], list):
+        raise SizingError("the sizing file declares no [[cell]]")
+    cells = {}
+    for index, entry in enumerate(data["cell"]):
+        cell = _check_cell(entry, index)
+        if cell["name"] in cells:
+            raise SizingError(f"cell {cell['name']}: declared twice")
+        cells[cell["name"]] = cell
+    groups = data.get("group", [])
+    if not isinstance(groups, list):
+        raise SizingError("'group' must be a list of tables ([[group]])")
+    seen = set()
+    for index, entry in enumerate(groups):
+        group = _check_group(entry, index, cells)
+        if group["name"] in seen:
+            raise SizingError(f"group {group['name']}: declared twice")
+        seen.add(group["name"])
+        cells[group["cell"]]["groups"].append(group)
+    for cell in cells.values():
+        if cell["generator"] == "guard_ring" and cell["groups"]:
+            raise SizingError(f"cell {cell['name']}: a ring test instance holds its one device, not a group")
+        if cell["generator"] != "guard_ring" and not cell["groups"]:
+            raise SizingError(f"cell {cell['name']}: its generator {cell['generator']} needs a matched group")
+        if cell["generator"] == "cc_pair":
+            if len(cell["groups"]) != 1 or cell["groups"][0]["rings"] != cell["rings"]:
+                raise SizingError(f"cell {cell['name']}: a pair cell holds one group, with the cell's own rings")
+    return cells
+
+
+def load(path=SIZING):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read the sizing file {path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"the sizing file {path} is garbled: {error}") from None
+    return check(data)
