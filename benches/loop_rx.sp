@@ -16,6 +16,8 @@ cccii_loop X resistance and X current, corner {{ corner }}
 .param vref = {{ vref }}
 .param iss  = {{ iss }}
 .param dvx  = {{ dvx }}
+.param vzt  = {{ vzt }}
+.param vzb  = {{ vzb }}
 
 .csparam iss  = {iss}
 .csparam vref = {vref}
@@ -31,11 +33,11 @@ VX    x    0    dc {vref}
 ISRC  vdd  a    dc {iss}
 ISNK  b    0    dc {iss}
 
-* X drains returned to supplies through ammeters
+* X drains returned to supplies at the Z mirror diode levels, through ammeters
 VZT   zts  zt   dc 0
-VTOP  zts  0    dc {vdd}
+VTOP  zts  0    dc {vzt}
 VZB   zb   zbs  dc 0
-VBOT  zbs  0    dc 0
+VBOT  zbs  0    dc {vzb}
 
 XDUT  vdd 0 y x a b zt zb cccii_loop
 

@@ -31,6 +31,12 @@ VREF = 1.65
 ISS  = 1.8e-6
 DVX  = 5e-3
 
+# X drains held where the Z mirror diodes will hold them, about 1 V from
+# drain to source on M2 and M6 (the plan's headroom), so that M2 and M1 see
+# like drain voltages and IX/ISS is not set by output conductance
+VZT  = 2.65
+VZB  = 0.65
+
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
@@ -104,6 +110,8 @@ def render(corner, netlist, kit):
         vref    = f"{VREF:g}",
         iss     = f"{ISS:g}",
         dvx     = f"{DVX:g}",
+        vzt     = f"{VZT:g}",
+        vzb     = f"{VZB:g}",
     )
 
 
@@ -229,11 +237,12 @@ def report(rows, netlist):
         f"The bench runs the netlist {shown} with benches/loop_rx.sp. "
         f"An ideal ISS source of {ISS * 1e6:g} µA feeds A from VDD = {VDD:g} V, and an ideal ISS sink "
         f"of the same value drains B to VSS. Y is held at {VREF:g} V and X is driven by a voltage "
-        f"source at the same level. ZT is returned to {VDD:g} V and ZB to 0 V, each through an ammeter.",
+        f"source at the same level. ZT is returned to {VZT:g} V and ZB to {VZB:g} V, "
+        "each through an ammeter, which is where the top and bottom Z mirror diodes will hold them.",
         "",
         "IX is the M2 current read in the ZT ammeter at VX = VY. Rx is the secant dVX/dIX over "
         f"VX = {VREF:g} V ± {DVX * 1e3:g} mV, where IX is the net current out of the X source. "
-        f"Note that M2 sees {VDD - VREF:g} V from drain to source while M1 sees VA - VY, so IX/ISS "
+        f"Note that M2 sees {VZT - VREF:g} V from drain to source while M1 sees VA - VY, so IX/ISS "
         "also depends on the output conductance of M2.",
         "",
         "## 2. Results",

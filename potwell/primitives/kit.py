@@ -2,7 +2,10 @@
 # kit.py   SG13G2 layers, PCells, vias and labels
 # ---------------------------------------------------------------------------
 
-import pya
+try:
+    import pya
+except ImportError:  # outside klayout: the PyPI module, which has no kit PCells
+    import klayout.db as pya
 
 # ------------------------------------------------------------------ layers --
 

@@ -1,0 +1,53 @@
+# Potwell CCIA
+
+A current-conveyor instrumentation amplifier (CCIA) for a battery-powered
+biopotential front end on IHP SG13G2, built only from 3.3 V devices. Two
+current-controlled conveyors drive a matched triode-resistor pair, so the gain
+is set by a 4-bit bias code and by a control voltage, with no passive parts.
+The layouts are drawn on a primitive library of the project's own.
+
+## 1. Set-up
+
+On a fresh machine with the EDA tools (KLayout, ngspice, Magic, Netgen) and
+the IHP SG13G2 kit under `$PDK_ROOT`, two commands install the rest:
+
+    apt-get install -y make rsync patch
+    python3 -m venv .venv && .venv/bin/pip install -e .
+
+Set `PDK=ihp-sg13g2` for ngspice; the Makefile exports it.
+
+## 2. Use
+
+The table lists the make targets.
+
+| target | what it does |
+|---|---|
+| `make signoff` | builds every layout (`build/gds`) and netlist (`build/cells`) from source and runs `signoff run signoff/ccia.toml` |
+| `make test` | runs the unit tests |
+| `make cells` | writes the generated schematics into `cells/` |
+| `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at tt, ss_cold and ff_hot |
+
+The project needs the machine's sign-off command `signoff`. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
+built, a run ends `SIGNOFF OPEN`, and the open items stand in
+`signoff/pending`, which CI prints.
+
+## 3. Layout
+
+The table lists the folders.
+
+| folder | contents |
+|---|---|
+| `potwell/sizing.toml` | device sizes, matched groups with their terminal nets, and each cell's own guard rings |
+| `potwell/primitives` | one generator per primitive (`cc_pair.py`, `guard_ring.py`) |
+| `potwell/blocks` | block generators (`cccii_loop.py`) |
+| `potwell/views` | the netlist writer and its templates |
+| `potwell/analysis` | benches' runners and, later, the hand analysis |
+| `cells` | SPICE schematics, generated from the sizing file |
+| `benches` | ngspice decks |
+| `signoff` | the configuration, the copy of the locked specification, the pending list |
+| `doc` | design review and reports |
+| `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere, `faults/` for patches |
+
+The plan names scipy, numpy, pytest, jinja2, spicelib and klayout from PyPI,
+and each is served there.
