@@ -27,7 +27,7 @@ cccii_loop X resistance and X current, corner {{ corner }}
 
 VDD   vdd  0    dc {vdd}
 VY    y    0    dc {vref}
-VX    x    0    dc {vref}
+VX    x    0    dc {vref} ac 1
 
 * ideal bias source and sink
 ISRC  vdd  a    dc {iss}
@@ -70,6 +70,11 @@ let ix_out  = -i(vx)
 let rx_kohm = (v(x)[1] - v(x)[0]) / (ix_out[1] - ix_out[0]) / 1e3
 
 print rx_kohm
+
+* the same from the X port's impedance at 1 Hz, a second simulation
+ac lin 1 1 1
+let rx_ac_kohm = real(-1 / i(vx)) / 1e3
+print rx_ac_kohm
 .endc
 
 .end

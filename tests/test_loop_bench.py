@@ -2,8 +2,6 @@
 # test_loop_bench.py   parser, comparison and one run of the loop bench
 # ---------------------------------------------------------------------------
 
-import os
-import shutil
 
 import pytest
 
@@ -21,11 +19,8 @@ ix_net_na = -2.312454e+02
 va = 2.6495412e+00
 vb = 3.5588633e-01
 rx_kohm = 1.0870945e+01
+rx_ac_kohm = 1.0876000e+01
 """
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                                   reason="ngspice or PDK_ROOT missing")
-
 
 # ------------------------------------------------------------------ parser --
 
@@ -85,7 +80,6 @@ def test_render_takes_netlist_section_and_temperature(tmp_path):
 
 # ----------------------------------------------------------------- ngspice --
 
-@needs_ngspice
 def test_run_at_tt_on_schematic(tmp_path):
     rows    = loop_bench.run(SCHEMATIC, tmp_path, ["tt"])
     figures = rows["tt"]
@@ -95,8 +89,10 @@ def test_run_at_tt_on_schematic(tmp_path):
     assert 0.0 < figures["vb"] < 1.0
     assert (tmp_path / "tt" / ".spiceinit").is_file()
 
+    # second simulation: the X port's small-signal impedance at 1 Hz
+    assert figures["rx_ac_kohm"] == pytest.approx(figures["rx_kohm"], rel=0.02)
 
-@needs_ngspice
+
 def test_run_fails_when_ngspice_fails(tmp_path):
     netlist = tmp_path / "wrong.spice"
     netlist.write_text(".subckt other a b\n.ends other\n")

@@ -46,7 +46,7 @@ CORNERS = {
     "ff_hot":  {"section": "mos_ff", "temp": 85},
 }
 
-FIGURES = ("rx_kohm", "ix_ua", "ix_ratio", "ix_net_na", "va", "vb")
+FIGURES = ("rx_kohm", "rx_ac_kohm", "ix_ua", "ix_ratio", "ix_net_na", "va", "vb")
 
 # toy-run figures of the loop with ideal bias
 TOY_CORNER  = "tt"
