@@ -97,10 +97,13 @@ def pdk_root():
     return kit
 
 
-def render(corner, netlist, kit):
+def template(path):
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template    = environment.from_string(TEMPLATE.read_text())
-    return template.render(
+    return environment.from_string(pathlib.Path(path).read_text())
+
+
+def render(corner, netlist, kit, iss=ISS):
+    return template(TEMPLATE).render(
         corner  = corner,
         models  = kit / MODELS,
         section = CORNERS[corner]["section"],
@@ -108,7 +111,7 @@ def render(corner, netlist, kit):
         netlist = pathlib.Path(netlist).resolve(),
         vdd     = f"{VDD:g}",
         vref    = f"{VREF:g}",
-        iss     = f"{ISS:g}",
+        iss     = f"{iss:g}",
         dvx     = f"{DVX:g}",
         vzt     = f"{VZT:g}",
         vzb     = f"{VZB:g}",
@@ -117,28 +120,32 @@ def render(corner, netlist, kit):
 
 # --------------------------------------------------------------------- run --
 
-def run_corner(corner, netlist, out, kit):
-    folder = pathlib.Path(out) / corner
+def simulate(text, folder, kit, label, names=FIGURES, deck=DECK):
+    folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text(render(corner, netlist, kit))
+    (folder / deck).write_text(text)
     shutil.copyfile(kit / INIT, folder / ".spiceinit")
 
     # ngspice reads .spiceinit from its working folder
     environment = dict(os.environ, PDK=KIT)
     try:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment,
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{corner}: ngspice ran longer than {TIMEOUT} s") from None
+        raise BenchError(f"{label}: ngspice ran longer than {TIMEOUT} s") from None
     log = folder / LOG
     log.write_text(result.stdout + result.stderr)
 
     if result.returncode != 0:
-        raise BenchError(f"{corner}: ngspice exited with {result.returncode}, see {log}")
+        raise BenchError(f"{label}: ngspice exited with {result.returncode}, see {log}")
     try:
-        return parse(result.stdout)
+        return parse(result.stdout, names)
     except BenchError as error:
-        raise BenchError(f"{corner}: {error}, see {log}") from None
+        raise BenchError(f"{label}: {error}, see {log}") from None
+
+
+def run_corner(corner, netlist, out, kit, iss=ISS):
+    return simulate(render(corner, netlist, kit, iss), pathlib.Path(out) / corner, kit, corner)
 
 
 def run(netlist, out, corners, jobs=JOBS):

@@ -1,0 +1,42 @@
+# a device table that holds the tt corner alone
+[reference]
+w          = 10.0
+l          = 1.0
+vds        = 1.65
+vsb_ref    = 1.65
+id_min     = 1e-09
+id_max     = 5e-05
+gms_id_min = 1e-07
+gms_id_max = 2e-05
+vds_triode = 0.05
+vgs_low    = 1.15
+vgs_high   = 1.65
+
+[tt.nmos]
+temp         = 27
+u_cox        = 1.063e-04
+vth0         = 0.5897
+gamma        = 0.5756
+phi          = 0.9336
+n0           = 1.2304
+n_ref        = 1.1120
+u_cox_triode = 1.364e-04
+vth_triode   = 1.0482
+id_err       = 0.1185
+vth_err      = 0.00024
+gms_err      = 0.1035
+ra_err       = 0.0392
+ra_err_vth   = 0.2412
+ra_err_sat   = 0.2901
+
+[tt.pmos]
+temp    = 27
+u_cox   = 3.400e-05
+vth0    = 0.6087
+gamma   = 1.0421
+phi     = 1.1338
+n0      = 1.3632
+n_ref   = 1.2621
+id_err  = 0.1566
+vth_err = 0.00057
+gms_err = 0.0796
