@@ -10,7 +10,8 @@ export PDK = ihp-sg13g2
 
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
-.PHONY: all gds netlists test signoff loop-bench clean
+.PHONY: all gds netlists cells test checks check-centroid check-rings check-rules signoff loop-bench \
+        fit loop-sizing sweeps analysis clean
 
 all: gds netlists
 
@@ -41,6 +42,21 @@ cells: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
+# -------------------------------------------------------------- own checks --
+
+# Centroids of the matched groups, guard rings, LU.b and wide-metal spacing,
+# on the GDS of every cell of the sizing file.
+checks: check-centroid check-rings check-rules
+
+check-centroid: gds
+	$(PYTHON) -m potwell.checks.centroid --gds build/gds
+
+check-rings: gds
+	$(PYTHON) -m potwell.checks.guard_ring --gds build/gds
+
+check-rules: gds
+	$(PYTHON) -m potwell.checks.rules --gds build/gds
+
 # ---------------------------------------------------------------- sign-off --
 
 signoff: gds netlists
@@ -50,6 +66,25 @@ signoff: gds netlists
 loop-bench: gds
 	signoff extract signoff/ccia.toml cccii_loop
 	$(PYTHON) -m potwell.analysis.loop_bench --netlist build/extracted/cccii_loop.spice --out build/loop_bench
+
+# ----------------------------------------------------------- hand analysis --
+
+# The device table is fitted afresh and held to the committed one.
+fit:
+	$(PYTHON) -m potwell.analysis.fit --out build/analysis/devices.toml --work build/analysis/fit
+	cmp build/analysis/devices.toml potwell/analysis/devices.toml
+
+# Fails when the sizing file does not hold the derived loop sizes; the sizes
+# are written with $(PYTHON) -m potwell.analysis.loop_sizing --write.
+loop-sizing:
+	$(PYTHON) -m potwell.analysis.loop_sizing
+
+sweeps:
+	$(PYTHON) -m potwell.analysis.sweeps --out build/sweeps
+
+analysis: gds loop-sizing
+	signoff extract signoff/ccia.toml cccii_loop
+	$(PYTHON) -m potwell.analysis.hand_report --out build/analysis
 
 clean:
 	rm -rf build

@@ -72,8 +72,10 @@ The first issue of the project contains the conveyor loop and the primitives
 below it. ``make signoff`` runs ``signoff run signoff/ccia.toml`` on five library
 cells (cccii_loop, cc_pair_n_test, cc_pair_p_test, ring_ptap_test and
 ring_ntap_test). The loop bench, ``python -m potwell.analysis.loop_bench``,
-prints Rx and IX/ISS of a cccii_loop netlist at tt, ss_cold and ff_hot. It
-takes the schematic by default and the extracted netlist through --netlist.
+prints Rx and IX/ISS of a cccii_loop netlist at every corner of the
+specification. It takes the schematic by default and the extracted netlist
+through --netlist. The hand analysis (Potwell CCIA loop hand analysis) sizes
+the loop and compares its forms with ngspice.
 The sizing file potwell/sizing.toml declares each matched group with the
 terminal nets of its devices and lists the rings that each cell draws itself.
 
@@ -89,7 +91,7 @@ are built.
      - covered now
      - pending
    * - R1
-     - Loop bench IX/ISS at tt, ss_cold and ff_hot (in part).
+     - Loop bench IX/ISS of the extracted loop at every corner, in ``make analysis`` (in part).
      - Supply bench ix_ratio at every corner. The gain_mid row.
    * - R2
      - None.
@@ -104,8 +106,8 @@ are built.
      - Rings that each cell draws itself, declared in potwell/sizing.toml, and the cells ring_ptap_test and ring_ntap_test in ``make signoff`` (in part).
      - potwell/checks/guard_ring.py with a nested case whose outer ring is missing and must fail.
    * - R6
-     - Loop bench Rx at tt, ss_cold and ff_hot (in part).
-     - Hand analysis of Rx against the Rx sweep. The bandwidth_mid row.
+     - Rx from the source transconductance in all-region form, held within 30% of the Rx sweep by ``make test``. The loop sizing bounds RA from the bandwidth row.
+     - The bandwidth_mid row, with Cb from the extracted output net.
    * - R7
      - One ngspice thread for every deck, set in [spice] init of signoff/ccia.toml. The CI log prints the minutes of a whole sign-off run.
      - Codes bench with the register clocked only during writes.
@@ -142,7 +144,7 @@ below is from the first plan, before the fixes of Section 1.
    * - THD
      - within its row
    * - RA sizing form
-     - within 8% of simulation from VC = 2.8 V to 3.3 V
+     - within 8% of simulation from VC = 2.8 V to 3.3 V (the project's own RA sweep gives up to -14.0%, see Potwell CCIA loop hand analysis)
    * - register build
      - ``ngspice vlnggen`` with Verilator
    * - mismatch study

@@ -204,3 +204,42 @@ def load(path=SIZING):
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"the sizing file {path} is garbled: {error}") from None
     return check(data)
+
+
+# ---------------------------------------------------------------- conveyor --
+
+BIAS = {"iss_source": "pmos", "iss_sink": "nmos"}
+
+
+def check_conveyor(data):
+    """The [conveyor] table: ISS at mid code and the ISS source and sink sizes."""
+    if not isinstance(data, dict):
+        raise SizingError("the sizing file is not a table")
+    table = _need(data, "conveyor", dict, "the sizing file")
+    result = {"iss_ua": _need(table, "iss_ua", float, "conveyor")}
+    for key, kind in BIAS.items():
+        entry = _need(table, key, dict, "conveyor")
+        where = f"conveyor {key}"
+        if entry.get("type") != kind:
+            raise SizingError(f"{where}: type must be {kind}, not {entry.get('type')!r}")
+        fingers = _need(entry, "fingers", int, where)
+        if fingers < 1:
+            raise SizingError(f"{where}: 'fingers' must be 1 or more")
+        finger_w = _need(entry, "finger_w", float, where)
+        length   = _need(entry, "l", float, where)
+        if length < 0.45 or finger_w < 0.3:
+            raise SizingError(f"{where}: l must be at least 0.45 um and finger_w at least 0.3 um for the hv devices")
+        result[key] = {"type": kind, "model": TYPES[kind], "fingers": fingers,
+                       "finger_w": finger_w, "l": length, "w": fingers * finger_w}
+    return result
+
+
+def conveyor(path=SIZING):
+    path = pathlib.Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"cannot read the sizing file {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"the sizing file {path} is garbled: {error}") from None
+    return check_conveyor(data)

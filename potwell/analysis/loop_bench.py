@@ -42,8 +42,12 @@ CHARGE    = 1.602176634e-19
 
 CORNERS = {
     "tt":      {"section": "mos_tt", "temp": 27},
+    "ss_hot":  {"section": "mos_ss", "temp": 85},
     "ss_cold": {"section": "mos_ss", "temp": -40},
     "ff_hot":  {"section": "mos_ff", "temp": 85},
+    "ff_cold": {"section": "mos_ff", "temp": -40},
+    "sf":      {"section": "mos_sf", "temp": 27},
+    "fs":      {"section": "mos_fs", "temp": 27},
 }
 
 FIGURES = ("rx_kohm", "rx_ac_kohm", "ix_ua", "ix_ratio", "ix_net_na", "va", "vb")
@@ -304,7 +308,7 @@ def report(rows, netlist):
 # --------------------------------------------------------------------- cli --
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run the cccii_loop X bench at three corners")
+    parser = argparse.ArgumentParser(description="run the cccii_loop X bench at the corners of the specification")
     parser.add_argument("--netlist", default="cells/cccii_loop.spice")
     parser.add_argument("--out", default="build/loop_bench")
     parser.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))

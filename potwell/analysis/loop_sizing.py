@@ -1,0 +1,360 @@
+# ---------------------------------------------------------------------------
+# loop_sizing.py   conveyor loop and ISS bias devices from the specification
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+from scipy import optimize
+
+from potwell import sizing
+from potwell.analysis import devices, equations
+
+ROOT    = devices.ROOT
+LIMITS  = devices.LIMITS
+SIZING  = sizing.SIZING
+BEGIN   = "# begin loop_sizing"
+END     = "# end loop_sizing"
+
+# ------------------------------------------------------------- conditions --
+
+VDD     = 3.3
+VREF    = 1.65
+ISS     = 1.8e-6     # mid code
+ISS_MAX = 3.2e-6     # code 15
+CORNER  = "tt"
+
+# Cb is the planning load of each output until the extracted net gives it
+CB      = 1e-12
+
+# active resistor of the plan, one triode device at VC = VDD
+RA_W    = 0.6
+RA_L    = 5.0
+
+# loop devices: L = 1 um and 5 um fingers, an even count per device
+LOOP_L        = 1.0
+LOOP_FINGER_W = 5.0
+
+# ISS source and sink: long channels for output resistance, and a saturation
+# voltage of at most this share of the worst headroom at mid code
+BIAS_L        = 4.0
+BIAS_FINGER_W = 5.0
+BIAS_SHARE    = 0.5
+
+
+class LoopSizingError(RuntimeError):
+    """The loop cannot be sized from its inputs."""
+
+
+# ------------------------------------------------------------------ inputs --
+
+def spec_rows(path=LIMITS):
+    """The gain window in dB and the least bandwidth in Hz at mid code."""
+    path = pathlib.Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise LoopSizingError(f"cannot read the specification {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LoopSizingError(f"the specification {path} is garbled: {error}") from None
+    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
+
+    def bound(name, key):
+        if name not in rows:
+            raise LoopSizingError(f"the specification has no {name} row")
+        value = rows[name].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LoopSizingError(f"the {name} row has no numeric {key}")
+        return float(value)
+
+    gain_min = bound("gain_mid", "min")
+    gain_max = bound("gain_mid", "max")
+    if not gain_min < gain_max:
+        raise LoopSizingError(f"the gain_mid row's window {gain_min:g} to {gain_max:g} dB is empty")
+    return {"gain_min_db": gain_min, "gain_max_db": gain_max,
+            "bandwidth_min_hz": bound("bandwidth_mid", "min") * 1e3}
+
+
+# -------------------------------------------------------------- loop sizes --
+
+def ra_corner(table, corner):
+    """RA of the plan's triode device at VC = VDD, in ohm."""
+    return equations.ra_sizing(table, corner, RA_W / RA_L, VDD, VREF)
+
+
+def gains(table, corners, w_over_l2, iss=ISS):
+    """Gain RA/Rx in dB at each corner, with (W/L)6 at equal inversion."""
+    scale = pmos_scale(table)
+    return {corner: 20 * math.log10(ra_corner(table, corner)
+                                    / equations.rx_sizing(table, corner, iss, w_over_l2, scale * w_over_l2))
+            for corner in corners}
+
+
+def midpoint(values):
+    """Middle of the spread of a set of figures."""
+    values = list(values)
+    if not values:
+        raise LoopSizingError("no corner to size at")
+    return (max(values) + min(values)) / 2
+
+
+def bandwidth_check(table, spec, corners):
+    """The largest RA over the corners against the bandwidth row's bound."""
+    bound = 1 / (2 * math.pi * spec["bandwidth_min_hz"] * CB)
+    worst = max(corners, key=lambda corner: ra_corner(table, corner))
+    ra    = ra_corner(table, worst)
+    if ra > bound:
+        raise LoopSizingError(f"RA = {ra / 1e3:.1f} kOhm at {worst} puts the pole below "
+                              f"{spec['bandwidth_min_hz'] / 1e3:g} kHz with {CB * 1e12:g} pF")
+    return worst, ra, bound
+
+
+def pmos_scale(table):
+    """(W/L)6 over (W/L)2 for equal inversion of M2 and M6 at tt."""
+    nmos = equations.device(table, CORNER, "nmos")
+    pmos = equations.device(table, CORNER, "pmos")
+    return (equations.parameter(nmos, "n_ref") * equations.parameter(nmos, "u_cox")
+            / (equations.parameter(pmos, "n_ref") * equations.parameter(pmos, "u_cox")))
+
+
+def solve_w_over_l(table, corners, centre, iss=ISS):
+    """(W/L)2 that puts the middle of the gain's corner spread at centre dB."""
+    def miss(w_over_l):
+        return midpoint(gains(table, corners, w_over_l, iss).values()) - centre
+
+    low, high = 1e-2, 1e4
+    if miss(high) < 0:
+        raise LoopSizingError(f"{centre:g} dB needs Rx below the weak-inversion floor at ISS = {iss * 1e6:g} uA")
+    if miss(low) > 0:
+        raise LoopSizingError(f"{centre:g} dB needs W/L of M2 below {low:g}")
+    return optimize.brentq(miss, low, high, xtol=1e-9, rtol=1e-12)
+
+
+def fingers_for(width, finger_w, round_up=False):
+    """An even finger count of at least 2 for a width in um."""
+    halves = width / (2 * finger_w)
+    count  = 2 * (math.ceil(halves - 1e-9) if round_up else round(halves))
+    return max(2, count)
+
+
+# -------------------------------------------------------------- headroom --
+
+def gate_source(table, corner, kind, drain, w_over_l, vsb):
+    """|VGS| in V that carries drain in saturation, from the EKV fit."""
+    params = equations.device(table, corner, kind)
+    n      = equations.parameter(params, "n_ref")
+    temp   = equations.parameter(params, "temp")
+    specific = equations.specific_current(n, equations.parameter(params, "u_cox") * w_over_l, temp)
+    vth    = equations.threshold(table, corner, kind, vsb)
+    root   = math.sqrt(drain / specific)
+    return vth + 2 * n * equations.thermal_voltage(temp) * math.log(math.expm1(root))
+
+
+def saturation_voltage(coefficient, temp):
+    """VDSsat = VT (2 sqrt(IC + 1/4) + 3) in V, all-region."""
+    return equations.thermal_voltage(temp) * (2 * math.sqrt(coefficient + 0.25) + 3)
+
+
+def headroom(table, corner, n_w_over_l, p_w_over_l, iss=ISS):
+    """Nodes A and B and the room left to the ISS source and sink, in V."""
+    node_a = VREF + gate_source(table, corner, "nmos", iss, n_w_over_l, VREF)
+    node_b = VREF - gate_source(table, corner, "pmos", iss, p_w_over_l, VREF)
+    return {"va": node_a, "vb": node_b, "source": VDD - node_a, "sink": node_b}
+
+
+def bias_device(table, corners, kind, side, n_w_over_l, p_w_over_l):
+    """Fingers of the ISS source (pmos) or sink (nmos) at the worst headroom."""
+    rooms = {corner: headroom(table, corner, n_w_over_l, p_w_over_l)[side] for corner in corners}
+    worst = min(rooms, key=rooms.get)
+    if not rooms[worst] > 0:
+        raise LoopSizingError(f"the ISS {side} has no headroom at {worst} ({rooms[worst]:.3f} V)")
+    params = equations.device(table, worst, kind)
+    temp   = equations.parameter(params, "temp")
+    allowed = BIAS_SHARE * rooms[worst]
+    root   = (allowed / equations.thermal_voltage(temp) - 3) / 2
+    if root <= 0.5:
+        raise LoopSizingError(f"the ISS {side} needs VDSsat below {allowed:.3f} V at {worst}, "
+                              f"beneath the weak-inversion floor of 4 VT")
+    coefficient = root ** 2 - 0.25
+    unit = equations.specific_current(equations.parameter(params, "n_ref"),
+                                      equations.parameter(params, "u_cox"), temp)
+    width = ISS / (coefficient * unit) * BIAS_L
+    return {"type": kind, "fingers": fingers_for(width, BIAS_FINGER_W, round_up=True),
+            "finger_w": BIAS_FINGER_W, "l": BIAS_L, "corner": worst, "room": rooms[worst],
+            "ic_limit": coefficient}
+
+
+def bias_figures(table, corner, device, iss=ISS):
+    """IC and VDSsat of a bias device at one corner and current."""
+    params = equations.device(table, corner, device["type"])
+    temp   = equations.parameter(params, "temp")
+    w_over_l = device["fingers"] * device["finger_w"] / device["l"]
+    coefficient = equations.inversion_coefficient(iss, equations.parameter(params, "n_ref"),
+                                                  equations.parameter(params, "u_cox") * w_over_l, temp)
+    return coefficient, saturation_voltage(coefficient, temp)
+
+
+# ----------------------------------------------------------------- derive --
+
+def derive(table, spec, corners):
+    """Every size the loop and its ISS source and sink take, with the figures behind them."""
+    try:
+        centre = (spec["gain_min_db"] + spec["gain_max_db"]) / 2
+        worst, ra_worst, bound = bandwidth_check(table, spec, corners)
+        w_over_l2 = solve_w_over_l(table, corners, centre)
+        scale = pmos_scale(table)
+        n_fingers = fingers_for(w_over_l2 * LOOP_L, LOOP_FINGER_W)
+        p_fingers = fingers_for(scale * w_over_l2 * LOOP_L, LOOP_FINGER_W)
+        n_w_over_l = n_fingers * LOOP_FINGER_W / LOOP_L
+        p_w_over_l = p_fingers * LOOP_FINGER_W / LOOP_L
+        source = bias_device(table, corners, "pmos", "source", n_w_over_l, p_w_over_l)
+        sink   = bias_device(table, corners, "nmos", "sink", n_w_over_l, p_w_over_l)
+        spread = {corner: 20 * math.log10(ra_corner(table, corner)
+                                          / equations.rx_sizing(table, corner, ISS, n_w_over_l, p_w_over_l))
+                  for corner in corners}
+    except (ValueError, KeyError, devices.DeviceTableError) as problem:
+        raise LoopSizingError(f"the loop cannot be sized: {problem}") from None
+    return {
+        "gain_db": centre, "gains_db": spread,
+        "ra_worst_corner": worst, "ra_worst": ra_worst, "ra_bound": bound,
+        "w_over_l2_exact": w_over_l2, "w_over_l6_exact": scale * w_over_l2,
+        "loop_n": {"fingers": n_fingers, "finger_w": LOOP_FINGER_W, "l": LOOP_L},
+        "loop_p": {"fingers": p_fingers, "finger_w": LOOP_FINGER_W, "l": LOOP_L},
+        "iss_source": source, "iss_sink": sink,
+    }
+
+
+# ----------------------------------------------------------- sizing file --
+
+def block(sizes):
+    """The sizing file's generated part: both loop groups and [conveyor]."""
+    n, p = sizes["loop_n"], sizes["loop_p"]
+    source, sink = sizes["iss_source"], sizes["iss_sink"]
+
+    def bias(entry):
+        return (f'{{ type = "{entry["type"]}", fingers = {entry["fingers"]}, '
+                f'finger_w = {entry["finger_w"]:.1f}, l = {entry["l"]:.1f} }}')
+
+    return "\n".join([
+        BEGIN,
+        "# generated by potwell/analysis/loop_sizing.py from the specification and",
+        "# the fitted device table; do not edit, run make loop-sizing",
+        "",
+        "[[group]]",
+        'name     = "loop_n"',
+        'cell     = "cccii_loop"',
+        'type     = "nmos"',
+        f"l        = {n['l']:.1f}",
+        f"finger_w = {n['finger_w']:.1f}",
+        "dummies  = 1",
+        'rings    = ["ptap"]',
+        "devices  = [",
+        f'    {{ name = "M1", fingers = {n["fingers"]}, d = "A",  g = "A", s = "Y", b = "VSS" }},',
+        f'    {{ name = "M2", fingers = {n["fingers"]}, d = "ZT", g = "A", s = "X", b = "VSS" }},',
+        "]",
+        "",
+        "[[group]]",
+        'name     = "loop_p"',
+        'cell     = "cccii_loop"',
+        'type     = "pmos"',
+        f"l        = {p['l']:.1f}",
+        f"finger_w = {p['finger_w']:.1f}",
+        "dummies  = 1",
+        'rings    = ["ntap", "ptap"]',
+        "devices  = [",
+        f'    {{ name = "M5", fingers = {p["fingers"]}, d = "B",  g = "B", s = "Y", b = "VDD" }},',
+        f'    {{ name = "M6", fingers = {p["fingers"]}, d = "ZB", g = "B", s = "X", b = "VDD" }},',
+        "]",
+        "",
+        "# ISS source from VDD into A and sink from B to VSS, drawn with the conveyor",
+        "[conveyor]",
+        f"iss_ua     = {ISS * 1e6:.1f}",
+        f"iss_source = {bias(source)}",
+        f"iss_sink   = {bias(sink)}",
+        END,
+    ])
+
+
+def generated(text):
+    """The generated part of a sizing file's text."""
+    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise LoopSizingError(f"the sizing file holds {len(found)} generated loop parts, not one")
+    return found[0], pattern
+
+
+def write(sizes, path=SIZING):
+    path = pathlib.Path(path)
+    text = path.read_text()
+    _, pattern = generated(text)
+    path.write_text(pattern.sub(lambda match: block(sizes), text))
+
+
+def stale(sizes, path=SIZING):
+    """True when the sizing file's generated part differs from the derivation."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LoopSizingError(f"cannot read the sizing file {path}: {error.strerror}") from None
+    part, _ = generated(text)
+    return part != block(sizes)
+
+
+# --------------------------------------------------------------------- cli --
+
+def summary(sizes, table, corners):
+    n, p = sizes["loop_n"], sizes["loop_p"]
+    spread = sizes["gains_db"]
+    low, high = min(spread, key=spread.get), max(spread, key=spread.get)
+    lines = [
+        f"RA of one {RA_W:g}/{RA_L:g} um triode device at VC = {VDD:g} V: {ra_corner(table, CORNER) / 1e3:.1f} kOhm "
+        f"at {CORNER}",
+        f"largest RA {sizes['ra_worst'] / 1e3:.1f} kOhm at {sizes['ra_worst_corner']}, "
+        f"bound {sizes['ra_bound'] / 1e3:.1f} kOhm from the bandwidth row with {CB * 1e12:g} pF",
+        f"gain spread centred on {sizes['gain_db']:.1f} dB at W/L of M2 {sizes['w_over_l2_exact']:.2f} "
+        f"and of M6 {sizes['w_over_l6_exact']:.2f}",
+        f"M1, M2: {n['fingers']} x {n['finger_w']:g}/{n['l']:g} um; M5, M6: {p['fingers']} x "
+        f"{p['finger_w']:g}/{p['l']:g} um; gain {spread[low]:.2f} dB ({low}) to {spread[high]:.2f} dB ({high})",
+    ]
+    for side in ("iss_source", "iss_sink"):
+        entry = sizes[side]
+        coefficient, vdsat = bias_figures(table, entry["corner"], entry)
+        lines.append(f"{side}: {entry['type']} {entry['fingers']} x {entry['finger_w']:g}/{entry['l']:g} um, "
+                     f"IC {coefficient:.2f} and VDSsat {vdsat:.3f} V against {entry['room']:.3f} V "
+                     f"of headroom at {entry['corner']}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size the conveyor loop and its ISS source and sink")
+    parser.add_argument("--devices", default=str(devices.DEFAULT), help="fitted device table")
+    parser.add_argument("--limits", default=str(LIMITS), help="specification")
+    parser.add_argument("--sizing", default=str(SIZING), help="sizing file")
+    parser.add_argument("--write", action="store_true", help="write the sizes into the sizing file")
+    args = parser.parse_args(argv)
+
+    try:
+        table   = devices.load(args.devices, args.limits)
+        corners = devices.corners(args.limits)
+        sizes   = derive(table, spec_rows(args.limits), corners)
+        print(summary(sizes, table, corners))
+        if args.write:
+            write(sizes, args.sizing)
+            print(f"wrote {args.sizing}")
+        elif stale(sizes, args.sizing):
+            print(f"loop_sizing: {args.sizing} does not hold these sizes; run with --write", file=sys.stderr)
+            return 1
+    except (LoopSizingError, devices.DeviceTableError) as problem:
+        print(f"loop_sizing: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,7 +25,12 @@ The table lists the make targets.
 | `make signoff` | builds every layout (`build/gds`) and netlist (`build/cells`) from source and runs `signoff run signoff/ccia.toml` |
 | `make test` | runs the unit tests |
 | `make cells` | writes the generated schematics into `cells/` |
-| `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at tt, ss_cold and ff_hot |
+| `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at every corner |
+| `make checks` | runs the own centroid, guard-ring and rule checks (LU.b, wide-metal spacing) on every cell |
+| `make fit` | fits the hv device table again and compares it with `potwell/analysis/devices.toml` |
+| `make loop-sizing` | fails when the sizing file does not hold the loop sizes that the hand analysis derives |
+| `make sweeps` | runs the Rx against ISS and RA against VC sweeps and holds the sizing forms within 30% |
+| `make analysis` | writes the loop's hand analysis beside the extracted loop at every corner (`build/analysis/report.md`) |
 
 The project needs the machine's sign-off command `signoff`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
@@ -42,7 +47,7 @@ The table lists the folders.
 | `potwell/primitives` | one generator per primitive (`cc_pair.py`, `guard_ring.py`) |
 | `potwell/blocks` | block generators (`cccii_loop.py`) |
 | `potwell/views` | the netlist writer and its templates |
-| `potwell/analysis` | benches' runners and, later, the hand analysis |
+| `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps and the benches' runners |
 | `cells` | SPICE schematics, generated from the sizing file |
 | `benches` | ngspice decks |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
