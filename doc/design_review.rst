@@ -68,10 +68,10 @@ the plan.
 1.2 Coverage
 ------------
 
-The first issue of the project contains the conveyor loop and the primitives
-below it. ``make signoff`` runs ``signoff run signoff/ccia.toml`` on five library
-cells (cccii_loop, cc_pair_n_test, cc_pair_p_test, ring_ptap_test and
-ring_ntap_test). The loop bench, ``python -m potwell.analysis.loop_bench``,
+The project now holds the conveyor loop and the whole primitive library.
+``make signoff`` runs ``signoff run signoff/ccia.toml`` on eleven library cells
+(cccii_loop and two test instances of each primitive), and ``make checks``
+runs the own centroid, guard-ring, LU.b and wide-metal checks on each of them. The loop bench, ``python -m potwell.analysis.loop_bench``,
 prints Rx and IX/ISS of a cccii_loop netlist at every corner of the
 specification. It takes the schematic by default and the extracted netlist
 through --netlist. The hand analysis (Potwell CCIA loop hand analysis) sizes
@@ -100,11 +100,11 @@ are built.
      - None.
      - Hand analysis of RA/RB per corner. Crossings study at 3.0 V and 3.6 V.
    * - R4
-     - Matched groups with terminal nets in potwell/sizing.toml, and the cells cc_pair_n_test and cc_pair_p_test in ``make signoff`` (in part).
-     - potwell/checks/centroid.py with a test in which one pair is broken alone and must fail.
+     - Matched groups with terminal nets in potwell/sizing.toml. potwell/checks/centroid.py assigns devices by the whole net tuple on every cell in CI (``make checks``), with a test in which one pair is broken alone, and the centroid_broken fault of ``make signoff``.
+     - None.
    * - R5
-     - Rings that each cell draws itself, declared in potwell/sizing.toml, and the cells ring_ptap_test and ring_ntap_test in ``make signoff`` (in part).
-     - potwell/checks/guard_ring.py with a nested case whose outer ring is missing and must fail.
+     - Rings that each cell draws itself, declared in potwell/sizing.toml. potwell/checks/guard_ring.py requires each cell's own closed rings on every cell in CI (``make checks``), with a nested case whose outer ring is missing, and the ring_removed fault of ``make signoff``.
+     - None.
    * - R6
      - Rx from the source transconductance in all-region form, held within 30% of the Rx sweep by ``make test``. The loop sizing bounds RA from the bandwidth row.
      - The bandwidth_mid row, with Cb from the extracted output net.

@@ -18,9 +18,12 @@ from potwell import sizing
 from potwell.primitives import kit
 
 MODULES = {
-    "guard_ring": "potwell.primitives.guard_ring",
-    "cc_pair":    "potwell.primitives.cc_pair",
-    "cccii_loop": "potwell.blocks.cccii_loop",
+    "guard_ring":    "potwell.primitives.guard_ring",
+    "cc_pair":       "potwell.primitives.cc_pair",
+    "mirror":        "potwell.primitives.mirror",
+    "triode_pair":   "potwell.primitives.triode_pair",
+    "binary_mirror": "potwell.primitives.binary_mirror",
+    "cccii_loop":    "potwell.blocks.cccii_loop",
 }
 
 

@@ -7,7 +7,9 @@ import tomllib
 
 SIZING = pathlib.Path(__file__).with_name("sizing.toml")
 
-GENERATORS = {"guard_ring", "cc_pair", "cccii_loop"}
+GENERATORS = {"guard_ring", "cc_pair", "cccii_loop", "mirror", "triode_pair", "binary_mirror"}
+ARRAYS     = {"mirror", "binary_mirror"}   # groups of two or more devices
+ONE_GROUP  = {"cc_pair", "mirror", "triode_pair", "binary_mirror"}
 TYPES      = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 RINGS      = {"ptap", "ntap"}
 TERMINALS  = ("d", "g", "s", "b")
@@ -137,7 +139,10 @@ def _check_group(entry, index, cells):
     if group["l"] < 0.45 or group["finger_w"] < 0.3:
         raise SizingError(f"{where}: l must be at least 0.45 um and finger_w at least 0.3 um for the hv devices")
     devices = _need(entry, "devices", list, where)
-    if len(devices) != 2:
+    generator = cells[cell]["generator"]
+    if generator in ARRAYS and len(devices) < 2:
+        raise SizingError(f"{where}: a mirror holds at least two devices, not {len(devices)}")
+    if generator not in ARRAYS and len(devices) != 2:
         raise SizingError(f"{where}: a matched pair holds exactly two devices, not {len(devices)}")
     for device in devices:
         if not isinstance(device, dict):
@@ -150,6 +155,9 @@ def _check_group(entry, index, cells):
         result = {"name": device_name, "fingers": fingers, "w": fingers * group["finger_w"]}
         _nets(device, result, kind, at, cells[cell])
         group["devices"].append(result)
+    if generator in ARRAYS:
+        _check_array(group, generator, where)
+        return group
     first, second = group["devices"]
     if first["name"] == second["name"]:
         raise SizingError(f"{where}: both devices are named {first['name']}")
@@ -157,7 +165,59 @@ def _check_group(entry, index, cells):
         raise SizingError(f"{where}: both devices have an odd finger count, so no row shares their centroid")
     if tuple(first[t] for t in TERMINALS) == tuple(second[t] for t in TERMINALS):
         raise SizingError(f"{where}: both devices have the same nets, so the group cannot be split")
+    if generator == "triode_pair":
+        _check_triode(group, where)
     return group
+
+
+def _check_array(group, generator, where):
+    """A mirror: one gate and one source, distinct drains, its diode, its ratios."""
+    devices = group["devices"]
+    body = BODY[group["type"]]
+    names = [device["name"] for device in devices]
+    for name in names:
+        if names.count(name) > 1:
+            raise SizingError(f"{where}: two devices are named {name}")
+    if len({device["g"] for device in devices}) != 1 or len({device["s"] for device in devices}) != 1:
+        raise SizingError(f"{where}: the devices of a mirror share one gate net and one source net")
+    gate, source = devices[0]["g"], devices[0]["s"]
+    rails = set(BODY.values())
+    if gate == source or gate in rails or (source in rails and source != body):
+        raise SizingError(f"{where}: the gate {gate} must be off the source and the rails, and a source on a rail must be the body {body}")
+    diodes = [device for device in devices if device["d"] == gate]
+    outputs = [device for device in devices if device["d"] != gate]
+    if generator == "mirror" and len(diodes) != 1:
+        raise SizingError(f"{where}: a mirror has exactly one diode device (drain on the gate), not {len(diodes)}")
+    if len(diodes) > 1:
+        raise SizingError(f"{where}: an array has at most one diode device (drain on the gate), not {len(diodes)}")
+    drains = [device["d"] for device in outputs]
+    for drain in drains:
+        if drain == source or drain in rails or drains.count(drain) > 1:
+            raise SizingError(f"{where}: the drain {drain} must be its device's own, off the source and the rails")
+
+    # ratios, and half fingers where odd counts cannot share one row's centroid
+    counts = [device["fingers"] for device in devices]
+    if generator == "binary_mirror":
+        units = [device["fingers"] for device in outputs]
+        if len(units) < 2 or units != [1] + [2 ** bit for bit in range(len(units) - 1)]:
+            raise SizingError(f"{where}: the outputs of an array hold 1, 1, 2, 4 ... units in order, not {units}")
+    if generator == "binary_mirror" or sum(count % 2 for count in counts) > 1:
+        half = group["finger_w"] / 2
+        if half < 0.3 - 1e-9 or abs(half * 100 - round(half * 100)) > 1e-6:
+            raise SizingError(f"{where}: finger_w {group['finger_w']:g} is drawn as two halves, each at least 0.3 um and on the 10 nm grid")
+
+
+def _check_triode(group, where):
+    """A triode pair: two like nmos devices with one gate and one source."""
+    first, second = group["devices"]
+    if group["type"] != "nmos":
+        raise SizingError(f"{where}: a triode pair is nmos, not {group['type']}")
+    if first["fingers"] != second["fingers"]:
+        raise SizingError(f"{where}: both triode devices need the same fingers")
+    if first["g"] != second["g"] or first["s"] != second["s"]:
+        raise SizingError(f"{where}: the triode devices share one gate and one source")
+    if "VSS" in (first["g"], first["s"], first["d"], second["d"]):
+        raise SizingError(f"{where}: only the body of a triode device may sit on VSS")
 
 
 def check(data):
@@ -187,9 +247,9 @@ def check(data):
             raise SizingError(f"cell {cell['name']}: a ring test instance holds its one device, not a group")
         if cell["generator"] != "guard_ring" and not cell["groups"]:
             raise SizingError(f"cell {cell['name']}: its generator {cell['generator']} needs a matched group")
-        if cell["generator"] == "cc_pair":
+        if cell["generator"] in ONE_GROUP:
             if len(cell["groups"]) != 1 or cell["groups"][0]["rings"] != cell["rings"]:
-                raise SizingError(f"cell {cell['name']}: a pair cell holds one group, with the cell's own rings")
+                raise SizingError(f"cell {cell['name']}: a primitive cell holds one group, with the cell's own rings")
     return cells
 
 

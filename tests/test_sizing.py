@@ -74,6 +74,74 @@ def test_bad_entry_fails(change, message):
         sizing.check(edited(change))
 
 
+# ------------------------------------------------ mirrors and triode pairs --
+
+def test_project_arrays_load():
+    cells = sizing.load()
+    widths = {g["name"]: [device["w"] for device in g["devices"]] for cell in cells.values() for g in cell["groups"]}
+    assert widths["mirror_n"] == [2.0, 4.0, 4.0]
+    assert widths["binary_p"] == [10.0, 2.0, 2.0, 4.0, 8.0, 16.0]
+    assert widths["triode"] == pytest.approx([0.6, 0.6])
+
+
+def devices(data, name):
+    return group(data, name)["devices"]
+
+
+def triode_as_pmos(data):
+    cell = next(entry for entry in data["cell"] if entry["name"] == "triode_pair_test")
+    cell.update(ports=cell["ports"] + ["VDD"], rings=["ntap", "ptap"])
+    group(data, "triode").update(type="pmos", rings=["ntap", "ptap"])
+    for device in devices(data, "triode"):
+        device.update(b="VDD")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: group(d, "mirror_n").update(devices=devices(d, "mirror_n")[:1]),  "at least two devices, not 1"),
+    (lambda d: group(d, "mirror_n").update(devices=devices(d, "mirror_n")[1:]),  "exactly one diode device .* not 0"),
+    (lambda d: devices(d, "mirror_n")[1].update(d="G"),                          "exactly one diode device .* not 2"),
+    (lambda d: devices(d, "binary_p")[1].update(d="G"),                          "at most one diode device"),
+    (lambda d: devices(d, "mirror_n")[2].update(name="M1"),                      "two devices are named M1"),
+    (lambda d: devices(d, "mirror_n")[2].update(g="D2"),                         "share one gate net"),
+    (lambda d: devices(d, "mirror_n")[2].update(s="D2"),                         "one source net"),
+    (lambda d: [device.update(g="VSS") for device in devices(d, "binary_n")],     "off the source and the rails"),
+    (lambda d: [device.update(s="VSS") for device in devices(d, "mirror_p")],     "must be the body VDD"),
+    (lambda d: devices(d, "mirror_n")[1].update(d="VSS"),                        "drain VSS must be"),
+    (lambda d: devices(d, "mirror_n")[2].update(d="D1"),                         "drain D1 must be"),
+    (lambda d: devices(d, "binary_n")[1].update(d="S"),                          "drain S must be"),
+    (lambda d: devices(d, "binary_p")[4].update(fingers=8),                      "1, 1, 2, 4 .* not \\[1, 1, 2, 8, 8\\]"),
+    (lambda d: devices(d, "binary_n")[1].update(fingers=2),                      "not \\[1, 2, 2\\]"),
+    (lambda d: devices(d, "binary_n")[2].update(fingers=1),                      "not \\[1, 1, 1\\]"),
+    (lambda d: group(d, "binary_n").update(devices=devices(d, "binary_n")[1:]),  "not \\[1, 2\\]"),
+    (lambda d: group(d, "binary_p").update(devices=devices(d, "binary_p")[:2]),  "not \\[1\\]"),
+    (lambda d: group(d, "mirror_p").update(finger_w=0.58),                       "drawn as two halves"),
+    (lambda d: group(d, "binary_n").update(finger_w=0.58),                       "drawn as two halves"),
+    (lambda d: group(d, "binary_n").update(finger_w=0.61),                       "drawn as two halves"),
+    (lambda d: group(d, "triode").update(devices=devices(d, "triode") * 2),      "exactly two devices, not 4"),
+    (lambda d: group(d, "test_n").update(devices=devices(d, "test_n") + devices(d, "test_n")[:1]), "exactly two devices, not 3"),
+    (triode_as_pmos,                                                             "a triode pair is nmos"),
+    (lambda d: devices(d, "triode")[1].update(fingers=4),                        "same fingers"),
+    (lambda d: devices(d, "triode")[0].update(fingers=4),                        "same fingers"),
+    (lambda d: [device.update(fingers=1) for device in devices(d, "triode")],     "odd finger count"),
+    (lambda d: devices(d, "triode")[1].update(g="REF"),                          "share one gate"),
+    (lambda d: devices(d, "triode")[1].update(d="OUTP"),                         "cannot be split"),
+    (lambda d: [device.update(s="VSS") for device in devices(d, "triode")],       "only the body"),
+])
+def test_bad_array_fails(change, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check(edited(change))
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: group(d, "mirror_p").update(finger_w=0.6),
+    lambda d: group(d, "binary_n").update(finger_w=0.62),
+    lambda d: group(d, "mirror_n").update(finger_w=0.3),
+    lambda d: group(d, "binary_n").update(devices=devices(d, "binary_n")[:2]),
+])
+def test_array_at_its_limits_loads(change):
+    sizing.check(edited(change))
+
+
 # ----------------------------------------------------------------- pattern --
 
 @pytest.mark.parametrize("first, second", [(2, 2), (2, 4), (4, 2), (4, 4), (1, 2), (3, 2), (6, 2)])
@@ -100,6 +168,14 @@ def test_loop_schematic_devices():
     assert "XM1 A A Y VSS sg13_hv_nmos w=20u l=1u ng=1" in text
     assert "XM6 ZB B X VDD sg13_hv_pmos w=50u l=1u ng=1" in text
     assert " m=" not in text
+
+
+def test_mirror_schematic_devices():
+    text = netlist.render(sizing.load()["mirror_n_test"])
+    assert text.startswith("* mirror_n_test   interdigitated current mirror test instance")
+    assert ".subckt mirror_n_test D1 D2 G VSS" in text
+    assert "XMD G G VSS VSS sg13_hv_nmos w=2u l=1u ng=1" in text
+    assert "XM2 D2 G VSS VSS sg13_hv_nmos w=4u l=1u ng=1" in text
 
 
 def test_writer_fails_on_garbled_file(tmp_path, capsys):

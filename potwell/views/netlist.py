@@ -13,9 +13,12 @@ from potwell import sizing
 TEMPLATES = pathlib.Path(__file__).with_name("templates")
 
 ABOUT = {
-    "guard_ring": "guard ring test instance around one device",
-    "cc_pair":    "common-centroid pair test instance",
-    "cccii_loop": "conveyor translinear loop, M1 M2 M5 M6",
+    "guard_ring":    "guard ring test instance around one device",
+    "cc_pair":       "common-centroid pair test instance",
+    "mirror":        "interdigitated current mirror test instance",
+    "triode_pair":   "matched triode-resistor pair test instance",
+    "binary_mirror": "binary-weighted mirror array test instance",
+    "cccii_loop":    "conveyor translinear loop, M1 M2 M5 M6",
 }
 
 

@@ -1,0 +1,203 @@
+# ---------------------------------------------------------------------------
+# ring_cases.py   drawn cells for the guard-ring check
+# ---------------------------------------------------------------------------
+
+# Taps and devices are drawn in cells named as the kit's PCells (ptap1,
+# ntap1, nmosHV, pmosHV, with $N suffixes for variants), so the check takes
+# their shapes as shapes of the cell that places them. A ring is built as
+# the generator builds it: two full-height sides, two flat taps between
+# them, and a joint of bare diffusion (and pSD for ptap) at each corner.
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ":   (1, 0),
+    "GatPoly": (5, 0),
+    "Cont":    (6, 0),
+    "Metal1":  (8, 0),
+    "pSD":     (14, 0),
+    "NWell":   (31, 0),
+}
+
+WIDTH    = 0.8    # ring width
+JOINT    = 0.4    # gap between a side and a flat tap
+WELL_ENC = 0.5    # NWell beyond the ntap ring
+CONT     = 0.16
+PITCH    = 0.36   # contact to contact
+
+
+# ----------------------------------------------------------------- drawing --
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    index = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(index).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def kit_cell(layout, base):
+    """A new cell named as a kit PCell variant: base, base$1, base$2 ..."""
+    name, count = base, 0
+    while layout.has_cell(name):
+        count += 1
+        name = f"{base}${count}"
+    return layout.create_cell(name)
+
+
+def place(parent, child, x, y):
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+
+
+def tap(layout, kind, w, h, contacts=True):
+    """A kit-like tap of w by h: diffusion, implant for ptap, a contact row, Metal1."""
+    cell = kit_cell(layout, {"ptap": "ptap1", "ntap": "ntap1"}[kind])
+    box(cell, "Activ", 0, 0, w, h)
+    if kind == "ptap":
+        box(cell, "pSD", -0.03, -0.03, w + 0.03, h + 0.03)
+    box(cell, "Metal1", 0.05, 0.05, w - 0.05, h - 0.05)
+    if contacts:
+        along = max(w, h)
+        count = max(1, int((along - 0.3) // PITCH))
+        for index in range(count):
+            offset = 0.15 + index * PITCH
+            x, y = ((offset, (h - CONT) / 2) if w >= h else ((w - CONT) / 2, offset))
+            box(cell, "Cont", x, y, x + CONT, y + CONT)
+    return cell
+
+
+def ring(cell, kind, x0, y0, x1, y1, width=WIDTH, gap=False, contacts=True):
+    """A tap ring around the inner box; gap leaves the lower left joint open.
+
+    An ntap ring gets its NWell, WELL_ENC beyond the ring, in the same cell.
+    Returns the outer box.
+    """
+    layout = cell.layout()
+    side = tap(layout, kind, width, (y1 - y0) + 2 * width, contacts)
+    flat = tap(layout, kind, (x1 - x0) - 2 * JOINT, width, contacts)
+    place(cell, side, x0 - width, y0 - width)
+    place(cell, side, x1, y0 - width)
+    place(cell, flat, x0 + JOINT, y0 - width)
+    place(cell, flat, x0 + JOINT, y1)
+    joints = [(x0, y0 - width), (x1 - JOINT, y0 - width), (x0, y1), (x1 - JOINT, y1)]
+    for index, (x, y) in enumerate(joints):
+        if gap and index == 0:
+            continue
+        box(cell, "Activ", x, y, x + JOINT, y + width)
+        if kind == "ptap":
+            box(cell, "pSD", x, y - 0.03, x + JOINT, y + width + 0.03)
+        box(cell, "Metal1", x - 0.1, y + 0.05, x + JOINT + 0.1, y + width - 0.05)
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    if kind == "ntap":
+        outer = (outer[0] - WELL_ENC, outer[1] - WELL_ENC, outer[2] + WELL_ENC, outer[3] + WELL_ENC)
+        box(cell, "NWell", *outer)
+    return outer
+
+
+def device(cell, kind, x, y, w=2.0, l=1.0):
+    """A kit-like single-gate device with its channel's lower left at (x, y).
+
+    A pmos carries its pSD and its own NWell, as the kit's pmosHV does.
+    Returns the device's extent, NWell included.
+    """
+    layout = cell.layout()
+    child = kit_cell(layout, {"nmos": "nmosHV", "pmos": "pmosHV"}[kind])
+    sd = 0.5
+    box(child, "Activ", -sd, 0, l + sd, w)
+    box(child, "GatPoly", 0, -0.2, l, w + 0.2)
+    for left in (-sd + 0.07, l + 0.07):
+        box(child, "Cont", left, w / 2 - CONT / 2, left + CONT, w / 2 + CONT / 2)
+        box(child, "Metal1", left - 0.05, 0.1, left + CONT + 0.05, w - 0.1)
+    extent = (-sd, -0.2, l + sd, w + 0.2)
+    if kind == "pmos":
+        box(child, "pSD", -sd - 0.1, -0.1, l + sd + 0.1, w + 0.1)
+        extent = (-sd - 0.4, -0.4, l + sd + 0.4, w + 0.4)
+        box(child, "NWell", *extent)
+    place(cell, child, x, y)
+    return (extent[0] + x, extent[1] + y, extent[2] + x, extent[3] + y)
+
+
+def around(extent, margin=1.0):
+    return (extent[0] - margin, extent[1] - margin, extent[2] + margin, extent[3] + margin)
+
+
+# ------------------------------------------------------------------- cases --
+
+def write(layout, path):
+    layout.write(str(path))
+    return path
+
+
+def single(path, name, kind="nmos", kinds=("ptap",), **ring_options):
+    """One device in the top cell, inside the given rings of the top cell."""
+    layout = new_layout()
+    top = layout.create_cell(name)
+    inner = around(device(top, kind, 0.0, 0.0))
+    if "ntap" in kinds:
+        inner = around(ring(top, "ntap", *inner, **ring_options))
+    if "ptap" in kinds:
+        ring(top, "ptap", *inner, **ring_options)
+    return write(layout, path)
+
+
+def nested(path, name, outer=True, inner_ring=True, sub="inner"):
+    """A project sub-cell with a device (and its own ptap ring), placed in the top cell."""
+    layout = new_layout()
+    top = layout.create_cell(name)
+    child = layout.create_cell(sub)
+    extent = around(device(child, "nmos", 0.0, 0.0))
+    if inner_ring:
+        extent = ring(child, "ptap", *extent)
+    place(top, child, 3.0, 4.0)
+    moved = (extent[0] + 3.0, extent[1] + 4.0, extent[2] + 3.0, extent[3] + 4.0)
+    if outer:
+        ring(top, "ptap", *around(moved))
+    return write(layout, path)
+
+
+def ring_in_subcell(path, name):
+    """A device in the top cell, its only ptap ring drawn in a project sub-cell."""
+    layout = new_layout()
+    top = layout.create_cell(name)
+    inner = around(device(top, "nmos", 0.0, 0.0))
+    holder = layout.create_cell("ring_holder")
+    ring(holder, "ptap", *inner)
+    place(top, holder, 0.0, 0.0)
+    return write(layout, path)
+
+
+def beside(path, name, order=("in", "out")):
+    """Two devices, one ringed and one 20 um to the right outside the ring, drawn in the given order."""
+    layout = new_layout()
+    top = layout.create_cell(name)
+    inner = None
+    for which in order:
+        if which == "in":
+            inner = around(device(top, "nmos", 0.0, 0.0))
+        else:
+            device(top, "nmos", 20.0, 0.0)
+    ring(top, "ptap", *inner)
+    return write(layout, path)
+
+
+def ptap_over_well(path, name):
+    """A ptap ring whose right side runs through an NWell, which breaks it as a ptap."""
+    layout = new_layout()
+    top = layout.create_cell(name)
+    inner = around(device(top, "nmos", 0.0, 0.0))
+    outer = ring(top, "ptap", *inner)
+    box(top, "NWell", outer[2] - WIDTH - 0.2, outer[1] + 1.0, outer[2] + 3.0, outer[3] - 1.0)
+    return write(layout, path)
+
+
+def bare_well(path, name):
+    """An nmos in its ptap ring and, beside it, an NWell with no device and no ring."""
+    layout = new_layout()
+    top = layout.create_cell(name)
+    inner = around(device(top, "nmos", 0.0, 0.0))
+    outer = ring(top, "ptap", *inner)
+    box(top, "NWell", outer[2] + 2.0, 0.0, outer[2] + 6.0, 2.0)
+    return write(layout, path)

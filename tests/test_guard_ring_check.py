@@ -1,0 +1,211 @@
+# ---------------------------------------------------------------------------
+# test_guard_ring_check.py   own guard rings of listed cells
+# ---------------------------------------------------------------------------
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from cases import ring_cases as cases
+from potwell.checks import guard_ring, rules
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+SIZING = """\
+[[cell]]
+name      = "case"
+generator = "guard_ring"
+ports     = ["D", "G", "S", "VSS"]
+rings     = ["ptap"]
+device    = { name = "M0", type = "nmos", w = 2.0, l = 1.0, d = "D", g = "G", s = "S", b = "VSS" }
+"""
+
+
+def run(tmp_path, draw, rings=("ptap",), groups=(), **options):
+    """Draw a case as cell 'case' and check it; returns {where: (problems, summary)}."""
+    draw(tmp_path / "case.gds", "case", **options)
+    spec = {"rings": list(rings), "groups": [{"name": name, "rings": list(kinds)} for name, kinds in groups]}
+    return {where: (problems, summary) for where, problems, summary in guard_ring.check_listed(tmp_path, "case", spec)}
+
+
+def sizing_file(tmp_path, text=SIZING):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return str(path)
+
+
+# -------------------------------------------------------------- good rings --
+
+def test_nmos_in_its_ptap_ring_passes(tmp_path):
+    assert run(tmp_path, cases.single) == {"case": ([], "ptap ring around 1 gate")}
+
+
+def test_pmos_in_its_ntap_and_ptap_rings_passes(tmp_path):
+    result = run(tmp_path, cases.single, rings=("ntap", "ptap"), kind="pmos", kinds=("ntap", "ptap"))
+    assert result == {"case": ([], "ptap ring around 1 gate, ntap ring in 1 n-well")}
+
+
+def test_nested_rings_pass(tmp_path):
+    result = run(tmp_path, cases.nested, groups=[("inner", ("ptap",))])
+    assert result == {"case": ([], "ptap ring around 1 gate"), "case/inner": ([], "ptap ring around 1 gate")}
+
+
+# ----------------------------------------------------------- nested cells --
+
+def test_outer_ring_missing_fails_though_the_inner_ring_stands(tmp_path):
+    result = run(tmp_path, cases.nested, outer=False)
+    assert result["case"][0] == ["no closed ptap ring of its own"]
+    assert result["case/inner"][0] == []
+
+
+@pytest.mark.parametrize("groups", [(), [("inner", ("ptap",))]], ids=["undeclared", "declared"])
+def test_inner_ring_missing_fails_though_the_outer_ring_stands(tmp_path, groups):
+    result = run(tmp_path, cases.nested, groups=groups, inner_ring=False)
+    assert result["case"][0] == []
+    assert result["case/inner"][0] == ["no closed ptap ring of its own"]
+
+
+def test_ring_drawn_in_a_sub_cell_does_not_count(tmp_path):
+    result = run(tmp_path, cases.ring_in_subcell)
+    assert result["case"][0] == ["no closed ptap ring of its own"]
+    assert result["case/ring_holder"] == ([], "ptap ring around no gate")
+
+
+def test_group_ring_drawn_but_not_declared_fails(tmp_path):
+    result = run(tmp_path, cases.nested, groups=[("inner", ())])
+    assert result["case/inner"][0] == ["draws a ptap ring that is not declared"]
+
+
+# --------------------------------------------------------- broken rings --
+
+def test_ring_with_a_gap_fails(tmp_path):
+    assert run(tmp_path, cases.single, gap=True)["case"][0] == ["no closed ptap ring of its own"]
+
+
+def test_ntap_ring_with_a_gap_fails(tmp_path):
+    problems = run(tmp_path, cases.single, rings=("ntap", "ptap"), kind="pmos", kinds=("ntap", "ptap"), gap=True)["case"][0]
+    assert "no closed ptap ring of its own" in problems
+    assert any("has no closed ntap ring of its own" in problem for problem in problems)
+
+
+def test_ring_without_contacts_fails(tmp_path):
+    problems = run(tmp_path, cases.single, contacts=False)["case"][0]
+    assert problems == ["its own ptap ring carries no contact under Metal1"]
+
+
+def test_ptap_ring_through_an_n_well_fails(tmp_path):
+    problems = run(tmp_path, cases.ptap_over_well)["case"][0]
+    assert "no closed ptap ring of its own" in problems
+
+
+@pytest.mark.parametrize("order", [("in", "out"), ("out", "in")])
+def test_gate_outside_the_ring_fails_in_either_order(tmp_path, order):
+    problems = run(tmp_path, cases.beside, order=order)["case"][0]
+    assert problems == ["1 of 2 gates lie outside its own ptap ring"]
+
+
+# ----------------------------------------------------------------- n-wells --
+
+def test_n_well_without_ntap_ring_fails(tmp_path):
+    # pmos NWell from (-0.9, -0.4) to (1.9, 2.4): centre (0.5, 1.0)
+    problems = run(tmp_path, cases.single, rings=("ntap", "ptap"), kind="pmos", kinds=("ptap",))["case"][0]
+    assert problems == ["the n-well at (0.500, 1.000) has no closed ntap ring of its own"]
+
+
+def test_bare_n_well_beside_the_ring_fails(tmp_path):
+    # ptap ring's right edge at 2.5 + 0.8 = 3.3, well from 5.3 to 9.3 and 0 to 2
+    problems = run(tmp_path, cases.bare_well)["case"][0]
+    assert problems == ["the n-well at (7.300, 1.000) has no closed ntap ring of its own"]
+
+
+def test_declared_ntap_ring_absent_fails(tmp_path):
+    problems = run(tmp_path, cases.single, rings=("ntap", "ptap"))["case"][0]
+    assert problems == ["declares an ntap ring but draws no n-well of its own"]
+
+
+def test_drawn_ntap_ring_not_declared_fails(tmp_path):
+    problems = run(tmp_path, cases.single, rings=("ptap",), kind="pmos", kinds=("ntap", "ptap"))["case"][0]
+    assert problems == ["draws an ntap ring that is not declared"]
+
+
+# ---------------------------------------------------------- broken inputs --
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(guard_ring.RingError, match="no layout"):
+        guard_ring.check_listed(tmp_path, "case", {"rings": ["ptap"]})
+
+
+def test_garbled_layout_fails(tmp_path):
+    (tmp_path / "case.gds").write_bytes(b"\x00\x06\x00\x02garbled, not a stream file" * 4)
+    with pytest.raises(guard_ring.RingError, match="cannot read"):
+        guard_ring.check_listed(tmp_path, "case", {"rings": ["ptap"]})
+
+
+def test_missing_top_cell_fails(tmp_path):
+    cases.single(tmp_path / "case.gds", "other")
+    with pytest.raises(guard_ring.RingError, match="holds no cell case"):
+        guard_ring.check_listed(tmp_path, "case", {"rings": ["ptap"]})
+
+
+# --------------------------------------------------------------------- cli --
+
+def test_cli_passes_a_good_cell(tmp_path, capsys):
+    cases.single(tmp_path / "case.gds", "case")
+    assert guard_ring.main(["--gds", str(tmp_path), "--sizing", sizing_file(tmp_path)]) == 0
+    assert capsys.readouterr().out == "case: pass, ptap ring around 1 gate\n"
+
+
+@pytest.mark.parametrize("draw, text", [
+    (None,                                   "guard ring: case: no layout"),
+    (lambda path: path.write_bytes(b"junk"), "guard ring: case: cannot read"),
+    (lambda path: cases.single(path, "x"),   "guard ring: case: "),
+])
+def test_cli_fails_on_a_broken_input(tmp_path, capsys, draw, text):
+    if draw:
+        draw(tmp_path / "case.gds")
+    assert guard_ring.main(["--gds", str(tmp_path), "--sizing", sizing_file(tmp_path)]) == 1
+    assert text in capsys.readouterr().out
+
+
+def test_cli_fails_on_a_garbled_sizing_file(tmp_path, capsys):
+    cases.single(tmp_path / "case.gds", "case")
+    assert guard_ring.main(["--gds", str(tmp_path), "--sizing", sizing_file(tmp_path, "[[cell]\n")]) == 1
+    assert "guard ring: the sizing file" in capsys.readouterr().out
+
+
+def test_cli_fails_on_an_unknown_cell(tmp_path, capsys):
+    assert guard_ring.main(["--gds", str(tmp_path), "--sizing", sizing_file(tmp_path), "--cells", "nokit"]) == 1
+    assert "guard ring: nokit: not a cell of the sizing file" in capsys.readouterr().out
+
+
+def test_module_exits_1_on_a_missing_outer_ring(tmp_path):
+    cases.nested(tmp_path / "case.gds", "case", outer=False)
+    done = subprocess.run([sys.executable, "-m", "potwell.checks.guard_ring", "--gds", str(tmp_path),
+                           "--sizing", sizing_file(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "guard ring: case: no closed ptap ring of its own\n" in done.stdout
+    assert "case/inner: pass, ptap ring around 1 gate\n" in done.stdout
+
+
+# -------------------------------------------------------------- real cells --
+
+def test_every_real_cell_passes_both_checks(tmp_path, capsys):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        pytest.fail("klayout is not on the PATH, so the real cells cannot be built")
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not kit.is_dir():
+        pytest.fail(f"no kit klayout folder at {kit}: set PDK_ROOT")
+    out = tmp_path / "gds"
+    done = subprocess.run([klayout, "-zz", "-r", "potwell/layout.py", "-rd", f"out={out}"], cwd=ROOT,
+                          env={**os.environ, "KLAYOUT_PATH": str(kit)}, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    ring_code = guard_ring.main(["--gds", str(out)])
+    rule_code = rules.main(["--gds", str(out)])
+    printed = capsys.readouterr().out
+    assert (ring_code, rule_code) == (0, 0), printed

@@ -44,7 +44,8 @@ The table lists the folders.
 | folder | contents |
 |---|---|
 | `potwell/sizing.toml` | device sizes, matched groups with their terminal nets, and each cell's own guard rings |
-| `potwell/primitives` | one generator per primitive (`cc_pair.py`, `guard_ring.py`) |
+| `potwell/primitives` | one generator per primitive (`cc_pair.py`, `mirror.py`, `triode_pair.py`, `binary_mirror.py`, `guard_ring.py`) |
+| `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
 | `potwell/blocks` | block generators (`cccii_loop.py`) |
 | `potwell/views` | the netlist writer and its templates |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps and the benches' runners |
