@@ -40,7 +40,7 @@ cells: netlists
 # ------------------------------------------------------------------- tests --
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # -------------------------------------------------------------- own checks --
 

@@ -1,6 +1,6 @@
-=============================================
+==============================================
 Conveyor loop: first measurement on extraction
-=============================================
+==============================================
 
 1. Bench
 ========
@@ -21,7 +21,10 @@ port's impedance at 1 Hz.
 
 The table gives the figures of the run of ``make loop-bench`` on the extracted
 netlist of the commit that added this report, beside the toy run of the CCIA
-architecture, Section 4.3 (Rx = 12.3 kΩ at tt, IX within 6% of ISS).
+architecture, Section 4.3 (Rx = 12.3 kΩ at tt, IX within 6% of ISS). That
+loop held the toy run's devices (M1 and M2 10/1 µm, M5 and M6 20/1 µm). The
+loop has since been sized by the hand analysis, and Potwell CCIA loop hand
+analysis, Section 5, gives the figures of the loop now drawn at every corner.
 
 .. list-table::
    :header-rows: 1

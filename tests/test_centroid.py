@@ -309,7 +309,7 @@ def test_wrong_type_is_not_assigned(tmp_path):
 
 def test_missing_gds_fails(tmp_path):
     summary, failures = centroid.check_cell(tmp_path / "absent.gds", cases.pair())
-    assert failures == [f"centroid: pair: no GDS at {tmp_path / 'absent.gds'}"]
+    assert failures == [f"centroid: pair: no layout {tmp_path / 'absent.gds'}"]
 
 
 @pytest.mark.parametrize("content", [b"not a stream", b""])
@@ -331,7 +331,7 @@ def test_truncated_gds_fails(tmp_path):
 def test_missing_cell_fails(tmp_path):
     path = cases.write(tmp_path / "pair.gds", "other", [line("DABBAD")])
     summary, failures = centroid.check_cell(path, cases.pair())
-    assert failures == [f"centroid: pair: no cell pair in {path}"]
+    assert failures == [f"centroid: pair: {path} holds no cell pair"]
 
 
 def test_nets_absent_from_labels_fail(tmp_path):
@@ -379,7 +379,7 @@ def test_garbled_group_fails(tmp_path, change, message):
 def test_cli_missing_gds_folder_fails(tmp_path, capsys):
     code = centroid.main(["--gds", str(tmp_path / "none"), "--cells", "cc_pair_n_test"])
     out = capsys.readouterr().out
-    assert code == 1 and "centroid: cc_pair_n_test: no GDS at" in out
+    assert code == 1 and "centroid: cc_pair_n_test: no layout" in out
 
 
 def test_cli_garbled_gds_fails(tmp_path, capsys):

@@ -37,6 +37,8 @@ import sys
 import klayout.db as db
 
 from potwell import sizing
+from potwell.checks import gds
+from potwell.primitives.kit import LAYERS
 
 TOLERANCE   = 0.010   # um, centroids and dummy distances
 REACH       = 1.5     # dummy step as a multiple of the group's pitch
@@ -44,29 +46,9 @@ PITCH_ALONE = 4.0     # pitch of a group of lone gates, in gate lengths
 RAILS       = ("VSS", "VDD")
 TERMINALS   = ("d", "g", "s", "b")
 
-LAYERS = {
-    "activ":   (1, 0),
-    "poly":    (5, 0),
-    "cont":    (6, 0),
-    "psd":     (14, 0),
-    "nwell":   (31, 0),
-    "metal1":  (8, 0),
-    "via1":    (19, 0),
-    "metal2":  (10, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
-    "via3":    (49, 0),
-    "metal4":  (50, 0),
-    "via4":    (66, 0),
-    "metal5":  (67, 0),
-    "topvia1": (125, 0),
-    "top1":    (126, 0),
-    "topvia2": (133, 0),
-    "top2":    (134, 0),
-}
-STACK  = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
-          "via4", "metal5", "topvia1", "top1", "topvia2", "top2"]
-LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+STACK  = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+          "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+LABELS = {metal: LAYERS[f"{metal}.text"] for metal in ("Metal1", "Metal2", "Metal3")}
 CLASSES = {"NMOS": "nmos", "PMOS": "pmos"}
 SOURCE, GATE, DRAIN, BODY = range(4)   # terminal order of the MOS4 class
 
@@ -116,16 +98,7 @@ def _moments(region):
 
 
 def _read(path, name):
-    if not path.is_file():
-        raise CentroidError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
-    if not layout.has_cell(name):
-        raise CentroidError(f"no cell {name} in {path}")
-    return layout, layout.cell(name)
+    return gds.read(path, name, CentroidError)
 
 
 def extract(path, name):
@@ -146,7 +119,7 @@ def extract(path, name):
         return db.Texts(shapes)
 
     # derived layers
-    activ, poly, psd, nwell, cont = (region(key) for key in ("activ", "poly", "psd", "nwell", "cont"))
+    activ, poly, psd, nwell, cont = (region(key) for key in ("Activ", "GatPoly", "pSD", "NWell", "Cont"))
     chip   = db.Region(top.bbox().enlarged(1000))
     pwell  = chip - nwell
     nactiv = activ - psd
@@ -174,7 +147,7 @@ def extract(path, name):
     for layer in named.values():
         l2n.connect(layer)
     pairs = [(pwell, ptap), (nwell, ntap), (ptap, cont), (ntap, cont), (poly, cont),
-             (nsd, cont), (psd_fet, cont), (cont, metals["metal1"])]
+             (nsd, cont), (psd_fet, cont), (cont, metals["Metal1"])]
     pairs += [(metals[lower], metals[upper]) for lower, upper in zip(STACK, STACK[1:])]
     for lower, upper in pairs:
         l2n.connect(lower, upper)

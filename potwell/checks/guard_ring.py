@@ -28,17 +28,11 @@ import sys
 import klayout.db as db
 
 from potwell import sizing
+from potwell.checks import gds
+from potwell.primitives.kit import LAYERS
 
 KIT_CELL = re.compile(r"(nmosHV|pmosHV|ptap1|ntap1|via_stack)(\$\d+)?")
 
-LAYERS = {
-    "activ":  (1, 0),
-    "poly":   (5, 0),
-    "cont":   (6, 0),
-    "metal1": (8, 0),
-    "psd":    (14, 0),
-    "nwell":  (31, 0),
-}
 
 
 class RingError(Exception):
@@ -49,20 +43,7 @@ class RingError(Exception):
 
 def read(path, name):
     """The layout in path and its top cell called name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RingError(f"no layout {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise RingError(f"{path} holds no cell {name}")
-    if not cell.is_top():
-        raise RingError(f"{name} is not the top cell of {path}")
-    return layout, cell
+    return gds.read(path, name, RingError)
 
 
 def is_kit(cell):
@@ -160,13 +141,13 @@ def plural(count, word):
 def check_cell(layout, cell, declared):
     """Problems and a summary for one project cell; declared is None when undeclared."""
     shapes = Shapes(layout, cell)
-    gates = (shapes.whole("poly") & shapes.whole("activ")).merged()
-    contacts, metal1 = shapes.own("cont"), shapes.own("metal1")
-    activ, psd = shapes.own("activ"), shapes.own("psd")
+    gates = (shapes.whole("GatPoly") & shapes.whole("Activ")).merged()
+    contacts, metal1 = shapes.own("Cont"), shapes.own("Metal1")
+    activ, psd = shapes.own("Activ"), shapes.own("pSD")
     problems, summary = [], []
 
     # ptap ring
-    loops = rings((activ & psd) - shapes.whole("nwell"), contacts, metal1)
+    loops = rings((activ & psd) - shapes.whole("NWell"), contacts, metal1)
     needs = "ptap" in declared if declared is not None else not gates.is_empty()
     if needs:
         if not loops:
@@ -184,7 +165,7 @@ def check_cell(layout, cell, declared):
         summary.append("ptap ring around no gate")
 
     # ntap ring in each own n-well
-    wells = list(shapes.own("nwell").each())
+    wells = list(shapes.own("NWell").each())
     ringed = 0
     for well in wells:
         where = place(layout, well.bbox())

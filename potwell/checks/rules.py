@@ -23,21 +23,11 @@ import sys
 
 import klayout.db as db
 
-from potwell import sizing
+from potwell.primitives.kit import LAYERS
 
-LAYERS = {
-    "Activ":     (1, 0),
-    "Cont":      (6, 0),
-    "nSD.block": (7, 21),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "pSD":       (14, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal2": (134, 0),
-}
+from potwell import sizing
+from potwell.checks import gds
+
 
 LU_B      = 20.0   # um, N+ to the nearest substrate tie
 DISC      = 720    # sides of the disc; its inscribed error is r * 1e-5
@@ -67,20 +57,7 @@ class RuleError(Exception):
 
 def read(path, name):
     """The layout in path and its top cell called name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RuleError(f"no layout {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise RuleError(f"{path} holds no cell {name}")
-    if not cell.is_top():
-        raise RuleError(f"{name} is not the top cell of {path}")
-    return layout, cell
+    return gds.read(path, name, RuleError)
 
 
 def flat(layout, cell, key):

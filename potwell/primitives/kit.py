@@ -25,6 +25,15 @@ LAYERS = {
     "Metal3.text": (30, 25),
     "NWell":       (31, 0),
     "ThickGateOx": (44, 0),
+    "nSD.block":   (7, 21),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "TopVia2":     (133, 0),
+    "TopMetal2":   (134, 0),
 }
 
 UM = 1000  # database units per micrometre

@@ -12,20 +12,9 @@ import pathlib
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "Metal1":      (8, 0),
-    "Metal2":      (10, 0),
-    "Metal3":      (30, 0),
-    "pSD":         (14, 0),
-    "Via1":        (19, 0),
-    "Via2":        (29, 0),
-    "NWell":       (31, 0),
-    "ThickGateOx": (44, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+from potwell.primitives.kit import LAYERS
+
+TEXT = {metal: LAYERS[f"{metal}.text"] for metal in ("Metal1", "Metal2", "Metal3")}
 
 SD    = 0.34   # diffusion beside the gate
 GAP   = 0.60   # active to active between fingers

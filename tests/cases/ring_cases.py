@@ -10,14 +10,8 @@
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ":   (1, 0),
-    "GatPoly": (5, 0),
-    "Cont":    (6, 0),
-    "Metal1":  (8, 0),
-    "pSD":     (14, 0),
-    "NWell":   (31, 0),
-}
+from potwell.primitives.kit import LAYERS
+
 
 WIDTH    = 0.8    # ring width
 JOINT    = 0.4    # gap between a side and a flat tap

@@ -9,18 +9,8 @@
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ":     (1, 0),
-    "Cont":      (6, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "pSD":       (14, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal2": (134, 0),
-}
+from potwell.primitives.kit import LAYERS
+
 
 TIE   = (0.0, 0.0, 2.0, 2.0)
 FAR   = 100.0   # x of the metal cases
