@@ -172,7 +172,7 @@ parts are pending and stand in signoff/pending. The table below lists them.
    * - S2
      - CMRR runs with mismatch at tt only. Without mismatch the CMRR is solver residue, so the other six corners pass trivially, although the ISS sink is nearest to triode at ss_cold.
      - The study of Potwell CCIA architecture, Section 8.3, runs the cmrr bench with the 40 mismatch seeds at each of the other six corners, and every sample must reach 50 dB.
-     - Pending (study).
+     - Pending (study). The hand analysis sizes the ISS sink to keep 0.142 V above its VDSsat at ss_cold on the extracted loop (Potwell CCIA loop hand analysis, Section 5), which does not replace the study.
    * - S3
      - The startup bench names no code. At code 0 ISS is 0.2 µA and start-up can take longer than 100 µs, while a run at code 8 passes.
      - The startup bench runs at codes 0, 8 and 15 with a fixed non-zero differential input (a zero output has no 1% band). It takes the final value from the operating point at that code and prints the longest of the three times as t_settle_us.
