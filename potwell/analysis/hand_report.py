@@ -34,16 +34,10 @@ class ReportError(RuntimeError):
 
 def loop_ratios(cells):
     """W/L of M1, M2, M5 and M6 from the sizing file's cccii_loop cell."""
-    if "cccii_loop" not in cells:
-        raise ReportError("the sizing file has no cccii_loop cell")
-    ratios = {}
-    for group in cells["cccii_loop"]["groups"]:
-        for entry in group["devices"]:
-            ratios[entry["name"]] = entry["w"] / group["l"]
-    missing = [name for name in ("M1", "M2", "M5", "M6") if name not in ratios]
-    if missing:
-        raise ReportError(f"the cccii_loop cell has no {', '.join(missing)}")
-    return ratios
+    try:
+        return loop_sizing.loop_ratios(cells)
+    except loop_sizing.LoopSizingError as problem:
+        raise ReportError(str(problem)) from None
 
 
 def hand(table, corner, ratios, bias, iss=ISS):

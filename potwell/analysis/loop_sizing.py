@@ -81,6 +81,20 @@ def spec_rows(path=LIMITS):
 
 # -------------------------------------------------------------- loop sizes --
 
+def loop_ratios(cells, names=("M1", "M2", "M5", "M6")):
+    """W/L of the named loop devices from the sizing file's cccii_loop cell."""
+    if "cccii_loop" not in cells:
+        raise LoopSizingError("the sizing file has no cccii_loop cell")
+    ratios = {}
+    for group in cells["cccii_loop"]["groups"]:
+        for entry in group["devices"]:
+            ratios[entry["name"]] = entry["w"] / group["l"]
+    missing = [name for name in names if name not in ratios]
+    if missing:
+        raise LoopSizingError(f"the cccii_loop cell has no {', '.join(missing)}")
+    return {name: ratios[name] for name in names}
+
+
 def ra_corner(table, corner):
     """RA of the plan's triode device at VC = VDD, in ohm."""
     return equations.ra_sizing(table, corner, RA_W / RA_L, VDD, VREF)

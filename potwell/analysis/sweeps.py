@@ -11,7 +11,7 @@ import sys
 import numpy
 
 from potwell import sizing
-from potwell.analysis import devices, equations, loop_bench
+from potwell.analysis import devices, equations, loop_bench, loop_sizing
 
 ROOT     = loop_bench.ROOT
 NETLIST  = ROOT / "cells" / "cccii_loop.spice"
@@ -46,16 +46,11 @@ class SweepError(RuntimeError):
 
 def loop_sizes(cells):
     """W/L of M2 and M6 from the sizing file's cccii_loop cell."""
-    if "cccii_loop" not in cells:
-        raise SweepError("the sizing file has no cccii_loop cell")
-    sizes = {}
-    for group in cells["cccii_loop"]["groups"]:
-        for entry in group["devices"]:
-            sizes[entry["name"]] = entry["w"] / group["l"]
-    missing = [name for name in ("M2", "M6") if name not in sizes]
-    if missing:
-        raise SweepError(f"the cccii_loop cell has no {', '.join(missing)}")
-    return sizes["M2"], sizes["M6"]
+    try:
+        ratios = loop_sizing.loop_ratios(cells, ("M2", "M6"))
+    except loop_sizing.LoopSizingError as problem:
+        raise SweepError(str(problem)) from None
+    return ratios["M2"], ratios["M6"]
 
 
 # ------------------------------------------------------------------- decks --
