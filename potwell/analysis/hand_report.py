@@ -177,11 +177,10 @@ def report(corners, hands, schematic, extracted, ra, sizes, bias):
         "| corner | hand RA (kΩ) | simulated RA (kΩ) | hand gain (dB) | simulated gain (dB) |",
         "|---|---|---|---|---|",
     ]
+    gains = {corner: 20 * math.log10(ra[corner] / extracted[corner]["rx_kohm"]) for corner in corners}
     for corner in corners:
         h = hands[corner]
-        gain = 20 * math.log10(ra[corner] / extracted[corner]["rx_kohm"])
-        text.append(f"| {corner} | {h['ra_kohm']:.1f} | {ra[corner]:.1f} | {h['gain_db']:.2f} | {gain:.2f} |")
-    gains = {corner: 20 * math.log10(ra[corner] / extracted[corner]["rx_kohm"]) for corner in corners}
+        text.append(f"| {corner} | {h['ra_kohm']:.1f} | {ra[corner]:.1f} | {h['gain_db']:.2f} | {gains[corner]:.2f} |")
     low, high = min(gains, key=gains.get), max(gains, key=gains.get)
     text += [
         "",

@@ -100,11 +100,12 @@ def ra_corner(table, corner):
     return equations.ra_sizing(table, corner, RA_W / RA_L, VDD, VREF)
 
 
-def gains(table, corners, w_over_l2, iss=ISS):
-    """Gain RA/Rx in dB at each corner, with (W/L)6 at equal inversion."""
-    scale = pmos_scale(table)
+def gains(table, corners, w_over_l2, w_over_l6=None, iss=ISS):
+    """Gain RA/Rx in dB at each corner; (W/L)6 defaults to equal inversion with M2."""
+    if w_over_l6 is None:
+        w_over_l6 = pmos_scale(table) * w_over_l2
     return {corner: 20 * math.log10(ra_corner(table, corner)
-                                    / equations.rx_sizing(table, corner, iss, w_over_l2, scale * w_over_l2))
+                                    / equations.rx_sizing(table, corner, iss, w_over_l2, w_over_l6))
             for corner in corners}
 
 
@@ -138,7 +139,7 @@ def pmos_scale(table):
 def solve_w_over_l(table, corners, centre, iss=ISS):
     """(W/L)2 that puts the middle of the gain's corner spread at centre dB."""
     def miss(w_over_l):
-        return midpoint(gains(table, corners, w_over_l, iss).values()) - centre
+        return midpoint(gains(table, corners, w_over_l, iss=iss).values()) - centre
 
     low, high = 1e-2, 1e4
     if miss(high) < 0:
@@ -227,9 +228,7 @@ def derive(table, spec, corners):
         p_w_over_l = p_fingers * LOOP_FINGER_W / LOOP_L
         source = bias_device(table, corners, "pmos", "source", n_w_over_l, p_w_over_l)
         sink   = bias_device(table, corners, "nmos", "sink", n_w_over_l, p_w_over_l)
-        spread = {corner: 20 * math.log10(ra_corner(table, corner)
-                                          / equations.rx_sizing(table, corner, ISS, n_w_over_l, p_w_over_l))
-                  for corner in corners}
+        spread = gains(table, corners, n_w_over_l, p_w_over_l)
     except (ValueError, KeyError, devices.DeviceTableError) as problem:
         raise LoopSizingError(f"the loop cannot be sized: {problem}") from None
     return {
