@@ -8,10 +8,13 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export PDK = ihp-sg13g2
 
+# supplies of the studies outside the binding 3.3 V
+STUDY_VDD = 3.0 3.6
+
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
 .PHONY: all gds netlists cells test checks check-centroid check-rings check-rules signoff loop-bench \
-        fit loop-sizing sweeps analysis clean
+        fit loop-sizing sweeps analysis loop-extraction clean
 
 all: gds netlists
 
@@ -62,10 +65,26 @@ check-rules: gds
 signoff: gds netlists
 	signoff run signoff/ccia.toml
 
-# The loop's first measurement, on its extracted netlist.
+# The extracted loop at every corner, and at ss_cold across the supply range
 loop-bench: gds
 	signoff extract signoff/ccia.toml cccii_loop
-	$(PYTHON) -m potwell.analysis.loop_bench --netlist build/extracted/cccii_loop.spice --out build/loop_bench
+	$(PYTHON) -m potwell.analysis.loop_bench --netlist build/extracted/cccii_loop.spice --out build/loop_bench/corners
+	for vdd in $(STUDY_VDD); do \
+	    $(PYTHON) -m potwell.analysis.loop_bench --netlist build/extracted/cccii_loop.spice \
+	        --corners ss_cold --vdd $$vdd --out build/loop_bench/ss_cold_$$vdd || exit 1; \
+	done
+
+# The extracted loop with C only beside R and C; the C-only copy of the
+# configuration differs in its parasitics line alone
+loop-extraction: gds
+	mkdir -p build/extraction
+	sed '/^parasitics/d' signoff/ccia.toml > build/extraction/ccia_c.toml
+	signoff extract build/extraction/ccia_c.toml cccii_loop
+	cp build/extracted/cccii_loop.spice build/extraction/cccii_loop_c.spice
+	signoff extract signoff/ccia.toml cccii_loop
+	cp build/extracted/cccii_loop.spice build/extraction/cccii_loop_rc.spice
+	$(PYTHON) -m potwell.analysis.loop_bench --netlist build/extraction/cccii_loop_c.spice --out build/extraction/c
+	$(PYTHON) -m potwell.analysis.loop_bench --netlist build/extraction/cccii_loop_rc.spice --out build/extraction/rc
 
 # ----------------------------------------------------------- hand analysis --
 

@@ -16,8 +16,6 @@ cccii_loop X resistance and X current, corner {{ corner }}
 .param vref = {{ vref }}
 .param iss  = {{ iss }}
 .param dvx  = {{ dvx }}
-.param vzt  = {{ vzt }}
-.param vzb  = {{ vzb }}
 
 .csparam iss  = {iss}
 .csparam vref = {vref}
@@ -33,11 +31,12 @@ VX    x    0    dc {vref} ac 1
 ISRC  vdd  a    dc {iss}
 ISNK  b    0    dc {iss}
 
-* X drains returned to supplies at the Z mirror diode levels, through ammeters
-VZT   zts  zt   dc 0
-VTOP  zts  0    dc {vzt}
-VZB   zb   zbs  dc 0
-VBOT  zbs  0    dc {vzb}
+* X drains into diodes of the Z mirror input size, through ammeters, so that
+* M2 and M6 see the drain levels that the Z mirrors give them
+VZT   ztd  zt   dc 0
+XDZT  ztd  ztd  vdd  vdd  {{ top.model }} w={{ top.w }}u l={{ top.l }}u ng={{ top.fingers }}
+VZB   zb   zbd  dc 0
+XDZB  zbd  zbd  0    0    {{ bottom.model }} w={{ bottom.w }}u l={{ bottom.l }}u ng={{ bottom.fingers }}
 
 XDUT  vdd 0 y x a b zt zb cccii_loop
 
@@ -54,12 +53,16 @@ let ix_ratio  = i(vzt) / iss
 let ix_net_na = -i(vx) * 1e9
 let va        = v(a)
 let vb        = v(b)
+let zt_level  = v(zt)
+let zb_level  = v(zb)
 
 print ix_ua
 print ix_ratio
 print ix_net_na
 print va
 print vb
+print zt_level
+print zb_level
 
 * X resistance from a symmetric step, taken as the secant of two points
 let vlow  = vref - dvx

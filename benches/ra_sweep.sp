@@ -12,16 +12,17 @@ triode hv nmos resistance against gate voltage, corner {{ corner }}
 * -------------------------------------------------------------- conditions --
 
 .param vref = {{ vref }}
-.param vds  = {{ vds }}
+.param dvd  = {{ dvd }}
 .param vc   = {{ points[0] }}
 
-.csparam vds = {vds}
+.csparam vref = {vref}
+.csparam dvd  = {dvd}
 
 * --------------------------------------------------------------- testbench --
 
-* source at REF, body at VSS, drain a small step above the source
+* source at REF, body at VSS, drain stepped symmetrically about the source
 VS    s    0    dc {vref}
-VD    d    0    dc {vref + vds}
+VD    d    0    dc {vref}
 VG    g    0    dc {vc}
 
 XRA   d g s 0 sg13_hv_nmos w={{ w }}u l={{ l }}u ng=1
@@ -31,11 +32,17 @@ XRA   d g s 0 sg13_hv_nmos w={{ w }}u l={{ l }}u ng=1
 .control
 set num_threads=1
 set numdgt=7
+let vlow  = vref - dvd
+let vhigh = vref + dvd
+let vstep = 2 * dvd
+
+* RA at VDS = 0 from the secant of two points either side of the source
 {% for vc in points %}
 * point {{ loop.index0 }}, VC = {{ vc }} V
 alter vg dc = {{ vc }}
-op
-let ra_kohm_{{ loop.index0 }} = vds / (-i(vd)) / 1e3
+dc vd $&vlow $&vhigh $&vstep
+let id = -i(vd)
+let ra_kohm_{{ loop.index0 }} = (v(d)[1] - v(d)[0]) / (id[1] - id[0]) / 1e3
 print ra_kohm_{{ loop.index0 }}
 {% endfor %}
 .endc

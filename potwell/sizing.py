@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
-import tomllib
+
+from potwell import tables
 
 SIZING = pathlib.Path(__file__).with_name("sizing.toml")
 
@@ -254,32 +255,22 @@ def check(data):
 
 
 def load(path=SIZING):
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"cannot read the sizing file {path}: {error.strerror}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"the sizing file {path} is garbled: {error}") from None
-    return check(data)
+    return check(tables.read(path, "the sizing file", SizingError))
 
 
 # ---------------------------------------------------------------- conveyor --
 
-BIAS = {"iss_source": "pmos", "iss_sink": "nmos"}
+BIAS     = {"iss_source": "pmos", "iss_sink": "nmos"}
+Z_MIRROR = {"top": "pmos", "bottom": "nmos"}
 
 
-def check_conveyor(data):
-    """The [conveyor] table: ISS at mid code and the ISS source and sink sizes."""
-    if not isinstance(data, dict):
-        raise SizingError("the sizing file is not a table")
-    table = _need(data, "conveyor", dict, "the sizing file")
-    result = {"iss_ua": _need(table, "iss_ua", float, "conveyor")}
-    for key, kind in BIAS.items():
-        entry = _need(table, key, dict, "conveyor")
-        where = f"conveyor {key}"
+def _lone_devices(data, name, kinds):
+    """A table of lone devices, each {type, fingers, finger_w, l} of a fixed type."""
+    table = _need(data, name, dict, "the sizing file")
+    result = {}
+    for key, kind in kinds.items():
+        entry = _need(table, key, dict, name)
+        where = f"{name} {key}"
         if entry.get("type") != kind:
             raise SizingError(f"{where}: type must be {kind}, not {entry.get('type')!r}")
         fingers = _need(entry, "fingers", int, where)
@@ -291,15 +282,27 @@ def check_conveyor(data):
             raise SizingError(f"{where}: l must be at least 0.45 um and finger_w at least 0.3 um for the hv devices")
         result[key] = {"type": kind, "model": TYPES[kind], "fingers": fingers,
                        "finger_w": finger_w, "l": length, "w": fingers * finger_w}
-    return result
+    return table, result
+
+
+def check_conveyor(data):
+    """The [conveyor] table: ISS at mid code and the ISS source and sink sizes."""
+    if not isinstance(data, dict):
+        raise SizingError("the sizing file is not a table")
+    table, result = _lone_devices(data, "conveyor", BIAS)
+    return {"iss_ua": _need(table, "iss_ua", float, "conveyor"), **result}
+
+
+def check_z_mirror(data):
+    """The [z_mirror] table: one device of the top (pmos) and bottom (nmos) Z mirrors."""
+    if not isinstance(data, dict):
+        raise SizingError("the sizing file is not a table")
+    return _lone_devices(data, "z_mirror", Z_MIRROR)[1]
 
 
 def conveyor(path=SIZING):
-    path = pathlib.Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"cannot read the sizing file {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"the sizing file {path} is garbled: {error}") from None
-    return check_conveyor(data)
+    return check_conveyor(tables.read(path, "the sizing file", SizingError))
+
+
+def z_mirror(path=SIZING):
+    return check_z_mirror(tables.read(path, "the sizing file", SizingError))

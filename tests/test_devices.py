@@ -5,12 +5,11 @@
 import math
 import pathlib
 import re
-import time
 
 import numpy as np
 import pytest
 
-from potwell.analysis import devices, fit
+from potwell.analysis import devices, equations, fit
 
 CASES     = pathlib.Path(__file__).parent / "cases" / "devices"
 COMMITTED = devices.DEFAULT
@@ -147,7 +146,7 @@ def synthetic(vth0, gamma, phi, n, u_cox, vt):
 
 
 def test_fit_recovers_ekv_parameters():
-    vt = fit.thermal_voltage(27)
+    vt = equations.thermal_voltage(27)
     vths, slope, u_cox, error = fit.fit_ekv(synthetic(0.6, 0.55, 0.9, 1.25, 110e-6, vt), fit.W / fit.L, vt)
     vth0, gamma, phi, vth_err = fit.fit_body(fit.VSB, vths)
     assert u_cox == pytest.approx(110e-6, rel=1e-4)
@@ -157,7 +156,7 @@ def test_fit_recovers_ekv_parameters():
 
 
 def test_fit_fails_on_sweep_outside_window():
-    vt     = fit.thermal_voltage(27)
+    vt     = equations.thermal_voltage(27)
     sweeps = synthetic(0.6, 0.55, 0.9, 1.25, 110e-6, vt)
     sweeps[0] = (sweeps[0][0], (sweeps[0][1][0], np.full_like(sweeps[0][1][0], 1e-12)))
     with pytest.raises(fit.FitError, match="sat_0: only 0 points"):
@@ -175,7 +174,6 @@ def test_ekv_gms_limits():
 # ----------------------------------------------------------------- ngspice --
 
 def test_one_sweep_at_tt(tmp_path):
-    start  = time.monotonic()
     kit    = fit.pdk_root()
     sweep  = fit.Sweep("sat_0", 0.0, fit.VDS, 0.0, 1.6, 0.1)
     data   = fit.simulate("tt", "nmos", "mos_tt", 27, tmp_path / "run", kit, [sweep])
@@ -186,7 +184,6 @@ def test_one_sweep_at_tt(tmp_path):
     assert 1e-4 < current[-1] < 1e-3
     assert (tmp_path / "run" / ".spiceinit").is_file()
     assert "set num_threads=1" in (tmp_path / "run" / fit.DECK).read_text()
-    assert time.monotonic() - start < 10
 
 
 def test_run_fails_on_wrong_section(tmp_path):

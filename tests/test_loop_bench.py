@@ -20,6 +20,8 @@ va = 2.6495412e+00
 vb = 3.5588633e-01
 rx_kohm = 1.0870945e+01
 rx_ac_kohm = 1.0876000e+01
+zt_level = 2.4161000e+00
+zb_level = 7.1200000e-01
 """
 
 # ------------------------------------------------------------------ parser --
@@ -98,3 +100,75 @@ def test_run_fails_when_ngspice_fails(tmp_path):
     netlist.write_text(".subckt other a b\n.ends other\n")
     with pytest.raises(loop_bench.BenchError, match="ngspice exited"):
         loop_bench.run(netlist, tmp_path / "out", ["tt"])
+
+
+# ----------------------------------------------------------------- toy run --
+
+def test_toy_run_figures_read():
+    toy = loop_bench.toy_run()
+    assert toy["iss"] == pytest.approx(1.8e-6)
+    assert toy["m1_m2"] == {"w": 10.0, "l": 1.0}
+    assert toy["second"] == {"corner": "ss_cold", "ix_ratio": {3.3: 0.89, 3.0: 0.81}}
+    assert loop_bench.ix_band(toy) == pytest.approx((1.69 / 1.8, 1.79 / 1.8))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("rx_tt_kohm  = 12.3", "rx_tt_kohm  = -12.3"), "no positive number rx_tt_kohm"),
+    (lambda text: text.replace("ix_min_ua   = 1.69", "ix_min_ua   = 1.80"), "ix_min_ua lies above ix_max_ua"),
+    (lambda text: text.replace('corner   = "ss_cold"', 'corner   = "nokit"'), "names no corner"),
+    (lambda text: text.replace("ix_ratio = [0.89, 0.81]", "ix_ratio = [0.89]"), "lists of one length"),
+    (lambda text: text.replace("[toy]", "[toy"), "garbled"),
+])
+def test_bad_toy_run_figures_fail(tmp_path, change, message):
+    path = tmp_path / "toy_run.toml"
+    path.write_text(change(loop_bench.TOY_RUN.read_text()))
+    with pytest.raises(loop_bench.BenchError, match=message):
+        loop_bench.toy_run(path)
+    with pytest.raises(loop_bench.BenchError, match="cannot read"):
+        loop_bench.toy_run(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.9389, True), (0.9387, False), (0.9944, True), (0.9946, False)])
+def test_toy_band_edges(ratio, inside):
+    toy = loop_bench.toy_run()
+    (line,) = loop_bench.compare({"tt": dict(loop_bench.parse(OUTPUT), ix_ratio=ratio)}, toy)
+    assert line["in_band"] is inside
+
+
+def test_bench_corners_carry_the_supply():
+    assert {corner["vdd"] for corner in loop_bench.CORNERS.values()} == {3.3}
+
+
+def test_unknown_corner_or_supply_fails(tmp_path, capsys):
+    with pytest.raises(loop_bench.BenchError, match="no corner nokit"):
+        loop_bench.run(SCHEMATIC, tmp_path, ["tt", "nokit"])
+    assert loop_bench.main(["--out", str(tmp_path), "--vdd", "6.5"]) == 1
+    assert "VDD = 6.5 V lies outside" in capsys.readouterr().err
+
+
+def test_toy_netlist_holds_the_toy_sizes(tmp_path):
+    text = loop_bench.toy_netlist(tmp_path).read_text()
+    assert "XM2 ZT A X VSS sg13_hv_nmos w=10u l=1u ng=1" in text
+    assert "XM6 ZB B X VDD sg13_hv_pmos w=20u l=1u ng=1" in text
+
+
+def test_render_loads_x_drains_with_z_diodes(tmp_path):
+    deck = loop_bench.render("tt", tmp_path / "loop.spice", tmp_path)
+    assert "XDZT  ztd  ztd  vdd  vdd  sg13_hv_pmos w=4u l=2u ng=1" in deck
+    assert "XDZB  zbd  zbd  0    0    sg13_hv_nmos w=4u l=2u ng=1" in deck
+    assert ".param vdd  = 3.3" in deck
+    assert ".param vdd  = 3" in loop_bench.render("ss_cold", tmp_path / "loop.spice", tmp_path, vdd=3.0)
+
+
+# -------------------------------------------------------- second simulation --
+
+@pytest.mark.parametrize("vdd", [3.3, 3.0])
+def test_ix_ratio_at_ss_cold_against_the_second_simulation(tmp_path, vdd):
+    # the second simulation gives IX/ISS with 4/2 um Z diodes at the toy-size nmos pair, which the
+    # loop now holds; 0.02 catches a drain held at a fixed level, which reads up to 10% high
+    toy     = loop_bench.toy_run()
+    figures = loop_bench.run(SCHEMATIC, tmp_path, ["ss_cold"], vdd=vdd)["ss_cold"]
+    assert figures["ix_ratio"] == pytest.approx(toy["second"]["ix_ratio"][vdd], abs=0.02)
+
+    # the top Z diode sits 0.975 V below VDD at ss_cold
+    assert vdd - figures["zt_level"] == pytest.approx(0.975, abs=0.01)

@@ -167,7 +167,7 @@ def test_derive_fails_on_a_table_without_the_corner():
 
 def test_sizing_file_holds_the_derived_sizes(capsys):
     assert loop_sizing.main([]) == 0
-    assert "M1, M2: 4 x 5/1 um" in capsys.readouterr().out
+    assert "M1, M2: 2 x 5/1 um" in capsys.readouterr().out
 
 
 def test_write_and_stale_round_trip(tmp_path):
@@ -175,7 +175,7 @@ def test_write_and_stale_round_trip(tmp_path):
     sizes = loop_sizing.derive(table, loop_sizing.spec_rows(), devices.corners())
     path  = tmp_path / "sizing.toml"
     text  = sizing.SIZING.read_text()
-    path.write_text(text.replace('{ name = "M1", fingers = 4', '{ name = "M1", fingers = 6'))
+    path.write_text(text.replace('{ name = "M1", fingers = 2, d = "A"', '{ name = "M1", fingers = 6, d = "A"'))
     assert loop_sizing.stale(sizes, path)
     loop_sizing.write(sizes, path)
     assert not loop_sizing.stale(sizes, path)
@@ -194,7 +194,7 @@ def test_sizing_file_with_no_or_two_generated_parts_fails(tmp_path, markers):
 
 def test_cli_fails_on_stale_sizing_file(tmp_path, capsys):
     path = tmp_path / "sizing.toml"
-    path.write_text(sizing.SIZING.read_text().replace("fingers = 10", "fingers = 8"))
+    path.write_text(sizing.SIZING.read_text().replace('{ name = "M5", fingers = 8', '{ name = "M5", fingers = 10'))
     assert loop_sizing.main(["--sizing", str(path)]) == 1
     assert "does not hold these sizes" in capsys.readouterr().err
 
@@ -256,7 +256,7 @@ def test_bench_corners_are_the_specification_corners():
 
 def test_loop_ratios_need_every_loop_device():
     cells = sizing.load()
-    assert hand_report.loop_ratios(cells) == {"M1": 20.0, "M2": 20.0, "M5": 50.0, "M6": 50.0}
+    assert hand_report.loop_ratios(cells) == {"M1": 10.0, "M2": 10.0, "M5": 40.0, "M6": 40.0}
     cells["cccii_loop"]["groups"] = cells["cccii_loop"]["groups"][:1]
     with pytest.raises(hand_report.ReportError, match="no M5, M6"):
         hand_report.loop_ratios(cells)
@@ -296,9 +296,10 @@ def test_report_names_the_worst_corners_in_either_order(order):
     extracted = {"tt":   figures(hands["tt"]["rx_kohm"] / 1.05, 1.01, 2.60, 0.40),
                  "slow": figures(hands["slow"]["rx_kohm"] / 1.20, 0.97, 2.70, 0.30)}
     ra   = {"tt": 100.0, "slow": 150.0}
+    toy_rows = {corner: {**extracted[corner], "ix_ua": 1.7} for corner in corners}
     text = hand_report.report(corners, hands, extracted, extracted, ra,
                               {"M1": {"w": 20.0, "l": 1.0, "fingers": 4}, "M5": {"w": 50.0, "l": 1.0, "fingers": 10}},
-                              bias)
+                              bias, loop_bench.toy_run(), toy_rows)
     assert "departs most from the extracted loop at slow (+20.0%)" in text
     assert "departs most from 1 at slow (0.970)" in text
     assert f"({low_corner(extracted, ra)})" in text.split("spreads from ")[1].split(" to ")[0]
@@ -318,5 +319,5 @@ def test_report_on_the_schematic_at_tt(tmp_path):
     assert abs(hands["tt"]["rx_kohm"] / sim["tt"]["rx_kohm"] - 1) < 0.30
     assert abs(sim["tt"]["ix_ratio"] - 1) < 0.06
     assert sim == ext
-    assert ra["tt"] == pytest.approx(115.9, rel=0.05)
+    assert ra["tt"] == pytest.approx(110.0, rel=0.02)
     assert "| tt |" in text

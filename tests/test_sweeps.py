@@ -159,7 +159,7 @@ def test_sweep_points():
 
 
 def test_loop_sizes_from_the_sizing_file():
-    assert sweeps.loop_sizes(sizing.load()) == (20.0, 50.0)
+    assert sweeps.loop_sizes(sizing.load()) == (10.0, 40.0)
     cells = sizing.load()
     cells["cccii_loop"]["groups"] = cells["cccii_loop"]["groups"][:1]
     with pytest.raises(sweeps.SweepError, match="no M6"):
@@ -221,7 +221,7 @@ def test_sweeps_at_tt_with_placeholder_table(tmp_path):
     start = time.monotonic()
     rx, ra, failures, sizes = sweeps.sweep(sweeps.NETLIST, tmp_path, TABLE)
     print(f"both sweeps in {time.monotonic() - start:.1f} s")
-    assert sizes == (20.0, 50.0)
+    assert sizes == (10.0, 40.0)
     assert len(rx) == 12 and len(ra) == 11
     assert (tmp_path / "rx" / "point_00" / "tt" / ".spiceinit").is_file()
     assert (tmp_path / "ra" / "tt" / ".spiceinit").is_file()
@@ -242,3 +242,21 @@ def test_sweeps_at_tt_pass_the_30_percent_check(tmp_path):
     rx, ra, failures, _ = sweeps.sweep(sweeps.NETLIST, tmp_path, devices.load())
     print(f"both sweeps in {time.monotonic() - start:.1f} s")
     assert failures == []
+
+
+# ---------------------------------------------------------- RA at VDS = 0 --
+
+@pytest.mark.parametrize("corner, expected", [("tt", 110e3), ("ss_hot", 151e3), ("ff_cold", 75e3)])
+def test_ra_at_zero_vds_against_the_second_simulation(tmp_path, corner, expected):
+    # the kit notes give 0.6/5 um at VG = 3.3 V and VDS = 0; the 50 mV secant reads 5% high, beyond 2%
+    kit     = loop_bench.pdk_root()
+    figures = loop_bench.simulate(sweeps.render_ra(corner, kit, (3.3,)), tmp_path, kit, corner,
+                                  names=sweeps.ra_names((3.3,)), deck=sweeps.RA_DECK.name)
+    assert sweeps.ra_values(figures, (3.3,))[0] == pytest.approx(expected, rel=0.02)
+
+
+def test_ra_deck_steps_the_drain_both_ways(tmp_path):
+    deck = sweeps.render_ra("tt", tmp_path, (3.3,))
+    assert ".param dvd  = 0.005" in deck
+    assert "let vlow  = vref - dvd" in deck and "let vhigh = vref + dvd" in deck
+    assert "VD    d    0    dc {vref}" in deck

@@ -4,7 +4,8 @@
 
 import math
 import pathlib
-import tomllib
+
+from potwell import tables
 
 ROOT    = pathlib.Path(__file__).resolve().parents[2]
 DEFAULT = pathlib.Path(__file__).with_name("devices.toml")
@@ -21,6 +22,8 @@ REFERENCE = {
     "id_max":     (1e-13, 1e-3),
     "gms_id_min": (1e-13, 1e-3),
     "gms_id_max": (1e-13, 1e-3),
+    "w_triode":   (0.1, 100.0),
+    "l_triode":   (0.1, 100.0),
     "vds_triode": (0.0, 0.5),
     "vgs_low":    (0.0, 3.3),
     "vgs_high":   (0.0, 3.3),
@@ -50,6 +53,9 @@ TRIODE = {
 
 KEYS = {"nmos": {**FIGURES, **TRIODE}, "pmos": FIGURES}
 
+# supply of a corner, V
+SUPPLY = (1.0, 5.0)
+
 
 class DeviceTableError(ValueError):
     """The device table or the corner list is missing, garbled or out of range."""
@@ -58,15 +64,7 @@ class DeviceTableError(ValueError):
 # ----------------------------------------------------------------- helpers --
 
 def _read(path, what):
-    path = pathlib.Path(path)
-    try:
-        text = path.read_bytes()
-    except OSError as error:
-        raise DeviceTableError(f"cannot read {what} {path}: {error.strerror}") from None
-    try:
-        return tomllib.loads(text.decode("utf-8"))
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise DeviceTableError(f"{what} {path} is garbled: {error}") from None
+    return tables.read(path, what, DeviceTableError)
 
 
 def _number(entry, key, low, high, where):
@@ -93,7 +91,7 @@ def _table(entry, keys, where):
 # ----------------------------------------------------------------- corners --
 
 def corners(path=LIMITS):
-    """Corner name to process and temperature, from the specification."""
+    """Corner name to process, temperature and supply, from the specification."""
     data = _read(path, "specification")
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
@@ -109,7 +107,8 @@ def corners(path=LIMITS):
         if name in result:
             raise DeviceTableError(f"{where}: corner {name} repeats")
         temp = _number(entry, "temp", *FIGURES["temp"], f"specification corner {name}")
-        result[name] = {"process": process, "temp": temp}
+        vdd  = _number(entry, "vdd", *SUPPLY, f"specification corner {name}")
+        result[name] = {"process": process, "temp": temp, "vdd": vdd}
     return result
 
 

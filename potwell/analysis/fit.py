@@ -6,11 +6,8 @@ import argparse
 import concurrent.futures
 import dataclasses
 import math
-import os
 import pathlib
-import re
 import shutil
-import subprocess
 import sys
 import time
 
@@ -18,14 +15,9 @@ import jinja2
 import numpy as np
 from scipy import optimize
 
-from potwell.analysis import devices
+from potwell.analysis import devices, equations, loop_sizing, ngspice
 
-KIT     = "ihp-sg13g2"
-MODELS  = "libs.tech/ngspice/models/cornerMOShv.lib"
-INIT    = "libs.tech/ngspice/.spiceinit"
 DECK    = "fit.sp"
-LOG     = "ngspice.log"
-TIMEOUT = 120   # seconds for one ngspice run
 JOBS    = 4
 
 # ------------------------------------------------------------- conditions --
@@ -51,8 +43,13 @@ GMS_VGS_START = 0.4
 GMS_ID_MIN    = 0.1e-6
 GMS_ID_MAX    = 20e-6
 
-# triode pair: source at VREF, body at VSS, VC from 2.8 V to 3.3 V
-VDS_TRIODE  = 0.05
+# triode pair at rest: one device of the active resistor's size with its
+# source at VREF and body at VSS, VC from 2.8 V to 3.3 V, and the drain
+# stepped either side of the source for the resistance at VDS = 0; a narrow
+# device sits well above the 10/1 um fit's RA, so it is fitted at its own size
+TRIODE_W    = loop_sizing.RA_W
+TRIODE_L    = loop_sizing.RA_L
+VDS_TRIODE  = 0.005
 VGS_LOW     = 1.15
 VGS_HIGH    = 1.65
 TRIODE_STEP = 0.01
@@ -63,10 +60,6 @@ BODY   = {"nmos": 0.0, "pmos": VDD}
 HEADER = ["v-sweep", "id"]
 
 MIN_POINTS = 20
-BOLTZMANN  = 1.380649e-23
-CHARGE     = 1.602176634e-19
-
-ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
 class FitError(RuntimeError):
@@ -110,15 +103,20 @@ def gms_sweeps():
     return sweeps
 
 
-def triode_sweep():
-    return Sweep("triode", VSB_REF, VDS_TRIODE, VGS_LOW, VGS_HIGH, TRIODE_STEP)
+def triode_sweeps():
+    return [Sweep(name, VSB_REF, vds, VGS_LOW, VGS_HIGH, TRIODE_STEP)
+            for name, vds in (("triode_low", -VDS_TRIODE), ("triode_high", VDS_TRIODE))]
 
 
 def sweeps_for(device):
-    sweeps = saturation_sweeps() + gms_sweeps()
-    if device == "nmos":
-        sweeps.append(triode_sweep())
-    return sweeps
+    return saturation_sweeps() + gms_sweeps()
+
+
+def triode_current(data):
+    """VGS and the drain current per VDS_TRIODE at VDS = 0, from the two triode sweeps."""
+    vgs, low  = data["triode_low"]
+    _, high   = data["triode_high"]
+    return vgs, (high - low) / 2
 
 
 # -------------------------------------------------------------------- deck --
@@ -163,7 +161,7 @@ def _volt(value):
     return f"{value:.6g}"
 
 
-def render(corner, device, section, temp, kit, sweeps):
+def render(corner, device, section, temp, kit, sweeps, w=W, l=L):
     sign  = SIGN[device]
     lines = []
     for sweep in sweeps:
@@ -182,12 +180,12 @@ def render(corner, device, section, temp, kit, sweeps):
         model   = MODEL[device],
         corner  = corner,
         deck    = DECK,
-        models  = kit / MODELS,
+        models  = kit / ngspice.MODELS,
         section = section,
         temp    = f"{temp:g}",
         body    = _volt(BODY[device]),
-        w       = f"{W:g}",
-        l       = f"{L:g}",
+        w       = f"{w:g}",
+        l       = f"{l:g}",
         sweeps  = lines,
     )
 
@@ -227,45 +225,16 @@ def parse(text, sweep):
 # --------------------------------------------------------------------- run --
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FitError("PDK_ROOT is not set")
-    kit = pathlib.Path(root) / KIT
-    for part in (MODELS, INIT):
-        if not (kit / part).is_file():
-            raise FitError(f"kit file {kit / part} not found")
-    return kit
+    return ngspice.pdk_root(FitError)
 
 
-def simulate(corner, device, section, temp, folder, kit, sweeps):
+def simulate(corner, device, section, temp, folder, kit, sweeps, w=W, l=L):
     """Runs one deck in a fresh folder and returns {sweep name: (vgs, id)}."""
     where  = f"{corner} {device}"
     folder = pathlib.Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / DECK).write_text(render(corner, device, section, temp, kit, sweeps))
-    shutil.copyfile(kit / INIT, folder / ".spiceinit")
-
-    # ngspice reads .spiceinit from its working folder
-    environment = dict(os.environ, PDK=KIT)
-    try:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise FitError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise FitError(f"{where}: ngspice ran longer than {TIMEOUT} s") from None
-    log = folder / LOG
-    log.write_text(result.stdout + result.stderr)
-
-    if result.returncode != 0:
-        raise FitError(f"{where}: ngspice exited with {result.returncode}, see {log}")
-
-    # a failed alter or analysis leaves ngspice running and its exit code at 0
-    for line in (result.stdout + result.stderr).splitlines():
-        if ERROR_LINE.match(line):
-            raise FitError(f"{where}: ngspice reported {line.strip()!r}, see {log}")
+    ngspice.run(render(corner, device, section, temp, kit, sweeps, w, l), folder, DECK, kit, where,
+                FitError, fresh=True)
+    log = folder / ngspice.LOG
 
     data = {}
     for sweep in sweeps:
@@ -280,10 +249,6 @@ def simulate(corner, device, section, temp, folder, kit, sweeps):
 
 
 # ---------------------------------------------------------------- equations --
-
-def thermal_voltage(temp):
-    return BOLTZMANN * (temp + 273.15) / CHARGE
-
 
 def ekv_current(vgs, vth, n, u_cox, ratio, vt):
     specific = 2 * n * u_cox * ratio * vt ** 2
@@ -427,7 +392,7 @@ def fit_triode(vgs, current, vth_ref, u_cox, ratio, what="triode fit"):
 def fit_device(data, device, temp):
     """The table entry of one device at one corner from its sweeps."""
     ratio = W / L
-    vt    = thermal_voltage(temp)
+    vt    = equations.thermal_voltage(temp)
 
     saturation = [(sweep.name, data[sweep.name]) for sweep in saturation_sweeps()]
     vths, slope, u_cox, id_err = fit_ekv(saturation, ratio, vt)
@@ -449,16 +414,19 @@ def fit_device(data, device, temp):
     }
 
     if device == "nmos":
-        vgs, current = data["triode"]
+        vgs, current = triode_current(data)
         vth_ref = float(body_vth(VSB_REF, vth0, gamma, phi))
-        entry.update(fit_triode(vgs, current, vth_ref, u_cox, ratio))
+        entry.update(fit_triode(vgs, current, vth_ref, u_cox, TRIODE_W / TRIODE_L))
     return {key: entry[key] for key in devices.KEYS[device]}
 
 
 def run_one(corner, device, conditions, work, kit):
-    section = f"mos_{conditions['process']}"
+    section = ngspice.section(conditions["process"])
     folder  = pathlib.Path(work) / corner / device
     data    = simulate(corner, device, section, conditions["temp"], folder, kit, sweeps_for(device))
+    if device == "nmos":
+        data.update(simulate(corner, device, section, conditions["temp"], folder.with_name("triode"), kit,
+                             triode_sweeps(), TRIODE_W, TRIODE_L))
     try:
         return fit_device(data, device, conditions["temp"])
     except FitError as error:
@@ -518,7 +486,9 @@ REFERENCE = [
     ("id_max",     ID_MAX,     ".0e", "A"),
     ("gms_id_min", GMS_ID_MIN, ".0e", "A, gms check window at vsb_ref"),
     ("gms_id_max", GMS_ID_MAX, ".0e", "A"),
-    ("vds_triode", VDS_TRIODE, ".2f", "V, nmos triode sweep at vsb_ref"),
+    ("w_triode",   TRIODE_W,   ".1f", "um, nmos triode device"),
+    ("l_triode",   TRIODE_L,   ".1f", "um"),
+    ("vds_triode", VDS_TRIODE, ".3f", "V, drain step either side of VDS = 0 at vsb_ref"),
     ("vgs_low",    VGS_LOW,    ".2f", "V, VC = 2.8 V at VREF = 1.65 V"),
     ("vgs_high",   VGS_HIGH,   ".2f", "V, VC = 3.3 V"),
 ]
@@ -557,11 +527,12 @@ def render_table(results):
         "#   Vth = vth0 + gamma (sqrt(phi + VSB) - sqrt(phi))",
         "# One u_cox serves every VSB. n0 is n at VSB = 0 and n_ref is n at vsb_ref.",
         "",
-        "# The nmos triode form RA = 1/(u_cox_triode (W/L)(VGS - vth_triode)), at",
-        "# VDS = vds_triode with the source at vsb_ref, takes a u_cox and a Vth of its",
-        f"# own. With u_cox and Vth(vsb_ref) it is off by {100 * low:.0f}% to {100 * high:.0f}% over the",
-        "# corners (ra_err_sat), and with Vth(vsb_ref) and the best u_cox by up to",
-        f"# {100 * worst:.0f}% (ra_err_vth).",
+        "# The nmos triode form RA = 1/(u_cox_triode (W/L)(VGS - vth_triode)) is",
+        "# fitted on one w_triode/l_triode device at VDS = 0 (the drain stepped by",
+        "# +-vds_triode) with the source at vsb_ref, and takes a u_cox and a Vth of",
+        "# its own. With u_cox and Vth(vsb_ref) it is off",
+        f"# by {100 * low:.0f}% to {100 * high:.0f}% over the corners (ra_err_sat), and with Vth(vsb_ref)",
+        f"# and the best u_cox by up to {100 * worst:.0f}% (ra_err_vth).",
         "",
         "# Units are A/V^2 (u_cox, u_cox_triode), V (vth0, phi, vth_triode, vth_err),",
         "# V^0.5 (gamma) and C (temp). The residuals are worst figures:",

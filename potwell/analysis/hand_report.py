@@ -15,15 +15,7 @@ ROOT      = loop_bench.ROOT
 SCHEMATIC = ROOT / "cells" / "cccii_loop.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "cccii_loop.spice"
 ISS       = loop_bench.ISS
-VDD       = loop_bench.VDD
-
-# extracted loop at the toy-run sizes (M1, M2 10/1 um, M5, M6 20/1 um), from
-# the conveyor loop's first loop-bench run, before the loop was re-sized
-TOY_EXTRACTED = {
-    "tt":      {"rx_kohm": 11.47, "ix_ratio": 1.001},
-    "ss_cold": {"rx_kohm": 10.05, "ix_ratio": 0.978},
-    "ff_hot":  {"rx_kohm": 12.78, "ix_ratio": 1.018},
-}
+VDD       = loop_sizing.VDD
 
 
 class ReportError(RuntimeError):
@@ -62,7 +54,7 @@ def hand(table, corner, ratios, bias, iss=ISS):
 # -------------------------------------------------------------- simulation --
 
 def ra_at_vdd(corners, out, jobs=loop_bench.JOBS):
-    """Simulated RA in kOhm of the plan's triode device at VC = VDD."""
+    """Simulated RA in kOhm at VDS = 0 of the active resistor's device at VC = VDD."""
     kit = loop_bench.pdk_root()
 
     def run(corner):
@@ -99,7 +91,7 @@ def _diff(value, reference):
     return None if value is None or reference is None else 100 * (value - reference) / reference
 
 
-def report(corners, hands, schematic, extracted, ra, sizes, bias):
+def report(corners, hands, schematic, extracted, ra, sizes, bias, toy, toy_rows):
     n, p = sizes["M1"], sizes["M5"]
     text = [
         "# Conveyor loop hand analysis",
@@ -170,35 +162,51 @@ def report(corners, hands, schematic, extracted, ra, sizes, bias):
         "",
         "## 4. Gain with ideal bias",
         "",
-        f"RA is one {sweeps.RA_W:g}/{sweeps.RA_L:g} µm triode device at VC = VDD with its source at REF "
-        "(benches/ra_sweep.sp). The gain RA/Rx uses the extracted Rx. It is the gain of the plan's active "
-        "resistor with ideal bias, and moves once the active resistor is sized.",
+        f"RA is one {sweeps.RA_W:g}/{sweeps.RA_L:g} µm triode device at VC = VDD with its source at REF, "
+        "taken at VDS = 0 (benches/ra_sweep.sp). The gain RA/Rx uses the extracted Rx. It is the gain of "
+        "the active resistor's device with ideal bias.",
         "",
-        "| corner | hand RA (kΩ) | simulated RA (kΩ) | hand gain (dB) | simulated gain (dB) |",
-        "|---|---|---|---|---|",
+        "| corner | hand RA (kΩ) | simulated RA (kΩ) | hand error (%) | hand gain (dB) | simulated gain (dB) |",
+        "|---|---|---|---|---|---|",
     ]
     gains = {corner: 20 * math.log10(ra[corner] / extracted[corner]["rx_kohm"]) for corner in corners}
     for corner in corners:
         h = hands[corner]
-        text.append(f"| {corner} | {h['ra_kohm']:.1f} | {ra[corner]:.1f} | {h['gain_db']:.2f} | {gains[corner]:.2f} |")
+        text.append(f"| {corner} | {h['ra_kohm']:.1f} | {ra[corner]:.1f} | {_diff(h['ra_kohm'], ra[corner]):+.1f} | "
+                    f"{h['gain_db']:.2f} | {gains[corner]:.2f} |")
     low, high = min(gains, key=gains.get), max(gains, key=gains.get)
+    hand_gains = {corner: hands[corner]["gain_db"] for corner in corners}
+    offset = max(corners, key=lambda corner: abs(gains[corner] - hand_gains[corner]))
     text += [
         "",
-        f"The simulated gain spreads from {gains[low]:.2f} dB ({low}) to {gains[high]:.2f} dB ({high}).",
+        f"The simulated gain spreads from {gains[low]:.2f} dB ({low}) to {gains[high]:.2f} dB ({high}). The hand "
+        f"gain departs most from it at {offset} ({hand_gains[offset] - gains[offset]:+.2f} dB).",
         "",
-        "## 5. Extracted loop at the toy-run sizes",
+        "## 5. Loop at the toy run's sizes",
         "",
-        "Before it was re-sized, the loop held the toy run's devices (M1, M2 10/1 µm, M5, M6 20/1 µm). The "
-        "table gives that extracted loop's figures from the conveyor loop's loop bench beside the loop now "
-        "drawn.",
+        f"The same loop bench runs the cccii_loop schematic with the toy run's devices (M1 and M2 "
+        f"{toy['m1_m2']['w']:g}/{toy['m1_m2']['l']:g} µm, M5 and M6 {toy['m5_m6']['w']:g}/{toy['m5_m6']['l']:g} µm, "
+        f"Z mirror diodes {toy['z_mirror']['w']:g}/{toy['z_mirror']['l']:g} µm). The toy run gave "
+        f"Rx = {toy['rx_tt_kohm']:g} kΩ at tt and an X current of {toy['ix_min_ua']:g} µA to "
+        f"{toy['ix_max_ua']:g} µA over the seven corners. The table gives the toy-size loop beside the loop "
+        "now drawn.",
         "",
-        "| corner | toy-size Rx (kΩ) | Rx now (kΩ) | toy-size IX/ISS | IX/ISS now |",
-        "|---|---|---|---|---|",
+        "| corner | toy-size Rx (kΩ) | Rx now (kΩ) | toy-size IX (µA) | toy-size IX/ISS | IX/ISS now |",
+        "|---|---|---|---|---|---|",
     ]
-    for corner, toy in TOY_EXTRACTED.items():
-        if corner in extracted:
-            text.append(f"| {corner} | {toy['rx_kohm']:.2f} | {extracted[corner]['rx_kohm']:.2f} | "
-                        f"{toy['ix_ratio']:.3f} | {extracted[corner]['ix_ratio']:.3f} |")
+    for corner in corners:
+        row = toy_rows[corner]
+        text.append(f"| {corner} | {row['rx_kohm']:.2f} | {extracted[corner]['rx_kohm']:.2f} | "
+                    f"{row['ix_ua']:.3f} | {row['ix_ratio']:.3f} | {extracted[corner]['ix_ratio']:.3f} |")
+    outside = [corner for corner in corners
+               if not toy["ix_min_ua"] <= toy_rows[corner]["ix_ua"] <= toy["ix_max_ua"]]
+    text += [
+        "",
+        f"The toy-size Rx at tt is {_diff(toy_rows['tt']['rx_kohm'], toy['rx_tt_kohm']):+.1f}% from the toy run's."
+        if "tt" in toy_rows else "No toy-size run at tt, so Rx is not compared.",
+        "The toy-size X current lies within the toy run's range at every corner." if not outside else
+        f"The toy-size X current lies outside the toy run's range at {', '.join(outside)}.",
+    ]
     text.append("")
     return "\n".join(text)
 
@@ -220,7 +228,10 @@ def make(schematic, extracted, out, table, cells, bias, corners, jobs=loop_bench
     sim = loop_bench.run(schematic, out / "schematic", corners, jobs)
     ext = loop_bench.run(extracted, out / "extracted", corners, jobs)
     ra  = ra_at_vdd(corners, out / "ra", jobs)
-    return hands, sim, ext, ra, report(corners, hands, sim, ext, ra, sizes, bias)
+    toy = loop_bench.toy_run()
+    toy_rows = loop_bench.run(loop_bench.toy_netlist(out / "toy", toy), out / "toy", corners, jobs,
+                              z_mirror=loop_bench.toy_z_mirror(toy))
+    return hands, sim, ext, ra, report(corners, hands, sim, ext, ra, sizes, bias, toy, toy_rows)
 
 
 def main(argv=None):

@@ -7,11 +7,10 @@ import math
 import pathlib
 import re
 import sys
-import tomllib
 
 from scipy import optimize
 
-from potwell import sizing
+from potwell import sizing, tables
 from potwell.analysis import devices, equations
 
 ROOT    = devices.ROOT
@@ -25,13 +24,12 @@ END     = "# end loop_sizing"
 VDD     = 3.3
 VREF    = 1.65
 ISS     = 1.8e-6     # mid code
-ISS_MAX = 3.2e-6     # code 15
 CORNER  = "tt"
 
-# Cb is the planning load of each output until the extracted net gives it
+# load of each output until the extracted net gives it
 CB      = 1e-12
 
-# active resistor of the plan, one triode device at VC = VDD
+# active resistor, one triode device at VC = VDD
 RA_W    = 0.6
 RA_L    = 5.0
 
@@ -54,13 +52,7 @@ class LoopSizingError(RuntimeError):
 
 def spec_rows(path=LIMITS):
     """The gain window in dB and the least bandwidth in Hz at mid code."""
-    path = pathlib.Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LoopSizingError(f"cannot read the specification {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LoopSizingError(f"the specification {path} is garbled: {error}") from None
+    data = tables.read(path, "the specification", LoopSizingError)
     rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
 
     def bound(name, key):
@@ -96,7 +88,7 @@ def loop_ratios(cells, names=("M1", "M2", "M5", "M6")):
 
 
 def ra_corner(table, corner):
-    """RA of the plan's triode device at VC = VDD, in ohm."""
+    """RA of the active resistor's triode device at VC = VDD, in ohm."""
     return equations.ra_sizing(table, corner, RA_W / RA_L, VDD, VREF)
 
 

@@ -11,7 +11,7 @@ import sys
 import numpy
 
 from potwell import sizing
-from potwell.analysis import devices, equations, loop_bench, loop_sizing
+from potwell.analysis import devices, equations, loop_bench, loop_sizing, ngspice
 
 ROOT     = loop_bench.ROOT
 NETLIST  = ROOT / "cells" / "cccii_loop.spice"
@@ -29,9 +29,9 @@ VREF = loop_bench.VREF
 ISS_POINTS = tuple(float(iss) for iss in numpy.geomspace(0.2e-6, 20e-6, 12))
 
 # RA sweep on one triode device of the active resistor's size
-RA_W      = 0.6
-RA_L      = 5.0
-RA_VDS    = 0.05
+RA_W      = loop_sizing.RA_W
+RA_L      = loop_sizing.RA_L
+RA_STEP   = 0.005   # drain step either side of the source
 VC_POINTS = tuple(round(2.8 + 0.05 * step, 2) for step in range(11))
 
 # sources of M2 and M6 sit at X = VREF, bodies at VSS and VDD
@@ -60,13 +60,13 @@ def ra_names(points):
 
 
 def render_ra(corner, kit, points=VC_POINTS):
-    return loop_bench.template(RA_DECK).render(
+    return ngspice.template(RA_DECK).render(
         corner  = corner,
-        models  = kit / loop_bench.MODELS,
+        models  = kit / ngspice.MODELS,
         section = loop_bench.CORNERS[corner]["section"],
         temp    = loop_bench.CORNERS[corner]["temp"],
         vref    = f"{VREF:g}",
-        vds     = f"{RA_VDS:g}",
+        dvd     = f"{RA_STEP:g}",
         w       = f"{RA_W:g}",
         l       = f"{RA_L:g}",
         points  = [f"{vc:.3f}" for vc in points],
@@ -310,8 +310,9 @@ def report(rx, ra, netlist, devices, table, w_over_l2, w_over_l6, failures, corn
         "The simulated Rx is the secant dVX/dIX over ±5 mV about VX = VY.",
         "",
         f"The RA sweep runs benches/ra_sweep.sp on one sg13_hv_nmos of {RA_W:g}/{RA_L:g} µm with its source at "
-        f"{VREF:g} V, its body at VSS and {RA_VDS * 1e3:g} mV from drain to source, with VC from "
-        f"{ra[0]['vc']:.2f} V to {ra[-1]['vc']:.2f} V. The simulated RA is VDS/ID.",
+        f"{VREF:g} V and its body at VSS, with VC from {ra[0]['vc']:.2f} V to {ra[-1]['vc']:.2f} V. The "
+        f"simulated RA is the resistance at VDS = 0, taken from two operating points with the drain "
+        f"{RA_STEP * 1e3:g} mV above and below the source.",
         "",
         "## 2. Forms",
         "",

@@ -8,7 +8,9 @@ id_min     = 1e-09
 id_max     = 5e-05
 gms_id_min = 1e-07
 gms_id_max = 2e-05
-vds_triode = 0.05
+w_triode   = 0.6
+l_triode   = 5.0
+vds_triode = 0.005
 vgs_low    = 1.15
 vgs_high   = 1.65
 

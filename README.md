@@ -25,7 +25,8 @@ The table lists the make targets.
 | `make signoff` | builds every layout (`build/gds`) and netlist (`build/cells`) from source and runs `signoff run signoff/ccia.toml` |
 | `make test` | runs the unit tests |
 | `make cells` | writes the generated schematics into `cells/` |
-| `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at every corner |
+| `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at every corner, and at ss_cold at 3.0 V and 3.6 V |
+| `make loop-extraction` | runs the loop bench on `cccii_loop` extracted with C only and with R and C |
 | `make checks` | runs the own centroid, guard-ring and rule checks (LU.b, wide-metal spacing) on every cell |
 | `make fit` | fits the hv device table again and compares it with `potwell/analysis/devices.toml` |
 | `make loop-sizing` | fails when the sizing file does not hold the loop sizes that the hand analysis derives |
@@ -48,12 +49,19 @@ The table lists the folders.
 | `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
 | `potwell/blocks` | block generators (`cccii_loop.py`) |
 | `potwell/views` | the netlist writer and its templates |
-| `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps and the benches' runners |
+| `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners and the one ngspice runner (`ngspice.py`) |
 | `cells` | SPICE schematics, generated from the sizing file |
 | `benches` | ngspice decks |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
 | `doc` | design review and reports |
-| `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere, `faults/` for patches |
+| `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for patches |
 
 The plan names scipy, numpy, pytest, jinja2, spicelib and klayout from PyPI,
-and each is served there.
+and each is served there. spicelib is not installed, because the project
+reads no ngspice raw file: its benches print figures as "name = value" and
+the device fit writes plain tables with wrdata, which the project parses
+itself.
+
+CI (`.ci/run`) runs every command pinned to cores 0 and 1 with `taskset` and
+prints the minutes of the whole run as its last line before the pending
+list. doc/budget.rst counts the ngspice runs of a whole sign-off run.
