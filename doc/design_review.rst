@@ -177,3 +177,51 @@ parts are pending and stand in signoff/pending. The table below lists them.
      - The startup bench names no code. At code 0 ISS is 0.2 µA and start-up can take longer than 100 µs, while a run at code 8 passes.
      - The startup bench runs at codes 0, 8 and 15 with a fixed non-zero differential input (a zero output has no 1% band). It takes the final value from the operating point at that code and prints the longest of the three times as t_settle_us.
      - Pending (startup bench).
+
+4. Cases from a third review of the plan
+========================================
+
+A third review read the plan against the loop at its real sizes and ran each
+case in ngspice with the kit's hv models (CCIA design review, Section 4). The
+table below gives each case, its fix and what covers it now. A part that is
+not built names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - medium
+     - RA was taken as a 50 mV secant, which reads 5.0% to 5.3% above the small-signal resistance at VDS = 0, so every gain figure built on it read 0.55 dB to 0.75 dB high.
+     - RA is the resistance at VDS = 0. benches/ra_sweep.sp steps the drain 5 mV either side of the source, and the device fit takes its triode form the same way on a device of the active resistor's size (0.6/5 µm), because a narrow device sits about 13% above the 10/1 µm fit.
+     - tests/test_sweeps.py holds RA at VDS = 0 to the kit notes' 110 kΩ (tt), 151 kΩ (ss_hot) and 75 kΩ (ff_cold) within 2%. ``make sweeps`` and ``make analysis`` in CI. The whole-amplifier gain stands in ccia:spec:gain_mid.
+   * - T2
+     - medium
+     - The loop bench held the Z drains at fixed 2.65 V and 0.65 V, where a real Z diode sits 0.975 V below VDD at ss_cold, so IX read up to 10% high.
+     - The loop bench loads the X drains with diode-connected devices of the Z mirror size from the sizing file (4/2 µm, table [z_mirror]).
+     - tests/test_loop_bench.py holds IX/ISS at ss_cold to the second simulation (0.89 at 3.3 V, 0.81 at 3.0 V) within 0.02, and the ZT level to 0.975 V below VDD. ``make loop-bench`` in CI. The conveyor block bench stands in plan:bench:conveyor.
+   * - T3
+     - medium
+     - Z mirrors of 1000 µm² a device put their pole at 0.25 MHz to 0.71 MHz at ss_hot, under the bandwidth row once combined with the output pole.
+     - Every signal node other than the outputs keeps its pole above 2.5 MHz at ss_hot, and noise area goes to the bias sources, the distribution and the reference first.
+     - The Z mirrors stand at 4/2 µm in the sizing file. The pole check needs the conveyor (plan:cell:cccii), and its rows are ccia:spec:bandwidth_mid and plan:study:noise_table.
+   * - T4
+     - medium
+     - The sizing reader fixed every pmos body to VDD. With the reference pmos wells at VDD, Iref fell 38% at tt and the diode node reached 0.114 V at ss_cold and 3.6 V. RB at its real 0.09 V to 0.12 V VDS sits 9% above its VDS = 0 value.
+     - The reference pmos pair sits in its own n-well tied to REF by its own ntap ring, and RA and RB are sized at their real operating points.
+     - Not built. plan:rule:reference_well (reader, writer and ring check), plan:cell:bias_gen and plan:study:ra_rb_table.
+   * - T5
+     - medium
+     - Benches that read device currents with @m probes fail on extracted netlists, where devices are renumbered, and any ngspice error voids the run.
+     - Sign-off benches read only source currents and node voltages, and IX over ISS comes from a conveyor block bench with ammeters on its ports.
+     - The loop bench reads only the ammeters and node voltages and runs unchanged on the netlist extracted with R and C (``make loop-bench``, ``make loop-extraction``). The project's ngspice runner fails a run on any error line. The block bench stands in plan:bench:conveyor.
+   * - T6
+     - medium
+     - Start-up at three codes adds about 94 transients to a sign-off run, for an estimate of 35 to 74 minutes against the 60-minute limit, and a printed time gates nothing.
+     - The run is budgeted by count, runs times one-core seconds under 40 minutes on two cores, with the startup transient stopped at a fixed 120 µs.
+     - .ci/run pins every command to cores 0 and 1 and prints the minutes of the whole run. The count table is in Potwell CCIA run budget. The startup bench stands in ccia:spec:startup_time.

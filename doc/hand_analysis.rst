@@ -3,20 +3,26 @@ Potwell CCIA loop hand analysis
 ===============================
 
 This document summarises the hand analysis of the conveyor loop, the sizes it
-gives and how far its forms stand from ngspice. The figures come from two runs
-on the sources of this revision: ``make sweeps`` (build/sweeps/report.md) and
-``make analysis`` (build/analysis/report.md). Both reports are generated, and
-both are made again from source by their targets.
+gives and how far its forms stand from ngspice. The figures come from two
+targets of the CI run (``bash .ci/run`` on a clean clone) of commit c87b657:
+``make sweeps`` (build/sweeps/report.md) and ``make analysis``
+(build/analysis/report.md). Both reports are generated, and both are made
+again from source by their targets.
 
 1. Device table
 ===============
 
 potwell/analysis/fit.py fits sg13_hv_nmos and sg13_hv_pmos at every corner of
 the specification from DC sweeps of the kit's models (one 10/1 µm device,
-saturation at VSB = 0 V to 1.65 V, and an nmos triode sweep at VDS = 50 mV with
-the source at 1.65 V). It writes potwell/analysis/devices.toml, which is
-committed and says that it is generated. ``make fit`` fits the table again and
-compares it with the committed one.
+saturation at VSB = 0 V to 1.65 V) and one nmos of the active resistor's size
+(0.6/5 µm) in triode with its source at 1.65 V. The triode device is taken at
+VDS = 0, from two sweeps with the drain 5 mV above and below the source,
+because the triode pair sits at VDS = 0 in the amplifier and a 50 mV secant
+reads 5% high. A narrow device stands about 13% above the RA that the 10/1 µm
+fit predicts, so the triode form is fitted on the device that is used. The
+script writes potwell/analysis/devices.toml, which is committed and says that
+it is generated. ``make fit`` fits the table again and compares it with the
+committed one.
 
 The table holds µCox, Vth0, the body factor (gamma, phi), the slope factor n at
 VSB = 0 V and at 1.65 V, and a triode µCox and Vth of its own for RA.
@@ -55,9 +61,10 @@ into the sizing file between the lines ``# begin loop_sizing`` and
 ``# end loop_sizing``. ``make loop-sizing`` fails when the sizing file does not
 hold the derived sizes. The derivation takes these steps:
 
-1. RA is the plan's triode device (0.6/5 µm) at VC = VDD. Its largest value
-   over the corners (141.5 kΩ at ss_hot) must keep the 1 pF pole above the
-   bandwidth row's 500 kHz, which bounds it at 318.3 kΩ.
+1. RA is one triode device of the active resistor (0.6/5 µm) at VC = VDD and
+   VDS = 0. Its largest value over the corners (154.3 kΩ at ss_hot) must keep
+   the 1 pF pole above the bandwidth row's 500 kHz, which bounds it at
+   318.3 kΩ.
 2. (W/L)6 follows (W/L)2 at equal inversion, that is (W/L)6 n6 µCox6 =
    (W/L)2 n2 µCox2 at tt.
 3. (W/L)2 is solved so that the middle of the hand gain's spread over the seven
@@ -80,12 +87,12 @@ The table gives the sizes now in the sizing file.
      - fingers
    * - M1, M2
      - nmos
-     - 20/1
-     - 4
+     - 10/1
+     - 2
    * - M5, M6
      - pmos
-     - 50/1
-     - 10
+     - 40/1
+     - 8
    * - ISS source
      - pmos
      - 10/4
@@ -95,9 +102,12 @@ The table gives the sizes now in the sizing file.
      - 30/4
      - 6
 
-The re-sized cccii_loop passed drc, lvs and pex in ``signoff run --only
-drc,lvs,pex``. The ISS source and sink are drawn with the whole conveyor, which
-is not built yet.
+The solved W/L of M2 is 13.5, which the even count of 5 µm fingers rounds to
+10, and that of M6 is 37.3, rounded to 40. With RA at VDS = 0 on its own
+device the hand RA rose from 101.5 kΩ to 112.6 kΩ at tt, so the solved loop
+shrank from 20/1 µm and 50/1 µm. The re-sized cccii_loop passed drc, lvs and pex
+with R and C in the CI run. The ISS source and sink are drawn with the whole
+conveyor, which is not built yet.
 
 4. Sweeps
 =========
@@ -116,25 +126,26 @@ The table gives the largest error of each form from ``make sweeps``.
      - sizing form
      - paper's form
    * - Rx against ISS
-     - +11.2% at ISS = 20 µA
-     - Eq. (3), -72.7% at ISS = 0.2 µA
+     - +4.8% at ISS = 5.7 µA
+     - Eq. (3), -67.0% at ISS = 0.2 µA
    * - RA against VC
-     - -14.0% at VC = 3.05 V
-     - Eq. (7), -91.8% at VC = 2.80 V
+     - +2.4% at VC = 2.80 V
+     - Eq. (7), -90.1% at VC = 2.80 V
 
-The paper's square-law Eq. (3) misses simulation by more than 30% at 7 of the
-12 points, from 0.2 µA to 2.47 µA, where M2 and M6 are in weak or moderate
-inversion (IC of 0.06 to 0.86). The paper's Eq. (7) misses at every point,
+Before RA was taken at VDS = 0 on its own device, the worst errors were +11.2%
+(Rx) and -14.0% (RA), with the loop at 20/1 µm and 50/1 µm. The paper's
+square-law Eq. (3) misses simulation by more than 30% at 6 of the 12 points,
+from 0.2 µA to 1.62 µA, where M2 and M6 are in weak or moderate inversion. The paper's Eq. (7) misses at every point,
 because its VC - 2 Vth belongs to a resistor with both sources at ground, while
 the project's triode pair has its source at REF and its body at VSS.
 
 5. Loop at every corner
 =======================
 
-``make analysis`` extracts cccii_loop with ``signoff extract`` and runs the loop
-bench on the schematic and on the extracted netlist at every corner of the
-specification with an ideal ISS of 1.8 µA. The table gives the hand figures
-beside the extracted loop's.
+``make analysis`` extracts cccii_loop with R and C and runs the loop bench on
+the schematic and on the extracted netlist at every corner of the
+specification, with an ideal ISS of 1.8 µA and 4/2 µm Z mirror diodes on the X
+drains. The table gives the hand figures beside the extracted loop's.
 
 .. list-table::
    :header-rows: 1
@@ -150,86 +161,133 @@ beside the extracted loop's.
      - extracted VB (V)
      - sink VDSsat (V)
    * - tt
-     - 10.21
-     - 9.43
-     - 1.008
-     - 2.616
-     - 2.618
-     - 0.400
-     - 0.401
+     - 11.45
+     - 10.91
+     - 0.950
+     - 2.646
+     - 2.647
+     - 0.389
+     - 0.391
      - 0.146
    * - ss_hot
-     - 11.74
-     - 10.96
-     - 1.003
-     - 2.631
-     - 2.633
-     - 0.388
-     - 0.390
+     - 13.08
+     - 12.55
+     - 0.952
+     - 2.667
+     - 2.668
+     - 0.376
+     - 0.377
      - 0.169
    * - ss_cold
-     - 8.73
-     - 8.03
-     - 0.982
-     - 2.712
-     - 2.713
-     - 0.266
-     - 0.268
+     - 9.95
+     - 9.59
+     - 0.896
+     - 2.737
+     - 2.738
+     - 0.257
+     - 0.259
      - 0.126
    * - ff_hot
-     - 11.54
-     - 10.68
-     - 1.027
-     - 2.517
-     - 2.520
-     - 0.532
-     - 0.533
+     - 12.81
+     - 12.10
+     - 0.992
+     - 2.551
+     - 2.553
+     - 0.519
+     - 0.521
      - 0.166
    * - ff_cold
-     - 8.56
-     - 7.77
-     - 1.015
-     - 2.596
-     - 2.599
-     - 0.413
-     - 0.415
+     - 9.72
+     - 9.16
+     - 0.949
+     - 2.621
+     - 2.623
+     - 0.404
+     - 0.406
      - 0.123
    * - sf
-     - 10.22
-     - 9.46
-     - 1.001
-     - 2.644
-     - 2.646
-     - 0.436
-     - 0.438
+     - 11.47
+     - 10.91
+     - 0.951
+     - 2.674
+     - 2.675
+     - 0.425
+     - 0.427
      - 0.147
    * - fs
-     - 10.20
-     - 9.40
-     - 1.015
-     - 2.586
-     - 2.589
-     - 0.364
-     - 0.365
+     - 11.44
+     - 10.91
+     - 0.950
+     - 2.616
+     - 2.618
+     - 0.353
+     - 0.354
      - 0.146
 
-The hand Rx stands 7% to 10% above the extracted loop, as in the Rx sweep. The
-extracted IX/ISS stays within 2.7% of 1 at every corner (hand value 1.000). The
-hand nodes agree with the extracted ones within 3 mV. The sink keeps 0.142 V
-above its VDSsat at ss_cold, its worst corner, and the source 0.358 V.
+The hand Rx stands 3.8% to 6.1% above the extracted loop. The hand IX/ISS is
+the pair ratio (1.000), while the extracted loop carries 0.896 to 0.992 of ISS,
+because the Z diodes hold M2 and M6 at a lower drain voltage than M1 and M5
+(Conveyor loop: measurement on extraction, Section 2). The hand nodes agree
+with the extracted ones within 2 mV. The sink keeps 0.134 V above its VDSsat
+at ss_cold, its worst corner, and the source 0.332 V.
 
-6. Gain with the plan's active resistor
-=======================================
+6. Gain with ideal bias
+=======================
 
-With ideal bias, RA of the plan's 0.6/5 µm device at VC = VDD and the extracted
-Rx, the simulated gain spreads from 20.14 dB (ff_cold) to 23.25 dB (ss_hot).
-It exceeds the 23 dB limit of the gain_mid row at ss_hot (23.25 dB) and
-ss_cold (23.05 dB). The hand gain spreads from 18.17 dB to 21.72 dB, because
-the hand Rx is about 8% high and the hand RA about 12% low at VC = VDD, so the
-hand forms place the gain about 1.8 dB below simulation.
+RA is one 0.6/5 µm triode device at VC = VDD and VDS = 0, simulated with
+benches/ra_sweep.sp. The table gives the hand and simulated RA and the gain
+RA/Rx with the extracted Rx, from the same CI run.
 
-The loop is sized from the hand forms alone. The gain is to be centred when
-the active resistor is sized (RA is the free parameter, and a smaller RA also
-raises the bandwidth), and the bias reference of the plan narrows the spread
-that ideal bias shows here. The gain_mid row stays pending until the amplifier
-is built.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hand RA (kΩ)
+     - simulated RA (kΩ)
+     - hand gain (dB)
+     - simulated gain (dB)
+   * - tt
+     - 112.6
+     - 110.1
+     - 19.86
+     - 20.08
+   * - ss_hot
+     - 154.3
+     - 151.4
+     - 21.43
+     - 21.63
+   * - ss_cold
+     - 114.7
+     - 107.0
+     - 21.23
+     - 20.95
+   * - ff_hot
+     - 113.2
+     - 112.3
+     - 18.93
+     - 19.36
+   * - ff_cold
+     - 77.4
+     - 74.8
+     - 18.02
+     - 18.24
+   * - sf
+     - 122.5
+     - 119.1
+     - 20.57
+     - 20.76
+   * - fs
+     - 103.3
+     - 101.4
+     - 19.12
+     - 19.37
+
+The simulated gain spreads from 18.24 dB (ff_cold) to 21.63 dB (ss_hot), inside
+the gain_mid row's 17 dB to 23 dB at every corner, and the hand gain stands
+within 0.43 dB of it (ff_hot). Simulated RA at VDS = 0 agrees with the second
+simulation of SG13G2 notes, Section 2 (110 kΩ, 151 kΩ and 75 kΩ at tt, ss_hot
+and ff_cold) within 0.3%, and the unit tests hold it within 2%.
+
+This is still the loop with ideal bias and a single triode device. The gain is
+centred on the whole amplifier at schematic level, with the bias generator and
+the Z mirrors in place, and the gain_mid row stays pending until then.

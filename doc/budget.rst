@@ -1,0 +1,171 @@
+==========================
+Potwell CCIA run budget
+==========================
+
+This document counts the ngspice runs of a whole sign-off run
+(``make signoff``) and the time they take on one core, against the budget of
+40 minutes on two cores (4,800 core-seconds). CI does not gate on time. It
+prints the minutes of its whole run, pinned to cores 0 and 1, as the last line
+before the pending list.
+
+1. Counting
+===========
+
+A row with samples runs its bench at the seven corners and in 40 mismatch
+samples at tt, so its bench runs 47 times. A row without samples runs 7 times.
+Rows that share a bench share its runs. A planted fault that fails a spec row
+is taken to simulate that row again at every corner and sample, which is the
+most it can cost. The startup transient stops at 120 µs and the codes
+transient clocks the register only during its 16 writes, so each run has a
+fixed length whether it settles or not.
+
+2. Benches that exist
+=====================
+
+The table gives the runs that exist now. The seconds were measured on this
+machine with ``taskset -c 5 ngspice -b DECK``, one thread, as the mean of
+three runs of the deck that the named target wrote, on commit c87b657. The
+sign-off checks are taken from the check times that ``signoff run`` prints,
+which are wall times on two cores and are doubled to give core-seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 16 18
+
+   * - run
+     - runs
+     - s per run, one core
+     - core-s
+     - basis
+   * - loop bench, one corner (``make loop-bench``)
+     - 9
+     - 0.30
+     - 2.7
+     - measured
+   * - RA sweep, 11 points (``make sweeps``)
+     - 1
+     - 0.09
+     - 0.1
+     - measured
+   * - device fit, saturation deck (``make fit``)
+     - 14
+     - 0.18
+     - 2.5
+     - measured
+   * - device fit, triode deck (``make fit``)
+     - 7
+     - 0.07
+     - 0.5
+     - measured
+   * - drc, lvs, pex and faults of 11 cells (``make signoff``)
+     - 1
+     - see basis
+     - 82
+     - measured, 41 s wall on two cores
+
+3. Benches that are planned
+===========================
+
+The table gives the planned benches and faults. None of them can be measured
+before the amplifier exists, so every figure of seconds is an estimate. The
+codes bench uses the review's measured 12.7 s to 37.8 s a run (CCIA design
+review, case R7), taken at 25 s. The others are scaled from the loop bench's
+0.30 s for an operating point, a DC step and an AC point on six devices, to an
+extracted amplifier of about 50 devices and some hundreds of parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 10 12 10 16
+
+   * - bench or fault
+     - rows
+     - runs
+     - s per run, one core
+     - core-s
+     - basis
+   * - ac (17 AC sweeps a run)
+     - gain_mid, bandwidth_mid
+     - 47
+     - 4
+     - 188
+     - estimated
+   * - cmrr
+     - cmrr, cmrr_stretch
+     - 47
+     - 0.5
+     - 24
+     - estimated
+   * - codes (register through d_cosim)
+     - gain_monotonic, gain_span
+     - 47
+     - 25
+     - 1,175
+     - review's figure
+   * - supply (three operating points)
+     - supply_current
+     - 47
+     - 0.5
+     - 24
+     - estimated
+   * - shutdown (two operating points)
+     - shutdown_current
+     - 7
+     - 0.4
+     - 3
+     - estimated
+   * - startup (three 120 µs transients)
+     - startup_time
+     - 47
+     - 10
+     - 470
+     - estimated
+   * - noise, thd, psrr
+     - noise, thd, own psrr row
+     - 21
+     - 1, 5 and 1
+     - 49
+     - estimated
+   * - conveyor and reference block benches
+     - own rows
+     - 14
+     - 0.5
+     - 7
+     - estimated
+   * - faults m5_quarter and z_open (ac)
+     - gain_mid
+     - 94
+     - 4
+     - 376
+     - estimated
+   * - fault code_reversed (codes)
+     - gain_monotonic
+     - 47
+     - 25
+     - 1,175
+     - review's figure
+   * - fault startup_removed (startup)
+     - startup_time
+     - 47
+     - 10
+     - 470
+     - estimated
+
+4. Total
+========
+
+A whole sign-off run then holds 465 ngspice runs, against the review's count
+of about 364, which left out the faults' own runs and the block benches. The
+runs above add up to about 3,960 core-seconds, and with the 88 core-seconds of
+Section 2 to about 4,050 core-seconds, or 34 minutes on two cores, under the
+40-minute budget. The codes bench and its fault take 58% of it. At the review's
+upper 37.8 s a codes run the total reaches about 5,250 core-seconds (44 minutes), so
+the codes bench and its fault must be measured as soon as they exist, and the
+fault may have to run at tt alone, where it already fails the row.
+
+5. Measured CI run
+==================
+
+The CI run (``bash .ci/run`` on a clean clone, empty HOME) of commit c87b657,
+pinned to cores 0 and 1, took 1 min 27 s in all, of which ``make signoff``
+took 22 s. That run simulates no spec row yet, because no bench of the
+amplifier exists.
