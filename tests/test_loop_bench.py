@@ -172,3 +172,12 @@ def test_ix_ratio_at_ss_cold_against_the_second_simulation(tmp_path, vdd):
 
     # the top Z diode sits 0.975 V below VDD at ss_cold
     assert vdd - figures["zt_level"] == pytest.approx(0.975, abs=0.01)
+
+
+def test_missing_kit_or_model_section_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(loop_bench.BenchError, match="kit file .*cornerMOShv.lib not found"):
+        loop_bench.run(SCHEMATIC, tmp_path / "out", ["tt"])
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(loop_bench.BenchError, match="PDK_ROOT is not set"):
+        loop_bench.pdk_root()
