@@ -2,8 +2,10 @@
 # test_guard_ring_check.py   own guard rings of listed cells
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -14,6 +16,10 @@ from cases import ring_cases as cases
 from potwell.checks import guard_ring, rules
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+TOL  = 0.0015   # um, one grid step and rounding
+WIDE = 1.36     # ring width that puts a side's contacts 0.6 um from its edges
+FAR  = re.compile(r"(.+) has diffusion ([\d.]+) um from the nearest contact under its strap, "
+                  r"beyond the reach of 1\.000 um, at \((-?[\d.]+), (-?[\d.]+)\)")
 
 SIZING = """\
 [[cell]]
@@ -30,6 +36,14 @@ def run(tmp_path, draw, rings=("ptap",), groups=(), **options):
     draw(tmp_path / "case.gds", "case", **options)
     spec = {"rings": list(rings), "groups": [{"name": name, "rings": list(kinds)} for name, kinds in groups]}
     return {where: (problems, summary) for where, problems, summary in guard_ring.check_listed(tmp_path, "case", spec)}
+
+
+def far(problems):
+    """The one reach problem as (subject, distance, x, y)."""
+    assert len(problems) == 1, problems
+    found = FAR.fullmatch(problems[0])
+    assert found, problems[0]
+    return found[1], float(found[2]), float(found[3]), float(found[4])
 
 
 def sizing_file(tmp_path, text=SIZING):
@@ -108,6 +122,76 @@ def test_gate_outside_the_ring_fails_in_either_order(tmp_path, order):
     assert problems == ["1 of 2 gates lie outside its own ptap ring"]
 
 
+# -------------------------------------------------------- straps and reach --
+
+def test_strap_cut_over_closed_diffusion_fails(tmp_path):
+    problems = run(tmp_path, cases.single, cut=1.13)["case"][0]
+    assert problems == ["the Metal1 strap of its own ptap ring is not closed"]
+
+
+def test_ntap_strap_cut_fails(tmp_path):
+    # ntap ring's NWell from (-3.2, -2.7) to (4.2, 4.7): centre (0.5, 1.0)
+    result = run(tmp_path, cases.single, rings=("ntap", "ptap"), kind="pmos", kinds=("ntap", "ptap"),
+                 cut=1.13, faulty="ntap")
+    assert result["case"][0] == ["the Metal1 strap of the ntap ring in the n-well at (0.500, 1.000) is not closed"]
+
+
+def test_strap_around_one_of_two_holes_fails(tmp_path):
+    assert run(tmp_path, cases.two_rooms) == {"case": ([], "ptap ring around 2 gates")}
+    problems = run(tmp_path, cases.two_rooms, side_cut=1.13)["case"][0]
+    assert problems == ["the Metal1 strap of its own ptap ring is not closed"]
+
+
+def test_cut_crossbar_leaves_the_outer_strap_closed(tmp_path):
+    assert run(tmp_path, cases.two_rooms, bar_cut=1.13) == {"case": ([], "ptap ring around 2 gates")}
+
+
+def test_side_without_contacts_fails(tmp_path):
+    # right side from x 2.5 to 3.3, y -2.0 to 4.0; nearest contacts end the
+    # flat taps at x 1.73 and y -1.52 or 3.52, so from (3.3, 1.0) 1.57 by 2.52
+    subject, distance, x, y = far(run(tmp_path, cases.single, bare=True)["case"][0])
+    assert subject == "its own ptap ring"
+    assert abs(distance - math.hypot(1.57, 2.52)) <= TOL
+    assert abs(x - 3.3) <= TOL and abs(y - 1.0) <= TOL
+
+
+def test_ntap_side_without_contacts_fails(tmp_path):
+    # right side from x 2.9 to 3.7; flat contacts end at x 2.05 and y -1.72 or 3.72
+    result = run(tmp_path, cases.single, rings=("ntap", "ptap"), kind="pmos", kinds=("ntap", "ptap"),
+                 bare=True, faulty="ntap")
+    subject, distance, x, y = far(result["case"][0])
+    assert subject == "the ntap ring in the n-well at (0.500, 1.000)"
+    assert abs(distance - math.hypot(1.65, 2.72)) <= TOL
+
+
+@pytest.mark.parametrize("hole, passed", [(1.59, True), (1.61, False)])
+def test_contact_gap_just_inside_and_just_past_the_reach(tmp_path, hole, passed):
+    # contacts 0.6 um from both edges of the side, so the middle of the gap
+    # lies hypot(0.6, hole / 2) from them: 0.996 and 1.004 um
+    problems = run(tmp_path, cases.single, width=WIDE, holes={"right": hole})["case"][0]
+    if passed:
+        assert problems == []
+    else:
+        subject, distance, x, y = far(problems)
+        assert abs(distance - math.hypot(0.6, hole / 2)) <= TOL
+        assert abs(y - 1.0) <= TOL
+
+
+@pytest.mark.parametrize("holes, side", [({"left": 1.81, "right": 1.61}, (-2.86, -1.5)),
+                                         ({"left": 1.61, "right": 1.81}, (2.5, 3.86))])
+def test_farther_of_two_gaps_is_reported_in_either_order(tmp_path, holes, side):
+    subject, distance, x, y = far(run(tmp_path, cases.single, width=WIDE, holes=holes)["case"][0])
+    assert abs(distance - math.hypot(0.6, 1.81 / 2)) <= TOL
+    assert x in (pytest.approx(side[0], abs=TOL), pytest.approx(side[1], abs=TOL))
+    assert abs(y - 1.0) <= TOL
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Cont"])
+def test_ring_missing_its_metal_or_contacts_fails(tmp_path, layer):
+    problems = run(tmp_path, cases.without, layer=layer)["case"][0]
+    assert problems == ["its own ptap ring carries no contact under Metal1"]
+
+
 # ----------------------------------------------------------------- n-wells --
 
 def test_n_well_without_ntap_ring_fails(tmp_path):
@@ -169,6 +253,12 @@ def test_cli_fails_on_a_broken_input(tmp_path, capsys, draw, text):
         draw(tmp_path / "case.gds")
     assert guard_ring.main(["--gds", str(tmp_path), "--sizing", sizing_file(tmp_path)]) == 1
     assert text in capsys.readouterr().out
+
+
+def test_cli_fails_on_a_cut_strap(tmp_path, capsys):
+    cases.single(tmp_path / "case.gds", "case", cut=1.13)
+    assert guard_ring.main(["--gds", str(tmp_path), "--sizing", sizing_file(tmp_path)]) == 1
+    assert "guard ring: case: the Metal1 strap of its own ptap ring is not closed\n" in capsys.readouterr().out
 
 
 def test_cli_fails_on_a_garbled_sizing_file(tmp_path, capsys):

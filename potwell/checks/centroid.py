@@ -2,41 +2,12 @@
 # centroid.py   centroids and dummy edges of matched groups
 # ---------------------------------------------------------------------------
 
-# Each gate (GatPoly over Activ) is extracted as one MOS device with its nets,
-# named by the metal labels of the top cell. A gate belongs to the declared
-# device whose whole net tuple it carries: gate, drain and source as an
-# unordered pair, body. A gate that belongs to no declared device is a dummy
-# when its gate, drain and source each sit on its body or on a rail, or all
-# three on one net.
-#
-# All gates of a group must have one width, to the nanometre. A finger is
-# drawn as one gate of finger_w, or as n gates of finger_w / n each (mirrors
-# draw halves), so each device must hold exactly n times its declared
-# fingers. A gate that the extractor rejects fails the whole cell.
-#
-# Rows and dummy edges. A group's gates form rows where their vertical
-# extents overlap. At each end of a row, the dummies are the unbroken run of
-# dummy gates in that row beyond the row's outermost group gate, taken
-# outward while each step from gate centre to gate centre is at most REACH
-# times the group's pitch. The pitch is the widest centre to centre step
-# between neighbouring group gates of one row, or PITCH_ALONE times the gate
-# length where no row holds two group gates. Both ends of every row must
-# hold exactly the declared number of dummies, and the k-th dummy of each end
-# must lie at the same distance from the outermost group gate, within
-# TOLERANCE. Dummy rows above or below a group are not checked.
-#
-# Centroids are the gate-area weighted mean of the gate-area centres, in x
-# and y. The offset of a group is the greatest distance between the
-# centroids of two of its devices, and it must not exceed TOLERANCE.
-
-import argparse
 import math
 import pathlib
 import sys
 
 import klayout.db as db
 
-from potwell import sizing
 from potwell.checks import gds
 from potwell.primitives.kit import LAYERS
 
@@ -371,51 +342,17 @@ def _check_group(where, group, devices, labels, owners, assigned, gates, used):
 
 # --------------------------------------------------------------------- cli --
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"centroid: {message}", file=sys.stderr)
-        sys.exit(1)
-
-
-def run(folder, cells, wanted=None):
-    """Check the wanted cells (default: all); returns (lines, failures)."""
-    lines, failures = [], []
-    names = wanted or list(cells)
-    for name in names:
-        if name not in cells:
-            failures.append(f"centroid: {name}: no such cell in the sizing file")
-            continue
-        if not cells[name].get("groups"):
-            lines.append(f"{name}: no matched group")
-            continue
-        summary, failed = check_cell(pathlib.Path(folder) / f"{name}.gds", cells[name])
-        lines += summary
-        failures += failed
-    return lines, failures
+def lines(folder, name, spec):
+    """The printed lines of one cell, as (text, failed): a summary line per group, then its failures."""
+    if not spec.get("groups"):
+        return [(f"{name}: no matched group", False)]
+    summary, failures = check_cell(pathlib.Path(folder) / f"{name}.gds", spec)
+    return [(line, False) for line in summary] + [(line, True) for line in failures]
 
 
 def main(argv=None):
-    parser = _Parser(description="check centroids and dummy edges of the matched groups")
-    parser.add_argument("--gds", default="build/gds", help="folder of {cell}.gds")
-    parser.add_argument("--cells", default="", help="comma-separated cells (default: every cell)")
-    parser.add_argument("--sizing", default=str(sizing.SIZING))
-    args = parser.parse_args(argv)
-
-    try:
-        cells = sizing.load(args.sizing)
-    except sizing.SizingError as error:
-        print(f"centroid: sizing file: {error}")
-        return 1
-    wanted = [name for name in args.cells.split(",") if name]
-    lines, failures = run(args.gds, cells, wanted)
-    for line in lines + failures:
-        print(line)
-    if failures:
-        print(f"centroid: {len(failures)} failures")
-        return 1
-    print("centroid: every group passes")
-    return 0
+    return gds.command(argv, "centroid", "check centroids and dummy edges of the matched groups", lines,
+                       CentroidError, unknown="no such cell in the sizing file", sizing_prefix="sizing file: ")
 
 
 if __name__ == "__main__":

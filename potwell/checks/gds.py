@@ -1,15 +1,21 @@
 # ---------------------------------------------------------------------------
-# gds.py   reads a cell's layout for the own checks
+# gds.py   layout reading and command line of the own checks
 # ---------------------------------------------------------------------------
 
+import argparse
 import pathlib
+import sys
 
 import klayout.db as db
+
+from potwell import sizing
 
 
 class LayoutError(Exception):
     """A layout file is missing, garbled or lacks its cell."""
 
+
+# ----------------------------------------------------------------- reading --
 
 def read(path, name, error=LayoutError):
     """The layout in path and its top cell called name; error is raised otherwise."""
@@ -27,3 +33,67 @@ def read(path, name, error=LayoutError):
     if not cell.is_top():
         raise error(f"{name} is not the top cell of {path}")
     return layout, cell
+
+
+def plural(count, word):
+    return f"{count} {word}" + ("" if count == 1 else "s")
+
+
+# ------------------------------------------------------------ command line --
+
+class Parser(argparse.ArgumentParser):
+    """The options of an own check; a wrong option fails with exit code 1, as a failed check does."""
+
+    def __init__(self, tag, description):
+        super().__init__(description=description)
+        self.tag = tag
+        self.add_argument("--gds", required=True, help="folder holding {cell}.gds")
+        self.add_argument("--cells", help="comma-separated cells, default every cell of the sizing file")
+        self.add_argument("--sizing", default=str(sizing.SIZING), help="sizing file")
+
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        print(f"{self.tag}: {message}", file=sys.stderr)
+        sys.exit(1)
+
+
+def command(argv, tag, description, check, error, declared=True,
+            unknown="not a cell of the sizing file", sizing_prefix=""):
+    """Run one own check on the picked cells and print its lines; returns the exit code.
+
+    check(folder, name, spec) returns the cell's lines as (text, failed) and
+    raises error when the cell cannot be checked. A check that needs no
+    declaration (declared False) reads the sizing file only to list cells.
+    """
+    args = Parser(tag, description).parse_args(argv)
+
+    # cells
+    cells = {}
+    if declared or args.cells is None:
+        try:
+            cells = sizing.load(args.sizing)
+        except sizing.SizingError as problem:
+            print(f"{tag}: {sizing_prefix}{problem}")
+            return 1
+    names = list(cells) if args.cells is None else [name for name in args.cells.split(",") if name]
+    if not names:
+        print(f"{tag}: no cells to check")
+        return 1
+
+    # lines of each cell
+    failed = 0
+    for name in names:
+        if declared and name not in cells:
+            lines = [(f"{tag}: {name}: {unknown}", True)]
+        else:
+            try:
+                lines = check(args.gds, name, cells.get(name))
+            except error as problem:
+                lines = [(f"{tag}: {name}: {problem}", True)]
+        for text, failure in lines:
+            print(text)
+            failed += failure
+    if failed:
+        print(f"{tag}: {plural(failed, 'failure')} in {plural(len(names), 'listed cell')}")
+        return 1
+    return 0

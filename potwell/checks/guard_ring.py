@@ -2,37 +2,19 @@
 # guard_ring.py   own guard rings of every listed cell
 # ---------------------------------------------------------------------------
 
-# Each project cell in a listed cell's hierarchy is checked on its own
-# shapes: those it holds and those of the kit PCells it places directly, but
-# never those of its project sub-cells. Gates (GatPoly over Activ) count
-# from the whole hierarchy below the cell.
-#
-# A ring is a merged polygon with a hole, drawn in Activ with its implant:
-# ptap is Activ over pSD outside every n-well below the cell, ntap is Activ
-# without pSD inside one own n-well. Bare diffusion ties nothing, so a ring
-# counts only where it carries at least one contact under Metal1. How far a
-# ring reaches from its contacts (LU.d, LU.d1) is left to the kit's deck.
-#
-# A cell that declares ptap needs a closed ptap ring of its own whose holes
-# hold every gate of its hierarchy. Every own n-well needs a closed ntap ring
-# inside it whose holes hold every gate in that well. A cell that declares
-# ntap must draw at least one own n-well, and a ring that is drawn but not
-# declared fails. A project sub-cell that is no group of the sizing file has
-# no declaration, so it needs a ptap ring only when it holds gates.
-
-import argparse
 import pathlib
 import re
 import sys
 
 import klayout.db as db
 
-from potwell import sizing
-from potwell.checks import gds
+from potwell.checks import distance, gds
+from potwell.checks.gds import plural
 from potwell.primitives.kit import LAYERS
 
 KIT_CELL = re.compile(r"(nmosHV|pmosHV|ptap1|ntap1|via_stack)(\$\d+)?")
-
+REACH    = 1.0    # um, ring diffusion to the nearest contact under its strap
+DISC     = 180    # sides of the disc that grows the contacts; error r * 1.5e-4
 
 
 class RingError(Exception):
@@ -98,24 +80,44 @@ class Shapes:
 
 # ------------------------------------------------------------------- rings --
 
-class Ring:
-    """One closed loop of a tap: the area it encloses and whether it is tied."""
+def holes(polygon):
+    """The areas enclosed by a polygon's holes."""
+    region = db.Region()
+    for hole in range(polygon.holes()):
+        region.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+    return region
 
-    def __init__(self, polygon, tied):
-        self.tied = tied
-        self.inside = db.Region()
-        for hole in range(polygon.holes()):
-            self.inside.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+
+class Ring:
+    """One closed loop of a tap: what it encloses, its Metal1 strap and the contacts under it."""
+
+    def __init__(self, polygon, contacts, metal1):
+        self.diffusion = db.Region(polygon)
+        self.inside = holes(polygon)
+        self.strap = (self.diffusion & metal1).merged()
+        self.contacts = (self.strap & contacts).merged()
+        self.tied = not self.contacts.is_empty()
+
+    def strap_closed(self, gates):
+        """True when the strap is a loop whose holes hold the same gates as the ring's."""
+        inside = db.Region()
+        for loop in self.strap.each():
+            inside += holes(loop)
+        if inside.is_empty():
+            return False
+        return (gates.inside(self.inside) ^ gates.inside(inside.merged())).is_empty()
+
+    def farthest(self, layout):
+        """The largest distance of the diffusion from a strapped contact and where; None within REACH."""
+        reach = int(round(REACH / layout.dbu))
+        if distance.uncovered(self.diffusion, self.contacts, reach, DISC).is_empty():
+            return None
+        radius, beyond = distance.largest_distance(self.diffusion, self.contacts, DISC, low=reach)
+        return radius * layout.dbu, place(layout, next(iter(beyond.each())).bbox())
 
 
 def rings(tap, contacts, metal1):
-    found = []
-    for polygon in tap.merged().each():
-        if polygon.holes() == 0:
-            continue
-        tied = not (db.Region(polygon) & contacts & metal1).is_empty()
-        found.append(Ring(polygon, tied))
-    return found
+    return [Ring(polygon, contacts, metal1) for polygon in tap.merged().each() if polygon.holes()]
 
 
 def outside(gates, loops):
@@ -127,13 +129,24 @@ def outside(gates, loops):
     return gates.not_inside(inside.merged())
 
 
+def faults(layout, loops, gates, subject):
+    """Open straps and diffusion beyond REACH on the tied loops of one tap."""
+    problems = []
+    for ring in loops:
+        if not ring.tied:
+            continue
+        if not ring.strap_closed(gates):
+            problems.append(f"the Metal1 strap of {subject} is not closed")
+        far = ring.farthest(layout)
+        if far is not None:
+            problems.append(f"{subject} has diffusion {far[0]:.3f} um from the nearest contact under its strap, "
+                            f"beyond the reach of {REACH:.3f} um, at {far[1]}")
+    return problems
+
+
 def place(layout, box):
     centre = box.center()
     return f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f})"
-
-
-def plural(count, word):
-    return f"{count} {word}" + ("" if count == 1 else "s")
 
 
 # ------------------------------------------------------------------- check --
@@ -158,10 +171,12 @@ def check_cell(layout, cell, declared):
             stray = outside(gates, loops).count()
             if stray:
                 problems.append(f"{stray} of {plural(gates.count(), 'gate')} lie outside its own ptap ring")
+            problems += faults(layout, loops, gates, "its own ptap ring")
             summary.append(f"ptap ring around {plural(gates.count(), 'gate')}")
     elif loops and declared is not None:
         problems.append("draws a ptap ring that is not declared")
     elif loops:
+        problems += faults(layout, loops, gates, "its own ptap ring")
         summary.append("ptap ring around no gate")
 
     # ntap ring in each own n-well
@@ -182,6 +197,7 @@ def check_cell(layout, cell, declared):
         stray = outside(inner, loops).count()
         if stray:
             problems.append(f"{stray} of {plural(inner.count(), 'gate')} in the n-well at {where} lie outside its ntap ring")
+        problems += faults(layout, loops, inner, f"the ntap ring in the n-well at {where}")
     if declared is not None:
         if "ntap" in declared and not wells:
             problems.append("declares an ntap ring but draws no n-well of its own")
@@ -211,45 +227,19 @@ def check_listed(folder, name, spec):
 
 # --------------------------------------------------------------------- cli --
 
+def lines(folder, name, spec):
+    """The printed lines of one listed cell, as (text, failed)."""
+    found = []
+    for where, problems, summary in check_listed(folder, name, spec):
+        if problems:
+            found.append((f"guard ring: {where}: {'; '.join(problems)}", True))
+        else:
+            found.append((f"{where}: pass, {summary}", False))
+    return found
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="potwell.checks.guard_ring", description="own guard rings of every listed cell")
-    parser.add_argument("--gds", required=True, help="folder holding {cell}.gds")
-    parser.add_argument("--cells", help="comma-separated cells, default every cell of the sizing file")
-    parser.add_argument("--sizing", default=str(sizing.SIZING), help="sizing file")
-    args = parser.parse_args(argv)
-
-    try:
-        cells = sizing.load(args.sizing)
-    except sizing.SizingError as error:
-        print(f"guard ring: {error}")
-        return 1
-    names = list(cells) if args.cells is None else [name for name in args.cells.split(",") if name]
-    if not names:
-        print("guard ring: no cells to check")
-        return 1
-
-    failed = 0
-    for name in names:
-        if name not in cells:
-            print(f"guard ring: {name}: not a cell of the sizing file")
-            failed += 1
-            continue
-        try:
-            results = check_listed(args.gds, name, cells[name])
-        except RingError as error:
-            print(f"guard ring: {name}: {error}")
-            failed += 1
-            continue
-        for where, problems, summary in results:
-            if problems:
-                print(f"guard ring: {where}: {'; '.join(problems)}")
-                failed += 1
-            else:
-                print(f"{where}: pass, {summary}")
-    if failed:
-        print(f"guard ring: {plural(failed, 'failure')} in {plural(len(names), 'listed cell')}")
-        return 1
-    return 0
+    return gds.command(argv, "guard ring", "own guard rings of every listed cell", lines, RingError)
 
 
 if __name__ == "__main__":

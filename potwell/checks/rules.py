@@ -2,32 +2,14 @@
 # rules.py   LU.b and wide-metal spacing on flattened cells
 # ---------------------------------------------------------------------------
 
-# LU.b follows the kit's derivations: N+ area is Activ under neither pSD nor
-# the nSD block, outside NWell, and a substrate tie is Activ over pSD outside
-# NWell that holds a contact. The largest distance from any point of N+ to
-# the nearest tie is found by growing the ties with a many-sided disc and
-# halving the interval until the N+ area is covered, so corners are measured
-# Euclidean. The kit's own deck only flags N+ areas that no grown tie touches.
-#
-# The wide-metal rules follow the kit's M1.e, M1.f, Mn.e, Mn.f and TM2.bR:
-# a line is wide where it survives sizing down and up by half the width, and
-# a spacing counts where a wide line's edge faces other metal over a parallel
-# run above the rule's run. M1.e is held at every run, which is stricter than
-# the kit's deck (a run above 1 um) and is how the project states the rule. Notches inside one polygon count as well, which
-# the kit's two-layer check does not see.
-
-import argparse
-import math
 import pathlib
 import sys
 
 import klayout.db as db
 
+from potwell.checks import distance, gds
+from potwell.checks.gds import plural
 from potwell.primitives.kit import LAYERS
-
-from potwell import sizing
-from potwell.checks import gds
-
 
 LU_B      = 20.0   # um, N+ to the nearest substrate tie
 DISC      = 720    # sides of the disc; its inscribed error is r * 1e-5
@@ -86,53 +68,6 @@ def at(where):
 
 # -------------------------------------------------------------------- LU.b --
 
-def disc(radius):
-    """A polygon inscribed in a circle of radius (dbu) about the origin."""
-    corners = [db.Point(round(radius * math.cos(2 * math.pi * k / DISC)),
-                        round(radius * math.sin(2 * math.pi * k / DISC))) for k in range(DISC)]
-    return db.Polygon(corners)
-
-
-def grown(ties, radius):
-    """The ties grown by radius (dbu): each edge swept sideways, a disc on each vertex.
-
-    This is the Minkowski sum with the disc, built by hand because the
-    library's own sum slows with the square of the disc's sides.
-    """
-    circle = disc(radius)
-    region = db.Region()
-    region += ties
-    for polygon in ties.each():
-        for edge in polygon.each_edge():
-            length = math.hypot(edge.dx(), edge.dy())
-            nx, ny = round(-edge.dy() * radius / length), round(edge.dx() * radius / length)
-            region.insert(db.Polygon([db.Point(edge.p1.x + nx, edge.p1.y + ny), db.Point(edge.p2.x + nx, edge.p2.y + ny),
-                                      db.Point(edge.p2.x - nx, edge.p2.y - ny), db.Point(edge.p1.x - nx, edge.p1.y - ny)]))
-            region.insert(circle.moved(edge.p1.x, edge.p1.y))
-    return region.merged()
-
-
-def uncovered(nplus, ties, radius):
-    if radius == 0:
-        return nplus - ties
-    return nplus - grown(ties, radius)
-
-
-def largest_distance(nplus, ties):
-    """Smallest radius in dbu whose grown ties cover nplus, and what lies just beyond."""
-    extent = nplus.bbox() + ties.bbox()
-    low, high = 0, int(math.ceil(math.hypot(extent.width(), extent.height()))) + 1
-    if uncovered(nplus, ties, low).is_empty():
-        return 0, db.Region()
-    while high - low > 1:
-        middle = (low + high) // 2
-        if uncovered(nplus, ties, middle).is_empty():
-            high = middle
-        else:
-            low = middle
-    return high, uncovered(nplus, ties, low)
-
-
 def latch_up(layout, cell):
     activ, psd, nwell = flat(layout, cell, "Activ"), flat(layout, cell, "pSD"), flat(layout, cell, "NWell")
     nplus = ((activ - (psd + flat(layout, cell, "nSD.block"))) - nwell).merged()
@@ -141,13 +76,13 @@ def latch_up(layout, cell):
         return Figure("LU.b", True, "no N+ area outside an n-well")
     if ties.is_empty():
         return Figure("LU.b", False, "N+ area outside an n-well but no substrate tie with a contact")
-    radius, beyond = largest_distance(nplus, ties)
-    distance = radius * layout.dbu
+    radius, beyond = distance.largest_distance(nplus, ties, DISC)
+    largest = radius * layout.dbu
     where = point(layout, next(iter(beyond.each())).bbox()) if not beyond.is_empty() else None
-    passed = distance <= LU_B + 1e-9
-    text = (f"largest distance from N+ to a substrate tie {distance:.3f} um"
+    passed = largest <= LU_B + 1e-9
+    text = (f"largest distance from N+ to a substrate tie {largest:.3f} um"
             + (f" at {at(where)}" if where else "") + f", limit {LU_B:g} um")
-    return Figure("LU.b", passed, text, distance, where)
+    return Figure("LU.b", passed, text, largest, where)
 
 
 # --------------------------------------------------------- wide-metal space --
@@ -187,10 +122,6 @@ def wide_spacing(layout, cell, rule, layer, limit, width, run, reach):
     return Figure(rule, count == 0, text, spacing, where, length)
 
 
-def plural(count, word):
-    return f"{count} {word}" + ("" if count == 1 else "s")
-
-
 # ------------------------------------------------------------------- check --
 
 def check_cell(path, name):
@@ -207,43 +138,19 @@ def check_cell(path, name):
 
 # --------------------------------------------------------------------- cli --
 
+def lines(folder, name, spec):
+    """The printed lines of one cell, as (text, failed); spec is not needed."""
+    found = []
+    for figure in check_cell(pathlib.Path(folder) / f"{name}.gds", name):
+        if figure.passed:
+            found.append((f"{name}: {figure.rule} pass, {figure.text}", False))
+        else:
+            found.append((f"{figure.rule}: {name}: {figure.text}", True))
+    return found
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="potwell.checks.rules", description="LU.b and wide-metal spacing")
-    parser.add_argument("--gds", required=True, help="folder holding {cell}.gds")
-    parser.add_argument("--cells", help="comma-separated cells, default every cell of the sizing file")
-    parser.add_argument("--sizing", default=str(sizing.SIZING), help="sizing file")
-    args = parser.parse_args(argv)
-
-    if args.cells is None:
-        try:
-            names = list(sizing.load(args.sizing))
-        except sizing.SizingError as error:
-            print(f"rules: {error}")
-            return 1
-    else:
-        names = [name for name in args.cells.split(",") if name]
-    if not names:
-        print("rules: no cells to check")
-        return 1
-
-    failed = 0
-    for name in names:
-        try:
-            figures = check_cell(pathlib.Path(args.gds) / f"{name}.gds", name)
-        except RuleError as error:
-            print(f"LU.b and wide-metal rules: {name}: {error}")
-            failed += 1
-            continue
-        for figure in figures:
-            if figure.passed:
-                print(f"{name}: {figure.rule} pass, {figure.text}")
-            else:
-                print(f"{figure.rule}: {name}: {figure.text}")
-                failed += 1
-    if failed:
-        print(f"rules: {plural(failed, 'failure')} in {plural(len(names), 'cell')}")
-        return 1
-    return 0
+    return gds.command(argv, "rules", "LU.b and wide-metal spacing", lines, RuleError, declared=False)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,6 @@
 # ring_cases.py   drawn cells for the guard-ring check
 # ---------------------------------------------------------------------------
 
-# Taps and devices are drawn in cells named as the kit's PCells (ptap1,
-# ntap1, nmosHV, pmosHV, with $N suffixes for variants), so the check takes
-# their shapes as shapes of the cell that places them. A ring is built as
-# the generator builds it: two full-height sides, two flat taps between
-# them, and a joint of bare diffusion (and pSD for ptap) at each corner.
-
 import klayout.db as db
 
 from potwell.primitives.kit import LAYERS
@@ -34,7 +28,11 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def kit_cell(layout, base):
-    """A new cell named as a kit PCell variant: base, base$1, base$2 ..."""
+    """A new cell named as a kit PCell variant: base, base$1, base$2 ...
+
+    The check takes the shapes of such a cell as shapes of the cell that
+    places it, as it does for the kit's own taps and devices.
+    """
     name, count = base, 0
     while layout.has_cell(name):
         count += 1
@@ -46,34 +44,72 @@ def place(parent, child, x, y):
     parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
 
 
-def tap(layout, kind, w, h, contacts=True):
-    """A kit-like tap of w by h: diffusion, implant for ptap, a contact row, Metal1."""
+def offsets(along, hole=None):
+    """Contact places along a tap, 0.15 um from its ends; hole is a centred stretch without contacts."""
+    if hole is None:
+        count = max(1, int((along - 0.3) // PITCH))
+        return [0.15 + index * PITCH for index in range(count)]
+    low, high = (along - hole) / 2, (along + hole) / 2
+    below = []
+    while low - CONT >= 0.15 - 1e-9:
+        low -= CONT
+        below.insert(0, low)
+        low -= PITCH - CONT
+    above = []
+    while high + CONT <= along - 0.15 + 1e-9:
+        above.append(high)
+        high += PITCH
+    return below + above
+
+
+def tap(layout, kind, w, h, contacts=True, hole=None, cut=None):
+    """A kit-like tap of w by h: diffusion, implant for ptap, a contact row, Metal1.
+
+    hole leaves a centred stretch of the row without contacts, and cut
+    removes a centred stretch of Metal1 across the tap; both run along its
+    longer side.
+    """
     cell = kit_cell(layout, {"ptap": "ptap1", "ntap": "ntap1"}[kind])
     box(cell, "Activ", 0, 0, w, h)
     if kind == "ptap":
         box(cell, "pSD", -0.03, -0.03, w + 0.03, h + 0.03)
-    box(cell, "Metal1", 0.05, 0.05, w - 0.05, h - 0.05)
+    along = max(w, h)
+    pieces = [(0.05, along - 0.05)]
+    if cut is not None:
+        pieces = [(0.05, (along - cut) / 2), ((along + cut) / 2, along - 0.05)]
+    for start, end in pieces:
+        if w >= h:
+            box(cell, "Metal1", start, 0.05, end, h - 0.05)
+        else:
+            box(cell, "Metal1", 0.05, start, w - 0.05, end)
     if contacts:
-        along = max(w, h)
-        count = max(1, int((along - 0.3) // PITCH))
-        for index in range(count):
-            offset = 0.15 + index * PITCH
+        for offset in offsets(along, hole):
             x, y = ((offset, (h - CONT) / 2) if w >= h else ((w - CONT) / 2, offset))
             box(cell, "Cont", x, y, x + CONT, y + CONT)
     return cell
 
 
-def ring(cell, kind, x0, y0, x1, y1, width=WIDTH, gap=False, contacts=True):
-    """A tap ring around the inner box; gap leaves the lower left joint open.
+def ring(cell, kind, x0, y0, x1, y1, width=WIDTH, gap=False, contacts=True, cut=None, bare=False, holes=None):
+    """A tap ring around the inner box, drawn as the generator draws it; returns the outer box.
 
-    An ntap ring gets its NWell, WELL_ENC beyond the ring, in the same cell.
-    Returns the outer box.
+    Two full-height sides hold two flat taps between them, with a joint of
+    diffusion and Metal1 but no contacts at each corner. gap leaves the lower left joint open. cut removes that much Metal1
+    across the middle of the right side, bare draws the right side without
+    contacts, and holes gives a side ("left" or "right") a centred stretch
+    of that length without contacts. An ntap ring gets its NWell, WELL_ENC
+    beyond the ring, in the same cell.
     """
     layout = cell.layout()
-    side = tap(layout, kind, width, (y1 - y0) + 2 * width, contacts)
+    holes = holes or {}
+    height = (y1 - y0) + 2 * width
+    side = tap(layout, kind, width, height, contacts)
+    left = tap(layout, kind, width, height, contacts, hole=holes["left"]) if "left" in holes else side
+    right = side
+    if cut is not None or bare or "right" in holes:
+        right = tap(layout, kind, width, height, contacts and not bare, hole=holes.get("right"), cut=cut)
     flat = tap(layout, kind, (x1 - x0) - 2 * JOINT, width, contacts)
-    place(cell, side, x0 - width, y0 - width)
-    place(cell, side, x1, y0 - width)
+    place(cell, left, x0 - width, y0 - width)
+    place(cell, right, x1, y0 - width)
     place(cell, flat, x0 + JOINT, y0 - width)
     place(cell, flat, x0 + JOINT, y1)
     joints = [(x0, y0 - width), (x1 - JOINT, y0 - width), (x0, y1), (x1 - JOINT, y1)]
@@ -125,15 +161,19 @@ def write(layout, path):
     return path
 
 
-def single(path, name, kind="nmos", kinds=("ptap",), **ring_options):
-    """One device in the top cell, inside the given rings of the top cell."""
+def single(path, name, kind="nmos", kinds=("ptap",), faulty=None, **ring_options):
+    """One device in the top cell, inside the given rings of the top cell.
+
+    The ring options go to every ring, or only to the ring kind named by faulty.
+    """
     layout = new_layout()
     top = layout.create_cell(name)
     inner = around(device(top, kind, 0.0, 0.0))
-    if "ntap" in kinds:
-        inner = around(ring(top, "ntap", *inner, **ring_options))
-    if "ptap" in kinds:
-        ring(top, "ptap", *inner, **ring_options)
+    for which in ("ntap", "ptap"):
+        if which in kinds:
+            options = ring_options if faulty in (None, which) else {}
+            outer = ring(top, which, *inner, **options)
+            inner = around(outer)
     return write(layout, path)
 
 
@@ -194,4 +234,32 @@ def bare_well(path, name):
     inner = around(device(top, "nmos", 0.0, 0.0))
     outer = ring(top, "ptap", *inner)
     box(top, "NWell", outer[2] + 2.0, 0.0, outer[2] + 6.0, 2.0)
+    return write(layout, path)
+
+
+def two_rooms(path, name, side_cut=None, bar_cut=None):
+    """Two devices in one ptap ring whose crossbar of ptap parts them, so the ring has two holes.
+
+    side_cut removes that much Metal1 across the ring's right side and
+    bar_cut across the middle of the crossbar.
+    """
+    layout = new_layout()
+    top = layout.create_cell(name)
+    first = device(top, "nmos", 0.0, 0.0)
+    second = device(top, "nmos", 6.0, 0.0)
+    x0, y0, x1, y1 = around((first[0], first[1], second[2], second[3]))
+    ring(top, "ptap", x0, y0, x1, y1, cut=side_cut)
+    bar = tap(layout, "ptap", WIDTH, y1 - y0, cut=bar_cut)
+    place(top, bar, 3.1, y0)
+    box(top, "Metal1", 3.15, y0 - 0.1, 3.1 + WIDTH - 0.05, y0 + 0.05)
+    box(top, "Metal1", 3.15, y1 - 0.05, 3.1 + WIDTH - 0.05, y1 + 0.1)
+    return write(layout, path)
+
+
+def without(path, name, layer):
+    """The nmos in its ptap ring with every shape of one layer removed."""
+    single(path, name)
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.clear_layer(layout.find_layer(*LAYERS[layer]))
     return write(layout, path)
