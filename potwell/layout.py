@@ -28,8 +28,11 @@ MODULES = {
 
 
 def write(name, cells, folder):
+    generator = cells[name]["generator"]
+    if generator not in MODULES:
+        raise SystemExit(f"layout: {name}: no generator draws a {generator} cell; set drawn = false until one does")
     layout = kit.new_layout()
-    module = importlib.import_module(MODULES[cells[name]["generator"]])
+    module = importlib.import_module(MODULES[generator])
     top = module.build(layout, cells[name])
     for other in list(layout.each_cell()):
         if other.is_top() and other.cell_index() != top.cell_index():
@@ -39,19 +42,39 @@ def write(name, cells, folder):
     print(f"wrote {path}")
 
 
+def selection(cells, wanted):
+    """The cells to draw, and a line for each undrawn cell left out.
+
+    Without wanted cells every drawn cell is picked; a wanted cell that is
+    unknown or undrawn ends the run.
+    """
+    if not wanted:
+        notes = [f"layout: {name} is schematic only (drawn = false), so no GDS is written"
+                 for name, cell in cells.items() if not cell["drawn"]]
+        return [name for name, cell in cells.items() if cell["drawn"]], notes
+    for name in wanted:
+        if name not in cells:
+            raise SystemExit(f"layout: no cell {name} in the sizing file")
+        if not cells[name]["drawn"]:
+            raise SystemExit(f"layout: {name} is schematic only (drawn = false), so it has no layout to write")
+    return list(wanted), []
+
+
 def main():
     folder = pathlib.Path(globals().get("out", "build/gds"))
     folder.mkdir(parents=True, exist_ok=True)
     cells = sizing.load()
-    wanted = [name for name in globals().get("cells", "").split(",") if name] or list(cells)
-    for name in wanted:
-        if name not in cells:
-            raise SystemExit(f"layout: no cell {name} in the sizing file")
+    names, notes = selection(cells, [name for name in globals().get("cells", "").split(",") if name])
+    for note in notes:
+        print(note)
+    for name in names:
         write(name, cells, folder)
 
 
-try:
-    main()
-except sizing.SizingError as error:
-    print(f"layout: {error}", file=sys.stderr)
-    sys.exit(1)
+# klayout -r runs the script as __main__; the tests import it for its selection
+if __name__ == "__main__":
+    try:
+        main()
+    except sizing.SizingError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,8 +8,13 @@ from potwell import tables
 
 SIZING = pathlib.Path(__file__).with_name("sizing.toml")
 
-GENERATORS = {"guard_ring", "cc_pair", "cccii_loop", "mirror", "triode_pair", "binary_mirror"}
-ARRAYS     = {"mirror", "binary_mirror"}   # groups of two or more devices
+GENERATORS = {"guard_ring", "cc_pair", "cccii_loop", "mirror", "triode_pair", "binary_mirror",
+              "cccii", "active_res", "bias_gen"}
+BLOCKS     = {"cccii", "active_res", "bias_gen"}   # groups name their kind, lone devices allowed
+KINDS      = {"pair", "mirror", "binary", "triode"}
+IMPLIED    = {"cc_pair": "pair", "cccii_loop": "pair", "mirror": "mirror",
+              "binary_mirror": "binary", "triode_pair": "triode"}
+ARRAYS     = {"mirror", "binary"}   # kinds of two or more devices
 ONE_GROUP  = {"cc_pair", "mirror", "triode_pair", "binary_mirror"}
 TYPES      = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 RINGS      = {"ptap", "ntap"}
@@ -77,7 +82,21 @@ def _check_cell(entry, index):
             raise SizingError(f"{where}: unknown ring {ring!r} (known: ptap, ntap)")
     if "ptap" not in rings:
         raise SizingError(f"{where}: every cell draws its own ptap ring")
-    cell = {"name": name, "generator": generator, "ports": ports, "rings": rings, "groups": [], "devices": []}
+
+    # internal nets and drawing
+    nets = entry.get("nets", [])
+    if not isinstance(nets, list):
+        raise SizingError(f"{where}: 'nets' must be a list of names, not {nets!r}")
+    nets = _names(nets, where, "nets")
+    both = sorted(set(nets) & set(ports))
+    if both:
+        raise SizingError(f"{where}: {', '.join(both)} is declared both as a port and as an internal net")
+    drawn = entry.get("drawn", True)
+    if not isinstance(drawn, bool):
+        raise SizingError(f"{where}: 'drawn' must be true or false, not {drawn!r}")
+
+    cell = {"name": name, "generator": generator, "ports": ports, "rings": rings, "nets": nets,
+            "drawn": drawn, "groups": [], "devices": []}
     if generator == "guard_ring":
         cell["devices"].append(_check_device(_need(entry, "device", dict, where), where, cell))
     elif "device" in entry:
@@ -101,13 +120,49 @@ def _check_device(device, where, cell):
 
 
 def _nets(device, result, kind, at, cell):
+    """The terminal nets: ports or internal nets of the cell, and a body its well allows."""
     nets = {terminal: _need(device, terminal, str, at) for terminal in TERMINALS}
-    if nets["b"] != BODY[kind]:
-        raise SizingError(f"{at}: the body of an {kind} is {BODY[kind]}, not {nets['b']}")
-    unknown = sorted(set(nets.values()) - set(cell["ports"]))
+
+    # A block cell may draw a pmos in an n-well of its own, tied to another
+    # net; the primitives and the loop tie every n-well to VDD.
+    body = nets["b"]
+    if kind == "nmos" and body != BODY[kind]:
+        raise SizingError(f"{at}: the body of an {kind} is {BODY[kind]}, not {body}; the hv nmos sits in the substrate")
+    if kind == "pmos" and body != BODY[kind] and cell["generator"] not in BLOCKS:
+        raise SizingError(f"{at}: the body of an {kind} is {BODY[kind]}, not {body}; "
+                          f"only a cell of {', '.join(sorted(BLOCKS))} ties an n-well to another net")
+
+    unknown = sorted(set(nets.values()) - set(cell["ports"]) - set(cell["nets"]))
     if unknown:
         raise SizingError(f"{at}: nets {', '.join(unknown)} are not ports of {cell['name']}")
     result.update(nets)
+
+
+def _size(entry, where):
+    """Fingers, finger width and length of a device that is sized on its own."""
+    fingers = _need(entry, "fingers", int, where)
+    if fingers < 1:
+        raise SizingError(f"{where}: 'fingers' must be 1 or more")
+    finger_w = _need(entry, "finger_w", float, where)
+    length   = _need(entry, "l", float, where)
+    if length < 0.45 or finger_w < 0.3:
+        raise SizingError(f"{where}: l must be at least 0.45 um and finger_w at least 0.3 um for the hv devices")
+    return {"fingers": fingers, "finger_w": finger_w, "l": length, "w": fingers * finger_w}
+
+
+def _group_kind(entry, generator, where):
+    """A group's kind: named in a block cell, implied by any other cell's generator."""
+    if generator in BLOCKS:
+        if "kind" not in entry:
+            raise SizingError(f"{where}: missing 'kind' ({', '.join(sorted(KINDS))}), which every group of a {generator} cell names")
+        kind = entry["kind"]
+        if not isinstance(kind, str) or kind not in KINDS:
+            raise SizingError(f"{where}: unknown kind {kind!r} (known: {', '.join(sorted(KINDS))})")
+        return kind
+    implied = IMPLIED[generator]
+    if "kind" in entry and entry["kind"] != implied:
+        raise SizingError(f"{where}: kind {entry['kind']!r} disagrees with its cell's generator {generator}, which holds a {implied}")
+    return implied
 
 
 def _check_group(entry, index, cells):
@@ -119,12 +174,17 @@ def _check_group(entry, index, cells):
     cell = _need(entry, "cell", str, where)
     if cell not in cells:
         raise SizingError(f"{where}: its cell {cell!r} is not declared")
+    generator = cells[cell]["generator"]
+    if generator == "guard_ring":
+        raise SizingError(f"cell {cell}: a ring test instance holds its one device, not a group")
+    arrangement = _group_kind(entry, generator, where)
     kind = _need(entry, "type", str, where)
     if kind not in TYPES:
         raise SizingError(f"{where}: type must be nmos or pmos, not {kind!r}")
     group = {
         "name":     name,
         "cell":     cell,
+        "kind":     arrangement,
         "type":     kind,
         "model":    TYPES[kind],
         "l":        _need(entry, "l", float, where),
@@ -140,10 +200,9 @@ def _check_group(entry, index, cells):
     if group["l"] < 0.45 or group["finger_w"] < 0.3:
         raise SizingError(f"{where}: l must be at least 0.45 um and finger_w at least 0.3 um for the hv devices")
     devices = _need(entry, "devices", list, where)
-    generator = cells[cell]["generator"]
-    if generator in ARRAYS and len(devices) < 2:
+    if arrangement in ARRAYS and len(devices) < 2:
         raise SizingError(f"{where}: a mirror holds at least two devices, not {len(devices)}")
-    if generator not in ARRAYS and len(devices) != 2:
+    if arrangement not in ARRAYS and len(devices) != 2:
         raise SizingError(f"{where}: a matched pair holds exactly two devices, not {len(devices)}")
     for device in devices:
         if not isinstance(device, dict):
@@ -156,8 +215,10 @@ def _check_group(entry, index, cells):
         result = {"name": device_name, "fingers": fingers, "w": fingers * group["finger_w"]}
         _nets(device, result, kind, at, cells[cell])
         group["devices"].append(result)
-    if generator in ARRAYS:
-        _check_array(group, generator, where)
+    if len({device["b"] for device in group["devices"]}) > 1:
+        raise SizingError(f"{where}: a matched row sits in one well or substrate, so its devices share one body net")
+    if arrangement in ARRAYS:
+        _check_array(group, arrangement, where)
         return group
     first, second = group["devices"]
     if first["name"] == second["name"]:
@@ -166,12 +227,12 @@ def _check_group(entry, index, cells):
         raise SizingError(f"{where}: both devices have an odd finger count, so no row shares their centroid")
     if tuple(first[t] for t in TERMINALS) == tuple(second[t] for t in TERMINALS):
         raise SizingError(f"{where}: both devices have the same nets, so the group cannot be split")
-    if generator == "triode_pair":
+    if arrangement == "triode":
         _check_triode(group, where)
     return group
 
 
-def _check_array(group, generator, where):
+def _check_array(group, arrangement, where):
     """A mirror: one gate and one source, distinct drains, its diode, its ratios."""
     devices = group["devices"]
     body = BODY[group["type"]]
@@ -187,7 +248,7 @@ def _check_array(group, generator, where):
         raise SizingError(f"{where}: the gate {gate} must be off the source and the rails, and a source on a rail must be the body {body}")
     diodes = [device for device in devices if device["d"] == gate]
     outputs = [device for device in devices if device["d"] != gate]
-    if generator == "mirror" and len(diodes) != 1:
+    if arrangement == "mirror" and len(diodes) != 1:
         raise SizingError(f"{where}: a mirror has exactly one diode device (drain on the gate), not {len(diodes)}")
     if len(diodes) > 1:
         raise SizingError(f"{where}: an array has at most one diode device (drain on the gate), not {len(diodes)}")
@@ -198,11 +259,11 @@ def _check_array(group, generator, where):
 
     # ratios, and half fingers where odd counts cannot share one row's centroid
     counts = [device["fingers"] for device in devices]
-    if generator == "binary_mirror":
+    if arrangement == "binary":
         units = [device["fingers"] for device in outputs]
         if len(units) < 2 or units != [1] + [2 ** bit for bit in range(len(units) - 1)]:
             raise SizingError(f"{where}: the outputs of an array hold 1, 1, 2, 4 ... units in order, not {units}")
-    if generator == "binary_mirror" or sum(count % 2 for count in counts) > 1:
+    if arrangement == "binary" or sum(count % 2 for count in counts) > 1:
         half = group["finger_w"] / 2
         if half < 0.3 - 1e-9 or abs(half * 100 - round(half * 100)) > 1e-6:
             raise SizingError(f"{where}: finger_w {group['finger_w']:g} is drawn as two halves, each at least 0.3 um and on the 10 nm grid")
@@ -221,8 +282,45 @@ def _check_triode(group, where):
         raise SizingError(f"{where}: only the body of a triode device may sit on VSS")
 
 
+def _check_lone(entry, index, cells):
+    """A lone device of a block cell, sized as a group's device is."""
+    where = f"device {index + 1}"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: not a table")
+    name = _need(entry, "name", str, where)
+    where = f"device {name}"
+    cell = _need(entry, "cell", str, where)
+    if cell not in cells:
+        raise SizingError(f"{where}: its cell {cell!r} is not declared")
+    generator = cells[cell]["generator"]
+    if generator not in BLOCKS:
+        raise SizingError(f"{where}: its cell {cell} is a {generator} cell, and lone devices belong only to "
+                          f"a cell of {', '.join(sorted(BLOCKS))}")
+    where = f"cell {cell}, device {name}"
+    if name in _device_names(cells[cell]):
+        raise SizingError(f"{where}: the name {name} is used twice in {cell}")
+    kind = _need(entry, "type", str, where)
+    if kind not in TYPES:
+        raise SizingError(f"{where}: type must be nmos or pmos, not {kind!r}")
+    result = {"name": name, "type": kind, "model": TYPES[kind], **_size(entry, where)}
+    _nets(entry, result, kind, where, cells[cell])
+    return result
+
+
+def _device_names(cell):
+    return [device["name"] for group in cell["groups"] for device in group["devices"]] + \
+           [device["name"] for device in cell["devices"]]
+
+
+def _tables(data, key):
+    entries = data.get(key, [])
+    if not isinstance(entries, list):
+        raise SizingError(f"'{key}' must be a list of tables ([[{key}]])")
+    return entries
+
+
 def check(data):
-    """The sizing file's contents, checked, as cells with their groups."""
+    """The sizing file's contents, checked, as cells with their groups and lone devices."""
     if not isinstance(data, dict):
         raise SizingError("the sizing file is not a table")
     if "cell" not in data or not isinstance(data["cell"], list):
@@ -233,20 +331,30 @@ def check(data):
         if cell["name"] in cells:
             raise SizingError(f"cell {cell['name']}: declared twice")
         cells[cell["name"]] = cell
-    groups = data.get("group", [])
-    if not isinstance(groups, list):
-        raise SizingError("'group' must be a list of tables ([[group]])")
+
+    # groups
     seen = set()
-    for index, entry in enumerate(groups):
+    for index, entry in enumerate(_tables(data, "group")):
         group = _check_group(entry, index, cells)
         if group["name"] in seen:
             raise SizingError(f"group {group['name']}: declared twice")
         seen.add(group["name"])
-        cells[group["cell"]]["groups"].append(group)
+        holder = cells[group["cell"]]
+        for device in group["devices"]:
+            if device["name"] in _device_names(holder):
+                raise SizingError(f"group {group['name']}, device {device['name']}: "
+                                  f"the name {device['name']} is used twice in {holder['name']}")
+        holder["groups"].append(group)
+
+    # lone devices
+    for index, entry in enumerate(_tables(data, "device")):
+        device = _check_lone(entry, index, cells)
+        cells[entry["cell"]]["devices"].append(device)
+
     for cell in cells.values():
-        if cell["generator"] == "guard_ring" and cell["groups"]:
-            raise SizingError(f"cell {cell['name']}: a ring test instance holds its one device, not a group")
-        if cell["generator"] != "guard_ring" and not cell["groups"]:
+        if cell["generator"] in BLOCKS and not (cell["groups"] or cell["devices"]):
+            raise SizingError(f"cell {cell['name']}: its generator {cell['generator']} needs a matched group or a device")
+        if cell["generator"] not in BLOCKS | {"guard_ring"} and not cell["groups"]:
             raise SizingError(f"cell {cell['name']}: its generator {cell['generator']} needs a matched group")
         if cell["generator"] in ONE_GROUP:
             if len(cell["groups"]) != 1 or cell["groups"][0]["rings"] != cell["rings"]:
@@ -273,15 +381,7 @@ def _lone_devices(data, name, kinds):
         where = f"{name} {key}"
         if entry.get("type") != kind:
             raise SizingError(f"{where}: type must be {kind}, not {entry.get('type')!r}")
-        fingers = _need(entry, "fingers", int, where)
-        if fingers < 1:
-            raise SizingError(f"{where}: 'fingers' must be 1 or more")
-        finger_w = _need(entry, "finger_w", float, where)
-        length   = _need(entry, "l", float, where)
-        if length < 0.45 or finger_w < 0.3:
-            raise SizingError(f"{where}: l must be at least 0.45 um and finger_w at least 0.3 um for the hv devices")
-        result[key] = {"type": kind, "model": TYPES[kind], "fingers": fingers,
-                       "finger_w": finger_w, "l": length, "w": fingers * finger_w}
+        result[key] = {"type": kind, "model": TYPES[kind], **_size(entry, where)}
     return table, result
 
 

@@ -48,7 +48,7 @@ class Parser(argparse.ArgumentParser):
         super().__init__(description=description)
         self.tag = tag
         self.add_argument("--gds", required=True, help="folder holding {cell}.gds")
-        self.add_argument("--cells", help="comma-separated cells, default every cell of the sizing file")
+        self.add_argument("--cells", help="comma-separated cells, default every drawn cell of the sizing file")
         self.add_argument("--sizing", default=str(sizing.SIZING), help="sizing file")
 
     def error(self, message):
@@ -63,28 +63,33 @@ def command(argv, tag, description, check, error, declared=True,
 
     check(folder, name, spec) returns the cell's lines as (text, failed) and
     raises error when the cell cannot be checked. A check that needs no
-    declaration (declared False) reads the sizing file only to list cells.
+    declaration (declared False) reads the sizing file only to list cells
+    and to find those without a layout.
     """
     args = Parser(tag, description).parse_args(argv)
 
     # cells
-    cells = {}
-    if declared or args.cells is None:
-        try:
-            cells = sizing.load(args.sizing)
-        except sizing.SizingError as problem:
-            print(f"{tag}: {sizing_prefix}{problem}")
-            return 1
-    names = list(cells) if args.cells is None else [name for name in args.cells.split(",") if name]
+    try:
+        cells = sizing.load(args.sizing)
+    except sizing.SizingError as problem:
+        print(f"{tag}: {sizing_prefix}{problem}")
+        return 1
+    picked = list(cells) if args.cells is None else [name for name in args.cells.split(",") if name]
+    names = [name for name in picked if args.cells is not None or cells[name]["drawn"]]
     if not names:
         print(f"{tag}: no cells to check")
         return 1
 
     # lines of each cell
     failed = 0
-    for name in names:
+    for name in picked:
+        if name not in names:
+            print(f"{name}: not checked, it has no layout (schematic only, drawn = false)")
+            continue
         if declared and name not in cells:
             lines = [(f"{tag}: {name}: {unknown}", True)]
+        elif name in cells and not cells[name]["drawn"]:
+            lines = [(f"{tag}: {name}: schematic only (drawn = false), so there is no layout to check", True)]
         else:
             try:
                 lines = check(args.gds, name, cells.get(name))

@@ -19,6 +19,9 @@ ABOUT = {
     "triode_pair":   "matched triode-resistor pair test instance",
     "binary_mirror": "binary-weighted mirror array test instance",
     "cccii_loop":    "conveyor translinear loop, M1 M2 M5 M6",
+    "cccii":         "conveyor with its ISS source, sink and Z mirrors",
+    "active_res":    "matched triode-resistor pair",
+    "bias_gen":      "beta-multiplier reference, start-up, DAC and distribution",
 }
 
 
