@@ -393,11 +393,24 @@ def check_conveyor(data):
     return {"iss_ua": _need(table, "iss_ua", float, "conveyor"), **result}
 
 
-def check_z_mirror(data):
-    """The [z_mirror] table: one device of the top (pmos) and bottom (nmos) Z mirrors."""
-    if not isinstance(data, dict):
-        raise SizingError("the sizing file is not a table")
-    return _lone_devices(data, "z_mirror", Z_MIRROR)[1]
+def z_mirror_diodes(cells):
+    """The diode of the conveyor's top (pmos) and bottom (nmos) Z mirror, with its size."""
+    if "cccii" not in cells:
+        raise SizingError("the sizing file has no cccii cell, so no Z mirror")
+    groups = {group["name"]: group for group in cells["cccii"]["groups"]}
+    result = {}
+    for side, kind in Z_MIRROR.items():
+        name = f"z_{side}"
+        group = groups.get(name)
+        if group is None or group["type"] != kind:
+            raise SizingError(f"cell cccii: no {kind} group {name}")
+        diodes = [device for device in group["devices"] if device["d"] == device["g"]]
+        if len(diodes) != 1:
+            raise SizingError(f"group {name}: a Z mirror has exactly one diode, not {len(diodes)}")
+        diode = diodes[0]
+        result[side] = {"type": kind, "model": group["model"], "fingers": diode["fingers"],
+                        "finger_w": group["finger_w"], "l": group["l"], "w": diode["w"]}
+    return result
 
 
 def conveyor(path=SIZING):
@@ -405,4 +418,4 @@ def conveyor(path=SIZING):
 
 
 def z_mirror(path=SIZING):
-    return check_z_mirror(tables.read(path, "the sizing file", SizingError))
+    return z_mirror_diodes(load(path))

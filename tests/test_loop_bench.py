@@ -154,8 +154,8 @@ def test_toy_netlist_holds_the_toy_sizes(tmp_path):
 
 def test_render_loads_x_drains_with_z_diodes(tmp_path):
     deck = loop_bench.render("tt", tmp_path / "loop.spice", tmp_path)
-    assert "XDZT  ztd  ztd  vdd  vdd  sg13_hv_pmos w=4u l=2u ng=1" in deck
-    assert "XDZB  zbd  zbd  0    0    sg13_hv_nmos w=4u l=2u ng=1" in deck
+    assert "XDZT  ztd  ztd  vdd  vdd  sg13_hv_pmos w=20u l=2u ng=1" in deck
+    assert "XDZB  zbd  zbd  0    0    sg13_hv_nmos w=10u l=2u ng=1" in deck
     assert ".param vdd  = 3.3" in deck
     assert ".param vdd  = 3" in loop_bench.render("ss_cold", tmp_path / "loop.spice", tmp_path, vdd=3.0)
 
@@ -165,9 +165,10 @@ def test_render_loads_x_drains_with_z_diodes(tmp_path):
 @pytest.mark.parametrize("vdd", [3.3, 3.0])
 def test_ix_ratio_at_ss_cold_against_the_second_simulation(tmp_path, vdd):
     # the second simulation gives IX/ISS with 4/2 um Z diodes at the toy-size nmos pair, which the
-    # loop now holds; 0.02 catches a drain held at a fixed level, which reads up to 10% high
+    # loop holds; 0.02 catches a drain held at a fixed level, which reads up to 10% high
     toy     = loop_bench.toy_run()
-    figures = loop_bench.run(SCHEMATIC, tmp_path, ["ss_cold"], vdd=vdd)["ss_cold"]
+    figures = loop_bench.run(SCHEMATIC, tmp_path, ["ss_cold"], vdd=vdd,
+                             z_mirror=loop_bench.toy_z_mirror(toy))["ss_cold"]
     assert figures["ix_ratio"] == pytest.approx(toy["second"]["ix_ratio"][vdd], abs=0.02)
 
     # the top Z diode sits 0.975 V below VDD at ss_cold

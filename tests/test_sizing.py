@@ -18,6 +18,9 @@ CASES = pathlib.Path(__file__).parent / "cases" / "sizing"
 DATA  = tomllib.loads(sizing.SIZING.read_text())
 BLOCK = tomllib.loads((CASES / "block.toml").read_text())
 
+# schematic-only cells: the project's blocks and the block case
+UNDRAWN = {"cccii", "active_res", "bias_gen", "block"}
+
 
 def edited(change):
     data = copy.deepcopy(DATA)
@@ -196,25 +199,29 @@ def test_writer_matches_committed_cells(tmp_path):
 
 # ---------------------------------------------------------------- Z mirrors --
 
-def test_z_mirror_table_reads():
+def test_z_mirror_diodes_come_from_the_conveyor():
     mirror = sizing.z_mirror()
     assert mirror["top"]["model"] == "sg13_hv_pmos" and mirror["bottom"]["model"] == "sg13_hv_nmos"
-    assert (mirror["top"]["w"], mirror["top"]["l"]) == (4.0, 2.0)
+    assert (mirror["top"]["w"], mirror["top"]["l"]) == (20.0, 2.0)
+    assert (mirror["bottom"]["w"], mirror["bottom"]["l"]) == (10.0, 2.0)
 
 
-@pytest.mark.parametrize("text, message", [
-    ("[conveyor]\n", "missing 'z_mirror'"),
-    ('[z_mirror]\ntop = { type = "nmos", fingers = 1, finger_w = 4.0, l = 2.0 }\n', "type must be pmos"),
-    ('[z_mirror]\ntop = { type = "pmos", fingers = 1, finger_w = 4.0, l = 2.0 }\n', "missing 'bottom'"),
-    ('[z_mirror]\ntop = { type = "pmos", fingers = 1, finger_w = 4.0, l = 0.4 }\n'
-     'bottom = { type = "nmos", fingers = 1, finger_w = 4.0, l = 2.0 }\n', "at least 0.45 um"),
-    ("[z_mirror\n", "garbled"),
+def conveyor_groups(change):
+    cells = sizing.load()
+    groups = {group["name"]: group for group in cells["cccii"]["groups"]}
+    change(cells, groups)
+    return cells
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cells, groups: cells.pop("cccii"),                                     "no cccii cell"),
+    (lambda cells, groups: cells["cccii"]["groups"].remove(groups["z_top"]),       "no pmos group z_top"),
+    (lambda cells, groups: groups["z_bottom"].update(type="pmos"),                 "no nmos group z_bottom"),
+    (lambda cells, groups: groups["z_top"]["devices"][0].update(d="Z2"),           "group z_top: a Z mirror has exactly one diode, not 0"),
 ])
-def test_bad_z_mirror_table_fails(tmp_path, text, message):
-    path = tmp_path / "sizing.toml"
-    path.write_text(text)
+def test_bad_z_mirror_fails(change, message):
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.z_mirror(path)
+        sizing.z_mirror_diodes(conveyor_groups(change))
 
 
 # ------------------------------------------------------------- block cells --
@@ -258,7 +265,7 @@ def block_cell(data):
 
 
 def lone(data, name):
-    return next(entry for entry in data["device"] if entry["name"] == name)
+    return next(entry for entry in data["device"] if entry["name"] == name and entry["cell"] == "block")
 
 
 def test_block_cell_reads():
@@ -276,7 +283,7 @@ def test_block_cell_writes_groups_then_devices():
 def test_block_cell_beside_the_project_cells_reads():
     cells = sizing.check(with_block())
     assert cells["block"]["devices"][0]["name"] == "MT"
-    assert all(cell["drawn"] for name, cell in cells.items() if name != "block")
+    assert all(cell["drawn"] == (name not in UNDRAWN) for name, cell in cells.items())
 
 
 @pytest.mark.parametrize("change", [
@@ -320,7 +327,7 @@ def test_block_variant_loads(change):
     (lambda d: lone(d, "MT").update(fingers=0),                           "cell block, device MT: 'fingers' must be 1 or more"),
     (lambda d: lone(d, "MT").pop("g"),                                    "cell block, device MT: missing 'g'"),
     (lambda d: d.update(device={"name": "MT"}),                           "'device' must be a list of tables"),
-    (lambda d: d["device"].append("MT"),                                  "device 3: not a table"),
+    (lambda d: d["device"].append("MT"), f"device {len(DATA['device']) + len(BLOCK['device']) + 1}: not a table"),
 
     # internal nets
     (lambda d: lone(d, "MT").update(d="NOWHERE"),                         "cell block, device MT: nets NOWHERE are not ports of block"),
@@ -384,8 +391,9 @@ def undrawn_sizing(tmp_path):
 def test_layout_leaves_out_undrawn_cells():
     cells = sizing.check(with_block())
     names, notes = layout.selection(cells, [])
-    assert "block" not in names and names == [name for name in cells if name != "block"]
-    assert notes == ["layout: block is schematic only (drawn = false), so no GDS is written"]
+    assert "block" not in names and names == [name for name in cells if name not in UNDRAWN]
+    assert notes == [f"layout: {name} is schematic only (drawn = false), so no GDS is written"
+                     for name in cells if name in UNDRAWN]
 
 
 def test_layout_draws_the_wanted_cells():
