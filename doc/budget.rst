@@ -24,7 +24,9 @@ fixed length whether it settles or not.
 
 The table gives the runs that exist now. The seconds were measured on this
 machine with ``taskset -c 5 ngspice -b DECK``, one thread, as the mean of
-three runs of the deck that the named target wrote, on commit c87b657. The
+three runs of the deck that the named target wrote, on commit c87b657 unless
+another is named. The block benches were timed on the decks that ``make
+signoff`` wrote at tt. The
 sign-off checks are taken from the check times that ``signoff run`` prints,
 which are wall times on two cores and are doubled to give core-seconds.
 
@@ -57,6 +59,16 @@ which are wall times on two cores and are doubled to give core-seconds.
      - 0.07
      - 0.5
      - measured
+   * - conveyor block bench, schematic (rows of cccii)
+     - 7
+     - 0.24
+     - 1.7
+     - measured, commit b87cd57
+   * - reference block bench, schematic (rows of bias_gen)
+     - 7
+     - 0.39
+     - 2.7
+     - measured, commit b87cd57
    * - drc, lvs, pex and faults of 11 cells (``make signoff``)
      - 1
      - see basis
@@ -125,12 +137,6 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
      - 1, 5 and 1
      - 49
      - estimated
-   * - conveyor and reference block benches
-     - own rows
-     - 14
-     - 0.5
-     - 7
-     - estimated
    * - faults m5_quarter and z_open (ac)
      - gain_mid
      - 94
@@ -153,11 +159,12 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
 4. Total
 ========
 
-A whole sign-off run then holds 465 ngspice runs, against the review's count
+A whole sign-off run then holds 465 ngspice runs for the amplifier and its
+blocks, against the review's count
 of about 364, which left out the faults' own runs and the block benches. The
-runs above add up to about 3,960 core-seconds, and with the 88 core-seconds of
-Section 2 to about 4,050 core-seconds, or 34 minutes on two cores, under the
-40-minute budget. The codes bench and its fault take 58% of it. At the review's
+planned runs above add up to about 3,950 core-seconds, and with the 92
+core-seconds of Section 2 to about 4,050 core-seconds, or 34 minutes on two
+cores, under the 40-minute budget. The codes bench and its fault take 58% of it. At the review's
 upper 37.8 s a codes run the total reaches about 5,250 core-seconds (44 minutes), so
 the codes bench and its fault must be measured as soon as they exist, and the
 fault may have to run at tt alone, where it already fails the row.

@@ -91,8 +91,8 @@ are built.
      - covered now
      - pending
    * - R1
-     - Loop bench IX/ISS of the extracted loop at every corner, in ``make analysis`` (in part).
-     - Supply bench ix_ratio at every corner. The gain_mid row.
+     - Loop bench IX/ISS of the extracted loop at every corner, in ``make analysis``. The conveyor block bench's IX/ISS at every corner (row conveyor_ix_ratio, on the schematic).
+     - The gain_mid row.
    * - R2
      - None.
      - Startup bench (startup_time row). Start-up fault.
@@ -204,7 +204,7 @@ not built names its row in signoff/pending.
      - medium
      - The loop bench held the Z drains at fixed 2.65 V and 0.65 V, where a real Z diode sits 0.975 V below VDD at ss_cold, so IX read up to 10% high.
      - The loop bench loads the X drains with diode-connected devices of the Z mirror size from the sizing file (4/2 µm, table [z_mirror]).
-     - tests/test_loop_bench.py holds IX/ISS at ss_cold to the second simulation (0.89 at 3.3 V, 0.81 at 3.0 V) within 0.02, and the ZT level to 0.975 V below VDD. ``make loop-bench`` in CI. The conveyor block bench stands in plan:bench:conveyor.
+     - tests/test_loop_bench.py holds IX/ISS at ss_cold to the second simulation (0.89 at 3.3 V, 0.81 at 3.0 V) within 0.02, and the ZT level to 0.975 V below VDD. ``make loop-bench`` in CI. The conveyor block bench (benches/conveyor.sp) holds IX/ISS and IZ/IX within 10% of unity at every corner through the rows conveyor_ix_ratio and conveyor_iz_ratio, on the schematic until cccii is drawn.
    * - T3
      - medium
      - Z mirrors of 1000 µm² a device put their pole at 0.25 MHz to 0.71 MHz at ss_hot, under the bandwidth row once combined with the output pole.
@@ -214,12 +214,12 @@ not built names its row in signoff/pending.
      - medium
      - The sizing reader fixed every pmos body to VDD. With the reference pmos wells at VDD, Iref fell 38% at tt and the diode node reached 0.114 V at ss_cold and 3.6 V. RB at its real 0.09 V to 0.12 V VDS sits 9% above its VDS = 0 value.
      - The reference pmos pair sits in its own n-well tied to REF by its own ntap ring, and RA and RB are sized at their real operating points.
-     - Not built. plan:rule:reference_well (reader, writer and ring check), plan:cell:bias_gen and plan:study:ra_rb_table.
+     - The sizing reader and netlist writer take a pmos body at REF in a block (tests/test_sizing.py), and the bias_gen schematic holds the pair in its well at REF. The reference bench holds Iref per corner (row reference_iref) on the schematic. The ring around that well stands in plan:rule:reference_well, and the layout in plan:cell:bias_gen.
    * - T5
      - medium
      - Benches that read device currents with @m probes fail on extracted netlists, where devices are renumbered, and any ngspice error voids the run.
      - Sign-off benches read only source currents and node voltages, and IX over ISS comes from a conveyor block bench with ammeters on its ports.
-     - The loop bench reads only the ammeters and node voltages and runs unchanged on the netlist extracted with R and C (``make loop-bench``, ``make loop-extraction``). The project's ngspice runner fails a run on any error line. The block bench stands in plan:bench:conveyor.
+     - The loop bench reads only the ammeters and node voltages and runs unchanged on the netlist extracted with R and C (``make loop-bench``, ``make loop-extraction``). The project's ngspice runner fails a run on any error line. The conveyor block bench derives the X current from the block's VDD current, and the study deck benches/conveyor_probe.sp compares that derivation with the device currents on the schematic.
    * - T6
      - medium
      - Start-up at three codes adds about 94 transients to a sign-off run, for an estimate of 35 to 74 minutes against the 60-minute limit, and a printed time gates nothing.
