@@ -14,7 +14,7 @@ STUDY_VDD = 3.0 3.6
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
 .PHONY: all gds netlists cells test checks check-centroid check-rings check-rules signoff loop-bench \
-        fit loop-sizing sweeps analysis loop-extraction clean
+        fit loop-sizing sweeps analysis blocks loop-extraction clean
 
 all: gds netlists
 
@@ -104,6 +104,10 @@ sweeps:
 analysis: gds loop-sizing
 	signoff extract signoff/ccia.toml cccii_loop
 	$(PYTHON) -m potwell.analysis.hand_report --out build/analysis
+
+# The blocks' benches on their schematics, RA/RB and the gain per corner
+blocks:
+	$(PYTHON) -m potwell.analysis.blocks_report --out build/blocks
 
 clean:
 	rm -rf build

@@ -252,6 +252,22 @@ def ra_sizing(table, corner, w_over_l, vc, vref):
     return ra_single_supply(u_cox, w_over_l, vc, vref, vth)
 
 
+def iref_beta_weak(n, temp, k, rb):
+    """Iref = n VT ln(K)/RB in A of a beta multiplier in weak inversion, RB in ohm.
+
+    K is the W/L of the pair's source-degenerated device over that of its
+    diode, so the pair's gate-source voltages differ by n VT ln(K) across RB.
+    """
+    n  = _positive("n", n, "slope factor")
+    k  = _number("K", k)
+    rb = _positive("RB", rb, "ohm")
+    if n < 1:
+        raise ValueError(f"n must be 1 or more, not {n!r}")
+    if not k > 1:
+        raise ValueError(f"K must be above 1, not {k!r}, or the pair drops no voltage across RB")
+    return n * thermal_voltage(temp) * math.log(k) / rb
+
+
 def region(coefficient):
     """weak, moderate or strong inversion by IC."""
     coefficient = _positive("IC", coefficient, "ratio")
