@@ -32,6 +32,7 @@ The table lists the make targets.
 | `make loop-sizing` | fails when the sizing file does not hold the loop sizes that the hand analysis derives |
 | `make sweeps` | runs the Rx against ISS and RA against VC sweeps and holds the sizing forms within 30% |
 | `make analysis` | writes the loop's hand analysis beside the extracted loop at every corner (`build/analysis/report.md`) |
+| `make blocks` | runs the conveyor and reference block benches on the schematics per corner and supply, and writes RA/RB and the gain per corner (`build/blocks/report.md`) |
 
 The project needs the machine's sign-off command `signoff`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
@@ -44,16 +45,16 @@ The table lists the folders.
 
 | folder | contents |
 |---|---|
-| `potwell/sizing.toml` | device sizes, matched groups with their terminal nets, and each cell's own guard rings |
+| `potwell/sizing.toml` | device sizes, matched groups with their terminal nets, lone devices of the blocks, and each cell's own guard rings |
 | `potwell/primitives` | one generator per primitive (`cc_pair.py`, `mirror.py`, `triode_pair.py`, `binary_mirror.py`, `guard_ring.py`) |
 | `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
 | `potwell/blocks` | block generators (`cccii_loop.py`) |
 | `potwell/views` | the netlist writer and its templates |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners and the one ngspice runner (`ngspice.py`) |
-| `cells` | SPICE schematics, generated from the sizing file |
-| `benches` | ngspice decks |
+| `cells` | SPICE schematics, generated from the sizing file; the blocks `cccii`, `active_res` and `bias_gen` are schematic only until they are drawn |
+| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, and two study decks with device probes |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
-| `doc` | design review and reports |
+| `doc` | design review table, hand analysis, loop bench, blocks, layout checks and run budget |
 | `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for patches |
 
 The plan names scipy, numpy, pytest, jinja2, spicelib and klayout from PyPI,
