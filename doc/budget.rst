@@ -172,7 +172,24 @@ fault may have to run at tt alone, where it already fails the row.
 5. Measured CI run
 ==================
 
-The CI run (``bash .ci/run`` on a clean clone, empty HOME) of commit c87b657,
-pinned to cores 0 and 1, took 1 min 27 s in all, of which ``make signoff``
-took 22 s. That run simulates no spec row yet, because no bench of the
-amplifier exists.
+The table gives the CI runs (``bash .ci/run`` on a clean clone, empty HOME),
+each pinned to cores 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - whole run
+     - ``make signoff``
+     - spec rows simulated
+   * - c87b657
+     - 1 min 27 s
+     - 22 s
+     - none
+   * - 9930792
+     - 2 min 21 s
+     - 39 s
+     - the block rows, 14 runs of the conveyor and reference benches
+
+The second run also holds ``make blocks``, which runs 22 signoff sim runs of
+the block benches outside the sign-off run.

@@ -4,7 +4,7 @@ Potwell CCIA loop hand analysis
 
 This document summarises the hand analysis of the conveyor loop, the sizes it
 gives and how far its forms stand from ngspice. The figures come from two
-targets of the CI run (``bash .ci/run`` on a clean clone) of commit c87b657:
+targets of the CI run (``bash .ci/run`` on a clean clone) of commit 9930792:
 ``make sweeps`` (build/sweeps/report.md) and ``make analysis``
 (build/analysis/report.md). Both reports are generated, and both are made
 again from source by their targets.
@@ -126,14 +126,19 @@ The table gives the largest error of each form from ``make sweeps``.
      - sizing form
      - paper's form
    * - Rx against ISS
-     - +4.8% at ISS = 5.7 µA
-     - Eq. (3), -67.0% at ISS = 0.2 µA
+     - +8.8% at ISS = 20 µA
+     - Eq. (3), -66.6% at ISS = 0.2 µA
    * - RA against VC
      - +2.4% at VC = 2.80 V
      - Eq. (7), -90.1% at VC = 2.80 V
 
 Before RA was taken at VDS = 0 on its own device, the worst errors were +11.2%
-(Rx) and -14.0% (RA), with the loop at 20/1 µm and 50/1 µm. The paper's
+(Rx) and -14.0% (RA), with the loop at 20/1 µm and 50/1 µm and the X drains
+held at fixed levels. With RA at VDS = 0, the new loop and 4/2 µm Z diodes
+(CI run of commit c87b657) they were +4.8% (Rx, 5.7 µA) and +2.4% (RA). The
+wider Z diodes of the conveyor raise the X current nearer to ISS, which
+lowers the simulated Rx at high current, and the Rx error at 20 µA grows to
++8.8%. The paper's
 square-law Eq. (3) misses simulation by more than 30% at 6 of the 12 points,
 from 0.2 µA to 1.62 µA, where M2 and M6 are in weak or moderate inversion. The paper's Eq. (7) misses at every point,
 because its VC - 2 Vth belongs to a resistor with both sources at ground, while
@@ -144,8 +149,9 @@ the project's triode pair has its source at REF and its body at VSS.
 
 ``make analysis`` extracts cccii_loop with R and C and runs the loop bench on
 the schematic and on the extracted netlist at every corner of the
-specification, with an ideal ISS of 1.8 µA and 4/2 µm Z mirror diodes on the X
-drains. The table gives the hand figures beside the extracted loop's.
+specification, with an ideal ISS of 1.8 µA and the conveyor's Z mirror diodes
+(20/2 µm and 10/2 µm) on the X drains. The table gives the hand figures beside
+the extracted loop's.
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +168,8 @@ drains. The table gives the hand figures beside the extracted loop's.
      - sink VDSsat (V)
    * - tt
      - 11.45
-     - 10.91
-     - 0.950
+     - 10.67
+     - 0.984
      - 2.646
      - 2.647
      - 0.389
@@ -171,8 +177,8 @@ drains. The table gives the hand figures beside the extracted loop's.
      - 0.146
    * - ss_hot
      - 13.08
-     - 12.55
-     - 0.952
+     - 12.28
+     - 0.986
      - 2.667
      - 2.668
      - 0.376
@@ -180,8 +186,8 @@ drains. The table gives the hand figures beside the extracted loop's.
      - 0.169
    * - ss_cold
      - 9.95
-     - 9.59
-     - 0.896
+     - 9.38
+     - 0.929
      - 2.737
      - 2.738
      - 0.257
@@ -189,8 +195,8 @@ drains. The table gives the hand figures beside the extracted loop's.
      - 0.126
    * - ff_hot
      - 12.81
-     - 12.10
-     - 0.992
+     - 11.84
+     - 1.026
      - 2.551
      - 2.553
      - 0.519
@@ -198,8 +204,8 @@ drains. The table gives the hand figures beside the extracted loop's.
      - 0.166
    * - ff_cold
      - 9.72
-     - 9.16
-     - 0.949
+     - 8.97
+     - 0.983
      - 2.621
      - 2.623
      - 0.404
@@ -207,8 +213,8 @@ drains. The table gives the hand figures beside the extracted loop's.
      - 0.123
    * - sf
      - 11.47
-     - 10.91
-     - 0.951
+     - 10.68
+     - 0.984
      - 2.674
      - 2.675
      - 0.425
@@ -216,17 +222,17 @@ drains. The table gives the hand figures beside the extracted loop's.
      - 0.147
    * - fs
      - 11.44
-     - 10.91
-     - 0.950
+     - 10.67
+     - 0.984
      - 2.616
      - 2.618
      - 0.353
      - 0.354
      - 0.146
 
-The hand Rx stands 3.8% to 6.1% above the extracted loop. The hand IX/ISS is
-the pair ratio (1.000), while the extracted loop carries 0.896 to 0.992 of ISS,
-because the Z diodes hold M2 and M6 at a lower drain voltage than M1 and M5
+The hand Rx stands 6.1% to 8.4% above the extracted loop. The hand IX/ISS is
+the pair ratio (1.000), while the extracted loop carries 0.929 to 1.026 of ISS,
+because the Z diodes hold M2 and M6 at other drain voltages than M1 and M5
 (Conveyor loop: measurement on extraction, Section 2). The hand nodes agree
 with the extracted ones within 2 mV. The sink keeps 0.134 V above its VDSsat
 at ss_cold, its worst corner, and the source 0.332 V.
@@ -250,44 +256,155 @@ RA/Rx with the extracted Rx, from the same CI run.
      - 112.6
      - 110.1
      - 19.86
-     - 20.08
+     - 20.27
    * - ss_hot
      - 154.3
      - 151.4
      - 21.43
-     - 21.63
+     - 21.82
    * - ss_cold
      - 114.7
      - 107.0
      - 21.23
-     - 20.95
+     - 21.14
    * - ff_hot
      - 113.2
      - 112.3
      - 18.93
-     - 19.36
+     - 19.54
    * - ff_cold
      - 77.4
      - 74.8
      - 18.02
-     - 18.24
+     - 18.43
    * - sf
      - 122.5
      - 119.1
      - 20.57
-     - 20.76
+     - 20.94
    * - fs
      - 103.3
      - 101.4
      - 19.12
-     - 19.37
+     - 19.56
 
-The simulated gain spreads from 18.24 dB (ff_cold) to 21.63 dB (ss_hot), inside
+The simulated gain spreads from 18.43 dB (ff_cold) to 21.82 dB (ss_hot), inside
 the gain_mid row's 17 dB to 23 dB at every corner, and the hand gain stands
-within 0.43 dB of it (ff_hot). Simulated RA at VDS = 0 agrees with the second
+within 0.61 dB of it (ff_hot). Simulated RA at VDS = 0 agrees with the second
 simulation of SG13G2 notes, Section 2 (110 kΩ, 151 kΩ and 75 kΩ at tt, ss_hot
 and ff_cold) within 0.3%, and the unit tests hold it within 2%.
 
-This is still the loop with ideal bias and a single triode device. The gain is
-centred on the whole amplifier at schematic level, with the bias generator and
-the Z mirrors in place, and the gain_mid row stays pending until then.
+This is the loop with ideal bias and a single triode device. Section 7 takes
+the bias from the reference.
+
+7. RA/RB and gain with the reference
+====================================
+
+``make blocks`` (potwell/analysis/blocks_report.py) runs the conveyor and
+reference block benches on the schematics with ``signoff sim`` and RA with
+benches/ra_sweep.sp. RB is the reference's resistor at its operating point
+(its drop over Iref), and Rx at real bias is the conveyor bench run again at
+each corner's ISS at code 8 from the reference. The table gives the figures
+of the CI run of commit 9930792.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - RA (kΩ)
+     - RB (kΩ)
+     - RA/RB
+     - IX/ISS
+     - ISS at code 8 (µA)
+     - Rx, ideal bias (kΩ)
+     - Rx, real bias (kΩ)
+     - ideal-bias gain (dB)
+     - predicted gain (dB)
+   * - tt
+     - 110.1
+     - 51.8
+     - 2.124
+     - 0.984
+     - 1.779
+     - 10.79
+     - 10.89
+     - 20.17
+     - 20.09
+   * - ss_hot
+     - 151.4
+     - 71.1
+     - 2.128
+     - 0.986
+     - 1.444
+     - 12.38
+     - 14.66
+     - 21.75
+     - 20.28
+   * - ss_cold
+     - 107.0
+     - 51.3
+     - 2.085
+     - 0.929
+     - 1.416
+     - 9.59
+     - 11.40
+     - 20.95
+     - 19.44
+   * - ff_hot
+     - 112.3
+     - 52.5
+     - 2.140
+     - 1.028
+     - 2.086
+     - 11.90
+     - 10.65
+     - 19.50
+     - 20.46
+   * - ff_cold
+     - 74.8
+     - 35.5
+     - 2.108
+     - 0.984
+     - 2.264
+     - 9.12
+     - 7.76
+     - 18.28
+     - 19.68
+   * - sf
+     - 119.1
+     - 56.1
+     - 2.121
+     - 0.984
+     - 1.604
+     - 10.80
+     - 11.77
+     - 20.85
+     - 20.10
+   * - fs
+     - 101.4
+     - 47.7
+     - 2.127
+     - 0.985
+     - 1.988
+     - 10.79
+     - 10.03
+     - 19.46
+     - 20.09
+
+With ideal bias the gain spreads from 18.28 dB (ff_cold) to 21.75 dB
+(ss_hot), 3.46 dB over the corners. With ISS from the reference it spreads
+from 19.44 dB (ss_cold) to 20.46 dB (ff_hot), 1.02 dB, because ISS follows
+1/RB and RA/RB stays within 2.085 to 2.140. Each gain is RA over the single
+conveyor's Rx, the differential gain of the amplifier with its two conveyors,
+the triode pair and no loading. It is a prediction, and the gain_mid row is
+judged on the amplifier's ac bench, which is not built yet.
+
+The same run compares three figures with a second calculation or simulation.
+The conveyor's Rx at tt (10.795 kΩ) lies 0.4% above the loop bench on the
+loop schematic with the same Z diodes and 5.7% below the hand form. Iref at
+tt (0.954 µA) lies 2.2% above the weak-inversion form of the beta multiplier,
+n VT ln(K)/RB with n = 1.363, K = 4 and RB from the triode form (0.934 µA).
+Over the corners the form departs by -9.7% (ss_hot) to +21.5% (ff_cold),
+because the pair leaves weak inversion at the higher currents. The X current
+that the conveyor bench derives from its VDD current lies within 0.003 of M2's
+drain current at every corner.
