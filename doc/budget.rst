@@ -191,5 +191,5 @@ each pinned to cores 0 and 1.
      - 39 s
      - the block rows, 14 runs of the conveyor and reference benches
 
-The second run also holds ``make blocks``, which runs 22 signoff sim runs of
+The second run also holds ``make blocks``, which makes 42 ngspice runs of
 the block benches outside the sign-off run.

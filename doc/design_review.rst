@@ -97,8 +97,8 @@ are built.
      - None.
      - Startup bench (startup_time row). Start-up fault.
    * - R3
-     - None.
-     - Hand analysis of RA/RB per corner. Crossings study at 3.0 V and 3.6 V.
+     - The bias generator's RB with its gate at VDD and its drain at REF. ``make blocks`` in CI tables RA/RB per corner (2.085 to 2.140) and the gain with ISS from the reference (19.44 dB to 20.46 dB), and runs the reference bench at 3.0 V and 3.6 V.
+     - The amplifier's gain at 3.0 V and 3.6 V and over VC (plan:study:supply_range, plan:study:crossings).
    * - R4
      - Matched groups with terminal nets in potwell/sizing.toml. potwell/checks/centroid.py assigns devices by the whole net tuple on every cell in CI (``make checks``), with a test in which one pair is broken alone, and the centroid_broken fault of ``make signoff``.
      - None.

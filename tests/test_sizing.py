@@ -432,3 +432,9 @@ def test_checks_fail_when_every_cell_is_undrawn(tmp_path, capsys):
     path.write_text((CASES / "block.toml").read_text())
     assert guard_ring.main(["--gds", str(tmp_path), "--sizing", str(path)]) == 1
     assert "guard ring: no cells to check" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("key", ["fingers", "finger_w", "l"])
+def test_lone_device_without_a_size_fails(key):
+    with pytest.raises(sizing.SizingError, match=f"device MT: missing '{key}'"):
+        sizing.check(with_block(lambda d: lone(d, "MT").pop(key)))
