@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from potwell import sizing, tables
-from potwell.analysis import devices, equations, hand_report, loop_bench, loop_sizing, sweeps
+from potwell.analysis import devices, equations, hand_report, loop_bench, loop_sizing, ngspice, sweeps
 
 ROOT     = loop_bench.ROOT
 CONFIG   = pathlib.Path("signoff") / "ccia.toml"
@@ -67,12 +67,9 @@ def _figures(header, rest, names):
         if name in figures:
             raise BlocksError(f"{header}: figure {name} is printed twice")
         try:
-            number = float(value)
-        except ValueError:
-            raise BlocksError(f"{header}: figure {name} is not a number: {value!r}") from None
-        if not math.isfinite(number):
-            raise BlocksError(f"{header}: figure {name} is not finite: {value!r}")
-        figures[name] = number
+            figures[name] = ngspice.number(name, value, BlocksError)
+        except BlocksError as problem:
+            raise BlocksError(f"{header}: {problem}") from None
     missing = [name for name in names if name not in figures]
     if missing:
         raise BlocksError(f"{header}: figure {', '.join(missing)} missing")

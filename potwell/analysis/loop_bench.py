@@ -121,13 +121,7 @@ def parse(text, names=FIGURES):
         name, value = match.groups()
         if name in found:
             raise BenchError(f"figure {name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"figure {name} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"figure {name} is not finite: {line.strip()!r}")
-        found[name] = number
+        found[name] = ngspice.number(name, value, BenchError)
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"figure {', '.join(missing)} missing from the ngspice output")

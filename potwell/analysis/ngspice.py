@@ -2,6 +2,7 @@
 # ngspice.py   the kit's files and one ngspice run
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import pathlib
 import re
@@ -48,6 +49,19 @@ def section(process):
 def template(path):
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.from_string(pathlib.Path(path).read_text())
+
+
+# ------------------------------------------------------------------ output --
+
+def number(name, text, error=SimulationError):
+    """A printed figure as a finite float; error names the figure otherwise."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"figure {name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"figure {name} is not finite: {text!r}")
+    return value
 
 
 # --------------------------------------------------------------------- run --
