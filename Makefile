@@ -14,7 +14,7 @@ STUDY_VDD = 3.0 3.6
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
 .PHONY: all gds netlists cells test checks check-centroid check-rings check-rules signoff loop-bench \
-        fit loop-sizing sweeps analysis blocks loop-extraction clean
+        fit loop-sizing sweeps analysis blocks cmrr-corners loop-extraction clean
 
 all: gds netlists
 
@@ -108,6 +108,11 @@ analysis: gds loop-sizing
 # The blocks' benches on their schematics, RA/RB and the gain per corner
 blocks:
 	$(PYTHON) -m potwell.analysis.blocks_report --out build/blocks
+
+# The cmrr bench with the 40 mismatch seeds at every corner, every sample
+# held to 50 dB, and the K1 - K2 hand form at the worst sample of tt
+cmrr-corners:
+	$(PYTHON) -m potwell.analysis.cmrr_study --out build/cmrr
 
 clean:
 	rm -rf build

@@ -9,8 +9,9 @@ from potwell import tables
 SIZING = pathlib.Path(__file__).with_name("sizing.toml")
 
 GENERATORS = {"guard_ring", "cc_pair", "cccii_loop", "mirror", "triode_pair", "binary_mirror",
-              "cccii", "active_res", "bias_gen"}
+              "cccii", "active_res", "bias_gen", "ccia"}
 BLOCKS     = {"cccii", "active_res", "bias_gen"}   # groups name their kind, lone devices allowed
+TOPS       = {"ccia"}                              # built of instances of other cells alone
 KINDS      = {"pair", "mirror", "binary", "triode"}
 IMPLIED    = {"cc_pair": "pair", "cccii_loop": "pair", "mirror": "mirror",
               "binary_mirror": "binary", "triode_pair": "triode"}
@@ -96,7 +97,7 @@ def _check_cell(entry, index):
         raise SizingError(f"{where}: 'drawn' must be true or false, not {drawn!r}")
 
     cell = {"name": name, "generator": generator, "ports": ports, "rings": rings, "nets": nets,
-            "drawn": drawn, "groups": [], "devices": []}
+            "drawn": drawn, "groups": [], "devices": [], "instances": []}
     if generator == "guard_ring":
         cell["devices"].append(_check_device(_need(entry, "device", dict, where), where, cell))
     elif "device" in entry:
@@ -307,6 +308,44 @@ def _check_lone(entry, index, cells):
     return result
 
 
+def _check_instance(entry, index, cells):
+    """An instance of one cell inside a top cell, every port of it tied to a net."""
+    where = f"instance {index + 1}"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: not a table")
+    name = _need(entry, "name", str, where)
+    where = f"instance {name}"
+    parent = _need(entry, "cell", str, where)
+    if parent not in cells:
+        raise SizingError(f"{where}: its cell {parent!r} is not declared")
+    if cells[parent]["generator"] not in TOPS:
+        raise SizingError(f"{where}: its cell {parent} is a {cells[parent]['generator']} cell, and instances "
+                          f"belong only to a cell of {', '.join(sorted(TOPS))}")
+    where = f"cell {parent}, instance {name}"
+    child = _need(entry, "of", str, where)
+    if child not in cells or child == parent or cells[child]["generator"] in TOPS:
+        raise SizingError(f"{where}: {child!r} is not a cell that can be placed here")
+    if name in [instance["name"] for instance in cells[parent]["instances"]]:
+        raise SizingError(f"{where}: the name {name} is used twice in {parent}")
+    if "m" in entry:
+        raise SizingError(f"{where}: no m on an instance of a project cell; repeat the instance instead")
+    nets = _need(entry, "nets", dict, where)
+    ports = cells[child]["ports"]
+    missing = [port for port in ports if port not in nets]
+    unknown = sorted(set(nets) - set(ports))
+    if missing or unknown:
+        raise SizingError(f"{where}: the ports of {child} must each be tied once"
+                          + (f"; untied {', '.join(missing)}" if missing else "")
+                          + (f"; not ports of {child}: {', '.join(unknown)}" if unknown else ""))
+    for port in ports:
+        net = nets[port]
+        if not isinstance(net, str) or not net or any(c.isspace() for c in net):
+            raise SizingError(f"{where}: port {port} is tied to {net!r}, which is not a name")
+        if net not in cells[parent]["ports"] + cells[parent]["nets"]:
+            raise SizingError(f"{where}: net {net} is neither a port nor a net of {parent}")
+    return {"name": name, "of": child, "nets": [nets[port] for port in ports]}
+
+
 def _device_names(cell):
     return [device["name"] for group in cell["groups"] for device in group["devices"]] + \
            [device["name"] for device in cell["devices"]]
@@ -351,10 +390,17 @@ def check(data):
         device = _check_lone(entry, index, cells)
         cells[entry["cell"]]["devices"].append(device)
 
+    # instances
+    for index, entry in enumerate(_tables(data, "instance")):
+        instance = _check_instance(entry, index, cells)
+        cells[entry["cell"]]["instances"].append(instance)
+
     for cell in cells.values():
+        if cell["generator"] in TOPS and (cell["groups"] or cell["devices"] or not cell["instances"]):
+            raise SizingError(f"cell {cell['name']}: a {cell['generator']} cell holds instances of other cells alone")
         if cell["generator"] in BLOCKS and not (cell["groups"] or cell["devices"]):
             raise SizingError(f"cell {cell['name']}: its generator {cell['generator']} needs a matched group or a device")
-        if cell["generator"] not in BLOCKS | {"guard_ring"} and not cell["groups"]:
+        if cell["generator"] not in BLOCKS | TOPS | {"guard_ring"} and not cell["groups"]:
             raise SizingError(f"cell {cell['name']}: its generator {cell['generator']} needs a matched group")
         if cell["generator"] in ONE_GROUP:
             if len(cell["groups"]) != 1 or cell["groups"][0]["rings"] != cell["rings"]:

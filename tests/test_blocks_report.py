@@ -156,3 +156,26 @@ def test_reference_at_tt_gives_iref_within_its_row(tmp_path):
     figures, _ = blocks_report.simulate("reference", tmp_path / "reference", blocks_report.REFERENCE,
                                         [("tt", "")], corner="tt")
     assert 0.5 <= figures[("tt", "")]["iref_ua"] <= 1.6
+
+
+# --------------------------------------------------------------- amplifier --
+
+REFERENCE_TT = {"iss_15_ua": 3.0, "iss_8_ua": 2.0, "iss_source_8_ua": 2.1, "iref_ua": 1.0}
+
+
+def test_supply_hand_sums_the_blocks():
+    # conveyors 2 (3.15 + 2 * 0.9 * 3) = 17.1, distribution 6, reference 3
+    assert blocks_report.supply_hand(REFERENCE_TT, 0.9) == pytest.approx(26.1)
+
+
+def test_bias_hand_is_the_source_less_the_sink_in_either_order():
+    assert blocks_report.bias_hand(REFERENCE_TT) == pytest.approx(100.0)
+    assert blocks_report.bias_hand(dict(REFERENCE_TT, iss_source_8_ua=1.9)) == pytest.approx(100.0)
+
+
+def test_gain_check_fails_just_past_one_db_either_way():
+    assert blocks_report.gain_check(20.99, 20.0)["passed"]
+    assert not blocks_report.gain_check(21.01, 20.0)["passed"]
+    assert not blocks_report.gain_check(18.99, 20.0)["passed"]
+    assert blocks_report.failures([blocks_report.gain_check(21.01, 20.0)]) == [
+        "amplifier gain at tt against RA/Rx from the blocks: +1.0100 at tt, beyond 1"]

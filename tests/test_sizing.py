@@ -18,8 +18,8 @@ CASES = pathlib.Path(__file__).parent / "cases" / "sizing"
 DATA  = tomllib.loads(sizing.SIZING.read_text())
 BLOCK = tomllib.loads((CASES / "block.toml").read_text())
 
-# schematic-only cells: the project's blocks and the block case
-UNDRAWN = {"cccii", "active_res", "bias_gen", "block"}
+# schematic-only cells: the project's blocks, the amplifier and the block case
+UNDRAWN = {"cccii", "active_res", "bias_gen", "ccia", "block"}
 
 
 def edited(change):
@@ -438,3 +438,50 @@ def test_checks_fail_when_every_cell_is_undrawn(tmp_path, capsys):
 def test_lone_device_without_a_size_fails(key):
     with pytest.raises(sizing.SizingError, match=f"device MT: missing '{key}'"):
         sizing.check(with_block(lambda d: lone(d, "MT").pop(key)))
+
+
+# -------------------------------------------------------------- top cell --
+
+AMPLIFIER_INSTANCES = """
+* instances
+XC1 VDD VSS INP X OUTP PB NB cccii
+XC2 VDD VSS INN X OUTN PB NB cccii
+XR OUTP OUTN REF VC VSS active_res
+XB VDD VSS REF CODE0 CODE1 CODE2 CODE3 NB PB bias_gen
+.ends ccia
+"""
+
+
+def instance(data, name):
+    return next(entry for entry in data["instance"] if entry["name"] == name)
+
+
+def top_cell(data):
+    return next(entry for entry in data["cell"] if entry["name"] == "ccia")
+
+
+def test_amplifier_is_written_from_its_instances():
+    cell = sizing.check(DATA)["ccia"]
+    assert [entry["of"] for entry in cell["instances"]] == ["cccii", "cccii", "active_res", "bias_gen"]
+    assert netlist.render(cell).endswith(AMPLIFIER_INSTANCES)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: instance(d, "C2").update(m=2),                     "cell ccia, instance C2: no m on an instance of a project cell; repeat the instance"),
+    (lambda d: instance(d, "C2")["nets"].pop("X"),                "cell ccia, instance C2: the ports of cccii must each be tied once; untied X"),
+    (lambda d: instance(d, "C2")["nets"].update(W="X"),           "cell ccia, instance C2: .*; not ports of cccii: W"),
+    (lambda d: instance(d, "R")["nets"].update(VC="GATE"),        "cell ccia, instance R: net GATE is neither a port nor a net of ccia"),
+    (lambda d: instance(d, "R")["nets"].update(VC="V C"),         "cell ccia, instance R: port VC is tied to 'V C', which is not a name"),
+    (lambda d: instance(d, "R")["nets"].update(VC=3),             "cell ccia, instance R: port VC is tied to 3, which is not a name"),
+    (lambda d: instance(d, "C2").update(name="C1"),               "cell ccia, instance C1: the name C1 is used twice in ccia"),
+    (lambda d: instance(d, "C2").update(of="ccia"),               "cell ccia, instance C2: 'ccia' is not a cell that can be placed here"),
+    (lambda d: instance(d, "C2").update(of="nothing"),            "cell ccia, instance C2: 'nothing' is not a cell that can be placed here"),
+    (lambda d: instance(d, "C2").update(cell="cccii"),            "instance C2: its cell cccii is a cccii cell, and instances belong only to a cell of ccia"),
+    (lambda d: instance(d, "C2").update(cell="nokit"),            "instance C2: its cell 'nokit' is not declared"),
+    (lambda d: instance(d, "B").pop("nets"),                      "cell ccia, instance B: "),
+    (lambda d: d["instance"].append("XB"),                        "instance 5: not a table"),
+    (lambda d: d.pop("instance"),                                 "cell ccia: a ccia cell holds instances of other cells alone"),
+])
+def test_bad_instance_fails(change, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check(edited(change))

@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from potwell import sizing, tables
-from potwell.analysis import devices, equations, hand_report, loop_bench, loop_sizing, ngspice, sweeps
+from potwell.analysis import cmrr_study, devices, equations, hand_report, loop_bench, loop_sizing, ngspice, sweeps
 
 ROOT     = loop_bench.ROOT
 CONFIG   = pathlib.Path("signoff") / "ccia.toml"
@@ -28,12 +28,17 @@ TIMEOUT = 600
 CONVEYOR  = ("ix_ratio", "iz_ratio", "rx_kohm", "x_offset_mv", "bw_mhz")
 REFERENCE = ("iref_ua", "iss_0_ua", "iss_8_ua", "iss_15_ua", "iss_source_8_ua", "rb_drop_mv", "diode_v")
 PROBE     = ("ix_derived", "ix_device")
+AC        = ("gain_mid_db", "bw_mid_khz")
+SUPPLY    = ("idd_0_ua", "idd_mid_ua", "idd_15_ua", "ib_na", "idd_max_ua")
 
 # tolerances of the second simulations
 LOOP_LIMIT  = 0.03    # Rx against the loop bench
 FORM_LIMIT  = 0.15    # Rx against the hand form
 IREF_LIMIT  = 0.25    # Iref against the hand form
 PROBE_LIMIT = 0.01    # absolute, on IX/ISS
+GAIN_LIMIT  = 1.0     # dB, the amplifier's gain against RA/Rx from the blocks
+SUPPLY_LIMIT = 0.05   # the amplifier's current at code 15 against the blocks' sum
+BIAS_LIMIT  = 0.10    # the input bias current against ISS source less ISS sink
 
 # rows the note reads
 RATIO_ROWS = {"ix_ratio": "conveyor_ix_ratio", "iz_ratio": "conveyor_iz_ratio"}
@@ -152,6 +157,41 @@ def simulate(bench, out, names, runs, corner=None, at=None):
     return figures, done.returncode == 1
 
 
+def amplifier_runs(out, corners):
+    """The ac and supply benches on the amplifier's schematic at each corner, without mismatch.
+
+    The ac bench prints more figures than signoff sim's summary line holds, so
+    the figures are read from each corner's run.log.
+    """
+    if shutil.which("signoff") is None:
+        raise BlocksError("signoff not found on PATH")
+    found = {}
+    for bench, names in (("ac", AC), ("supply", SUPPLY)):
+        folder  = (pathlib.Path(out) / "signoff" / bench).resolve()
+        command = ["signoff", "sim", str(CONFIG), bench, "--schematic", "--samples", "0"]
+        shown   = " ".join(command)
+        try:
+            done = subprocess.run(command + ["--out", str(folder)], cwd=ROOT, capture_output=True, text=True,
+                                  timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise BlocksError(f"{shown}: no answer within {TIMEOUT} s") from None
+        except OSError as problem:
+            raise BlocksError(f"{shown}: {problem}") from None
+        said = (done.stdout + done.stderr).strip().splitlines()
+        if done.returncode != 0 and not (done.returncode == 1 and rows_missed_only(done.stdout)):
+            raise BlocksError(f"{shown} exited {done.returncode}: {said[-1] if said else 'no output'}")
+        found[bench] = {}
+        for corner in corners:
+            log = folder / "spec" / bench / corner / "run.log"
+            if not log.is_file():
+                raise BlocksError(f"{shown}: no run.log at {corner}")
+            try:
+                found[bench][corner] = cmrr_study.read_figures(log.read_text(), names)
+            except cmrr_study.StudyError as problem:
+                raise BlocksError(f"{shown} at {corner}: {problem}") from None
+    return found
+
+
 def per_corner(figures, at=""):
     return {corner: values for (corner, point), values in figures.items() if point == at}
 
@@ -266,6 +306,31 @@ def iref_hand(table, corner, vdd, k, w_over_l):
             "drop_mv": drop * 1e3, "n": n, "temp": temp}
 
 
+def supply_hand(reference, ix_ratio, code="15"):
+    """VDD and REF current of the amplifier from its blocks' figures at one code.
+
+    Each conveyor draws its ISS source's current (the Y branch), IX (the X
+    branch) and the Z copy of IX from VDD; the distribution draws ISS into the
+    nmos diode and ISS into the pmos diode; the reference draws Iref in each of
+    its two branches from REF and Iref into the DAC's input diode.
+    """
+    iss    = reference[f"iss_{code}_ua"]
+    source = iss * reference["iss_source_8_ua"] / reference["iss_8_ua"]
+    return 2 * (source + 2 * ix_ratio * iss) + 2 * iss + 3 * reference["iref_ua"]
+
+
+def bias_hand(reference):
+    """Input bias current in nA: the ISS source's current less the sink's, at code 8."""
+    return abs(reference["iss_source_8_ua"] - reference["iss_8_ua"]) * 1e3
+
+
+def gain_check(simulated_db, predicted_db, limit=GAIN_LIMIT):
+    """The amplifier's gain against the gain predicted from the blocks, in dB."""
+    gap = simulated_db - predicted_db
+    return {"name": "amplifier gain at tt against RA/Rx from the blocks", "value": simulated_db,
+            "reference": predicted_db, "gap": gap, "limit": limit, "corner": "tt", "passed": abs(gap) <= limit}
+
+
 def spread(values):
     """Corner of the lowest and of the highest value, and the span between them."""
     low  = min(values, key=values.get)
@@ -305,7 +370,7 @@ def failures(checks):
         if check["passed"]:
             continue
         if "gap" in check:
-            lines.append(f"{check['name']}: {check['gap']:.4f} at {check['corner']}, beyond {check['limit']:g}")
+            lines.append(f"{check['name']}: {check['gap']:+.4f} at {check['corner']}, beyond {check['limit']:g}")
         else:
             lines.append(f"{check['name']}: {100 * check['error']:+.1f}%, beyond {100 * check['limit']:g}%")
     return lines
@@ -356,7 +421,53 @@ def _exits(missed):
             "the figures of such a run, and counts a run as failed only when it printed no figures or an error.")
 
 
-def report(corners, benches, rows, hand_iref, checks, missed, k, w_over_l, bands, gain_band):
+BUDGET_15_UA = 28.6   # Potwell CCIA architecture, Section 4.2, code 15 at tt before corners
+
+
+def _amplifier_section(corners, amplifier, rows, reference, real, checks):
+    ac, supply = amplifier["ac"], amplifier["supply"]
+    gain, current, bias = checks
+    text = [
+        "",
+        "## 6. Amplifier against its blocks",
+        "",
+        f"signoff sim runs benches/ac.sp and benches/supply.sp on the amplifier's schematic (cells/ccia.spice) "
+        "with --samples 0, at each corner without mismatch. The predicted gain is that of Section 3. The "
+        "blocks' current at code 15 is 2 (ISS source + 2 IX) for the conveyors, 2 ISS for the distribution's "
+        "two diodes and 3 Iref for the reference, from the reference bench's ISS at code 15 (the source "
+        "scaled by its ratio to the sink at code 8) and the conveyor's IX/ISS at real bias. The input bias "
+        "current is the ISS source's current less the sink's at code 8.",
+        "",
+        "| corner | predicted gain (dB) | gain_mid (dB) | difference (dB) | bw_mid (kHz) | "
+        "current code 15, blocks (µA) | idd code 15 (µA) | difference (%) | ISS source - sink (nA) | ib (nA) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        hand = supply_hand(reference[corner], real[corner]["ix_ratio"])
+        idd  = supply[corner]["idd_15_ua"]
+        text.append(f"| {corner} | {rows[corner]['gain_real_db']:.2f} | {ac[corner]['gain_mid_db']:.2f} | "
+                    f"{ac[corner]['gain_mid_db'] - rows[corner]['gain_real_db']:+.2f} | "
+                    f"{ac[corner]['bw_mid_khz']:.0f} | {hand:.2f} | {idd:.2f} | {100 * (idd / hand - 1):+.1f} | "
+                    f"{bias_hand(reference[corner]):.1f} | {supply[corner]['ib_na']:.1f} |")
+    text += [
+        "",
+        f"Gain at tt: {gain['value']:.2f} dB on the ac bench against {gain['reference']:.2f} dB from RA/Rx, "
+        f"{gain['gap']:+.2f} dB, {'within' if gain['passed'] else 'beyond'} ±{gain['limit']:g} dB: "
+        f"{'passes' if gain['passed'] else 'fails'}.",
+        "",
+        f"Supply current at code 15 at tt against the blocks' sum: {_check_line(current, 'µA', '.2f')} "
+        f"The plan's budget (Potwell CCIA architecture, Section 4.2) is {BUDGET_15_UA:g} µA at ILSB = 0.2 µA "
+        f"and Iref = 1 µA; the reference here gives ISS = {reference['tt']['iss_15_ua']:.3f} µA at code 15 and "
+        f"Iref = {reference['tt']['iref_ua']:.3f} µA, and the bench reads "
+        f"{100 * (current['value'] / BUDGET_15_UA - 1):+.1f}% on the budget.",
+        "",
+        f"Input bias current at tt against ISS source less sink: {_check_line(bias, 'nA', '.1f')}",
+    ]
+    return text
+
+
+def report(corners, benches, rows, hand_iref, checks, missed, k, w_over_l, bands, gain_band, amplifier=None,
+           amplifier_checks=None):
     conveyor, reference, probe, real = (benches[key] for key in ("conveyor", "reference", "probe", "real"))
     loop, hand_rx, iref, gap = checks
     supplies = sorted({loop_bench.CORNERS[corner]["vdd"] for corner in corners})
@@ -497,6 +608,8 @@ def report(corners, benches, rows, hand_iref, checks, missed, k, w_over_l, bands
         "",
     ]
     text += [f"- {line}" for line in missed] if missed else ["Every corner lies within them."]
+    if amplifier is not None:
+        text += _amplifier_section(corners, amplifier, rows, reference, real, amplifier_checks)
     text.append("")
     return "\n".join(text)
 
@@ -537,10 +650,23 @@ def make(out, table, cells, corners, jobs=JOBS):
                        hand_iref["tt"]["iref_ua"], IREF_LIMIT),
         probe_check(benches["probe"]),
     )
+    amplifier = amplifier_runs(out, corners)
+    try:
+        amplifier_checks = (
+            gain_check(amplifier["ac"]["tt"]["gain_mid_db"], rows["tt"]["gain_real_db"]),
+            relative_check("amplifier current at code 15 at tt against the blocks' sum",
+                           amplifier["supply"]["tt"]["idd_15_ua"], supply_hand(reference["tt"], real["tt"]["ix_ratio"]),
+                           SUPPLY_LIMIT),
+            relative_check("input bias current at tt against ISS source less sink", amplifier["supply"]["tt"]["ib_na"],
+                           bias_hand(reference["tt"]), BIAS_LIMIT),
+        )
+    except ValueError as problem:
+        raise BlocksError(f"hand analysis cannot run: {problem}") from None
     gain_band = (gain_rows["gain_min_db"], gain_rows["gain_max_db"])
     missed    = misses(conveyor, real, {corner: rows[corner]["gain_real_db"] for corner in corners}, bands, gain_band)
-    text      = report(corners, benches, rows, hand_iref, checks, missed, k, w_over_l, bands, gain_band)
-    return text, failures(checks)
+    text      = report(corners, benches, rows, hand_iref, checks, missed, k, w_over_l, bands, gain_band,
+                       amplifier, amplifier_checks)
+    return text, failures(checks + amplifier_checks)
 
 
 def main(argv=None):

@@ -22,6 +22,7 @@ ABOUT = {
     "cccii":         "conveyor with its ISS source, sink and Z mirrors",
     "active_res":    "matched triode-resistor pair",
     "bias_gen":      "beta-multiplier reference, start-up, DAC and distribution",
+    "ccia":          "current-conveyor instrumentation amplifier",
 }
 
 

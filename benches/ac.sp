@@ -1,0 +1,73 @@
+amplifier ac bench: differential gain and bandwidth at mid code and at every code
+* ---------------------------------------------------------------------------
+* ac.sp   differential drive about REF, 1 pF loads, VC at VDD
+* ---------------------------------------------------------------------------
+
+* -------------------------------------------------------------- conditions --
+
+.param vref = 1.65
+.param code = 8
+
+.csparam code = {code}
+
+* gain code bits at 3.3 V levels
+.param bit0 = {code - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8)}
+
+* --------------------------------------------------------------- testbench --
+
+VDD   vdd  0    dc {vdd}
+VREF  ref  0    dc {vref}
+VVC   vc   0    dc {vdd}
+VC0   c0   0    dc {3.3 * bit0}
+VC1   c1   0    dc {3.3 * bit1}
+VC2   c2   0    dc {3.3 * bit2}
+VC3   c3   0    dc {3.3 * bit3}
+
+* differential drive of 1 V about REF, common mode at REF
+VIP   inp  ref  dc 0 ac 0.5
+VIN   inn  ref  dc 0 ac 0.5 180
+
+CLP   outp 0    1p
+CLN   outn 0    1p
+
+XDUT  vdd 0 inp inn outp outn ref vc c0 c1 c2 c3 ccia
+
+* ----------------------------------------------------------------- control --
+
+.control
+set num_threads=1
+set numdgt=7
+
+if code < 0 | code > 15
+  echo "ac: the bench parameter code = $&code lies outside 0 to 15"
+  quit 1
+end
+
+* mid code first, then every code for the datasheet; each figure is named
+* by its code, so that every printed name is printed once
+foreach step 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
+  alterparam code = $step
+  reset
+  ac dec 20 100 100meg
+  let gain   = abs(v(outp) - v(outn))
+  let gain_0 = gain[0]
+  let edge   = gain_0 / sqrt(2)
+  meas ac gain_lin_code$step find gain at = 1k
+  meas ac bw_hz_code$step when gain = edge fall = 1
+  let gain_db_code$step = 20 * log10(gain_lin_code$step)
+  let bw_khz_code$step  = bw_hz_code$step / 1e3
+  print gain_db_code$step
+  print bw_khz_code$step
+  if $step = 8
+    let gain_mid_db = 20 * log10(gain_lin_code$step)
+    let bw_mid_khz  = bw_hz_code$step / 1e3
+    print gain_mid_db
+    print bw_mid_khz
+  end
+end
+.endc
+
+.end
