@@ -11,8 +11,11 @@ before the pending list.
 1. Counting
 ===========
 
-A row with samples runs its bench at the seven corners and in 40 mismatch
-samples at tt, so its bench runs 47 times. A row without samples runs 7 times.
+signoff run judges a row with samples in its 40 mismatch samples at tt
+alone. The project's own rows gain_mid_corners, bandwidth_mid_corners and
+supply_current_corners run the ac and supply benches at the seven corners as
+well, so each of those benches runs 47 times and the cmrr bench 40 times. A
+row without samples runs 7 times.
 Rows that share a bench share its runs. A planted fault that fails a spec row
 is taken to simulate that row again at every corner and sample, which is the
 most it can cost. The startup transient stops at 120 µs and the codes
@@ -26,7 +29,8 @@ The table gives the runs that exist now. The seconds were measured on this
 machine with ``taskset -c 5 ngspice -b DECK``, one thread, as the mean of
 three runs of the deck that the named target wrote, on commit c87b657 unless
 another is named. The block benches were timed on the decks that ``make
-signoff`` wrote at tt. The
+signoff`` wrote at tt, and the amplifier's benches on those it wrote for tt
+sample 1. The
 sign-off checks are taken from the check times that ``signoff run`` prints,
 which are wall times on two cores and are doubled to give core-seconds.
 
@@ -69,6 +73,26 @@ which are wall times on two cores and are doubled to give core-seconds.
      - 0.39
      - 2.7
      - measured, commit b87cd57
+   * - ac, 16 AC sweeps a run (gain_mid, bandwidth_mid and their corner rows)
+     - 47
+     - 1.80
+     - 85
+     - measured, commit d839538
+   * - cmrr, two AC points (cmrr, cmrr_stretch)
+     - 40
+     - 0.33
+     - 13
+     - measured, commit d839538
+   * - supply, three operating points (supply_current and its corner row)
+     - 47
+     - 0.48
+     - 23
+     - measured, commit d839538
+   * - fault m5_quarter (ac, the gain_mid row in the tt samples)
+     - 40
+     - 1.80
+     - 72
+     - measured per run, commit d839538
    * - drc, lvs, pex and faults of 11 cells (``make signoff``)
      - 1
      - see basis
@@ -79,7 +103,8 @@ which are wall times on two cores and are doubled to give core-seconds.
 ===========================
 
 The table gives the planned benches and faults. None of them can be measured
-before the amplifier exists, so every figure of seconds is an estimate. The
+before it exists, so every figure of seconds is an estimate, except the
+z_open fault, which runs the ac bench that exists. The
 codes bench uses the review's measured 12.7 s to 37.8 s a run (CCIA design
 review, case R7), taken at 25 s. The others are scaled from the loop bench's
 0.30 s for an operating point, a DC step and an AC point on six devices, to an
@@ -95,30 +120,12 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
      - s per run, one core
      - core-s
      - basis
-   * - ac (17 AC sweeps a run)
-     - gain_mid, bandwidth_mid
-     - 47
-     - 4
-     - 188
-     - estimated
-   * - cmrr
-     - cmrr, cmrr_stretch
-     - 47
-     - 0.5
-     - 24
-     - estimated
    * - codes (register through d_cosim)
      - gain_monotonic, gain_span
      - 47
      - 25
      - 1,175
      - review's figure
-   * - supply (three operating points)
-     - supply_current
-     - 47
-     - 0.5
-     - 24
-     - estimated
    * - shutdown (two operating points)
      - shutdown_current
      - 7
@@ -137,12 +144,12 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
      - 1, 5 and 1
      - 49
      - estimated
-   * - faults m5_quarter and z_open (ac)
+   * - fault z_open (ac)
      - gain_mid
-     - 94
-     - 4
-     - 376
-     - estimated
+     - 40
+     - 1.80
+     - 72
+     - the ac bench's measured seconds
    * - fault code_reversed (codes)
      - gain_monotonic
      - 47
@@ -159,15 +166,21 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
 4. Total
 ========
 
-A whole sign-off run then holds 465 ngspice runs for the amplifier and its
-blocks, against the review's count
-of about 364, which left out the faults' own runs and the block benches. The
-planned runs above add up to about 3,950 core-seconds, and with the 92
-core-seconds of Section 2 to about 4,050 core-seconds, or 34 minutes on two
-cores, under the 40-minute budget. The codes bench and its fault take 58% of it. At the review's
-upper 37.8 s a codes run the total reaches about 5,250 core-seconds (44 minutes), so
-the codes bench and its fault must be measured as soon as they exist, and the
-fault may have to run at tt alone, where it already fails the row.
+The benches and faults of Section 2 measure about 285 core-seconds, of which
+the amplifier's benches and the m5_quarter fault take 193. The planned ones
+of Section 3 add up to about 3,410 core-seconds, so a whole sign-off run
+comes to about 3,700 core-seconds, or 31 minutes on two cores, under the
+40-minute budget. The codes bench and its fault take 64% of it. At the
+review's upper 37.8 s a codes run the total reaches about 4,900
+core-seconds (41 minutes), so the codes bench and its fault must be measured
+as soon as they exist, and the fault may have to run at tt alone, where it
+already fails the row.
+
+Outside the sign-off run, CI also runs ``make blocks`` (the block benches,
+and the ac and supply benches at the seven corners) and ``make
+cmrr-corners``, which runs the cmrr bench in 40 samples at each of the seven
+corners and the probe deck in the 40 tt samples, 320 runs of about 0.33 s,
+about 106 core-seconds.
 
 5. Measured CI run
 ==================

@@ -68,7 +68,9 @@ the plan.
 1.2 Coverage
 ------------
 
-The project now holds the conveyor loop and the whole primitive library.
+The project now holds the conveyor loop, the whole primitive library, the
+three blocks and the amplifier at schematic level (Potwell CCIA blocks at
+schematic level; Potwell CCIA amplifier at schematic level).
 ``make signoff`` runs ``signoff run signoff/ccia.toml`` on eleven library cells
 (cccii_loop and two test instances of each primitive), and ``make checks``
 runs the own centroid, guard-ring, LU.b and wide-metal checks on each of them. The loop bench, ``python -m potwell.analysis.loop_bench``,
@@ -91,13 +93,13 @@ are built.
      - covered now
      - pending
    * - R1
-     - Loop bench IX/ISS of the extracted loop at every corner, in ``make analysis``. The conveyor block bench's IX/ISS at every corner (row conveyor_ix_ratio, on the schematic).
-     - The gain_mid row.
+     - Loop bench IX/ISS of the extracted loop at every corner, in ``make analysis``. The conveyor block bench's IX/ISS at every corner (row conveyor_ix_ratio, on the schematic). The amplifier's ac bench on its schematic: gain_mid in the 40 tt samples and gain_mid_corners at the seven corners, 19.26 dB to 20.89 dB (Potwell CCIA amplifier at schematic level).
+     - The gain_mid row after extraction (ccia:spec:gain_mid).
    * - R2
      - None.
      - Startup bench (startup_time row). Start-up fault.
    * - R3
-     - The bias generator's RB with its gate at VDD and its drain at REF. ``make blocks`` in CI tables RA/RB per corner (2.085 to 2.140) and the gain with ISS from the reference (19.44 dB to 20.46 dB), and runs the reference bench at 3.0 V and 3.6 V.
+     - The bias generator's RB with its gate at VDD and its drain at REF. ``make blocks`` in CI tables RA/RB per corner (2.085 to 2.140) and the gain with ISS from the reference (19.44 dB to 20.46 dB), and runs the reference bench at 3.0 V and 3.6 V. The amplifier's gain at 3.3 V spreads 0.93 dB over the corners (19.60 dB to 20.53 dB).
      - The amplifier's gain at 3.0 V and 3.6 V and over VC (plan:study:supply_range, plan:study:crossings).
    * - R4
      - Matched groups with terminal nets in potwell/sizing.toml. potwell/checks/centroid.py assigns devices by the whole net tuple on every cell in CI (``make checks``), with a test in which one pair is broken alone, and the centroid_broken fault of ``make signoff``.
@@ -106,8 +108,8 @@ are built.
      - Rings that each cell draws itself, declared in potwell/sizing.toml. potwell/checks/guard_ring.py requires each cell's own closed rings on every cell in CI (``make checks``), with a nested case whose outer ring is missing, and the ring_removed fault of ``make signoff``.
      - None.
    * - R6
-     - Rx from the source transconductance in all-region form, held within 30% of the Rx sweep by ``make test``. The loop sizing bounds RA from the bandwidth row.
-     - The bandwidth_mid row, with Cb from the extracted output net.
+     - Rx from the source transconductance in all-region form, held within 30% of the Rx sweep by ``make test``. The loop sizing bounds RA from the bandwidth row. The amplifier's bandwidth on its schematic: 1054 kHz at ss_hot, the least corner, and 1399 kHz in the least tt sample (bandwidth_mid and bandwidth_mid_corners).
+     - The bandwidth_mid row with Cb from the extracted output net (ccia:spec:bandwidth_mid).
    * - R7
      - One ngspice thread for every deck, set in [spice] init of signoff/ccia.toml. The CI log prints the minutes of a whole sign-off run.
      - Codes bench with the register clocked only during writes.
@@ -118,8 +120,8 @@ are built.
      - None.
      - CMRR comparison of the Verilog-A model at one fixed mismatch seed.
    * - R10
+     - The m5_quarter fault of ``make signoff`` narrows M5 to 2 of its 8 fingers in a copy of the sizing file; signoff catches it on spec:gain_mid, 23.60 dB to 25.27 dB in the 40 tt samples. The design is unchanged.
      - None.
-     - Fault entry that narrows M5 to a quarter of its width.
 
 2. Found sound
 ==============
@@ -172,7 +174,7 @@ parts are pending and stand in signoff/pending. The table below lists them.
    * - S2
      - CMRR runs with mismatch at tt only. Without mismatch the CMRR is solver residue, so the other six corners pass trivially, although the ISS sink is nearest to triode at ss_cold.
      - The study of Potwell CCIA architecture, Section 8.3, runs the cmrr bench with the 40 mismatch seeds at each of the other six corners, and every sample must reach 50 dB.
-     - Pending (study). The hand analysis sizes the ISS sink to keep 0.142 V above its VDSsat at ss_cold on the extracted loop (Potwell CCIA loop hand analysis, Section 5), which does not replace the study.
+     - Covered on the schematic. ``make cmrr-corners`` in CI runs the cmrr bench in the 40 samples at every corner and fails on a sample under 50 dB; the worst is 66.7 dB at ss_cold (Potwell CCIA amplifier at schematic level). After extraction it waits for the layout of ccia.
    * - S3
      - The startup bench names no code. At code 0 ISS is 0.2 µA and start-up can take longer than 100 µs, while a run at code 8 passes.
      - The startup bench runs at codes 0, 8 and 15 with a fixed non-zero differential input (a zero output has no 1% band). It takes the final value from the operating point at that code and prints the longest of the three times as t_settle_us.
@@ -199,7 +201,7 @@ not built names its row in signoff/pending.
      - medium
      - RA was taken as a 50 mV secant, which reads 5.0% to 5.3% above the small-signal resistance at VDS = 0, so every gain figure built on it read 0.55 dB to 0.75 dB high.
      - RA is the resistance at VDS = 0. benches/ra_sweep.sp steps the drain 5 mV either side of the source, and the device fit takes its triode form the same way on a device of the active resistor's size (0.6/5 µm), because a narrow device sits about 13% above the 10/1 µm fit.
-     - tests/test_sweeps.py holds RA at VDS = 0 to the kit notes' 110 kΩ (tt), 151 kΩ (ss_hot) and 75 kΩ (ff_cold) within 2%. ``make sweeps`` and ``make analysis`` in CI. The whole-amplifier gain stands in ccia:spec:gain_mid.
+     - tests/test_sweeps.py holds RA at VDS = 0 to the kit notes' 110 kΩ (tt), 151 kΩ (ss_hot) and 75 kΩ (ff_cold) within 2%. ``make sweeps`` and ``make analysis`` in CI. The amplifier's ac bench reads 0.07 dB to 0.16 dB above the gain predicted with RA at VDS = 0 at every corner, and ``make blocks`` holds tt within 1 dB. The gain after extraction stands in ccia:spec:gain_mid.
    * - T2
      - medium
      - The loop bench held the Z drains at fixed 2.65 V and 0.65 V, where a real Z diode sits 0.975 V below VDD at ss_cold, so IX read up to 10% high.
@@ -209,7 +211,7 @@ not built names its row in signoff/pending.
      - medium
      - Z mirrors of 1000 µm² a device put their pole at 0.25 MHz to 0.71 MHz at ss_hot, under the bandwidth row once combined with the output pole.
      - Every signal node other than the outputs keeps its pole above 2.5 MHz at ss_hot, and noise area goes to the bias sources, the distribution and the reference first.
-     - The Z mirrors stand at 4/2 µm in the sizing file. The pole check needs the conveyor (plan:cell:cccii), and its rows are ccia:spec:bandwidth_mid and plan:study:noise_table.
+     - The conveyor's Z mirrors stand at 20/2 µm (top) and 10/2 µm (bottom). The conveyor block bench holds the bandwidth of its Z current above 2.5 MHz (row conveyor_bandwidth, least 20.3 MHz at ss_hot on the schematic), and the amplifier's bandwidth is 1054 kHz at ss_hot. After extraction these stand in ccia:spec:conveyor_bandwidth and ccia:spec:bandwidth_mid, and the noise area in plan:study:noise_table.
    * - T4
      - medium
      - The sizing reader fixed every pmos body to VDD. With the reference pmos wells at VDD, Iref fell 38% at tt and the diode node reached 0.114 V at ss_cold and 3.6 V. RB at its real 0.09 V to 0.12 V VDS sits 9% above its VDS = 0 value.

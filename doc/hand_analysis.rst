@@ -107,7 +107,7 @@ The solved W/L of M2 is 13.5, which the even count of 5 µm fingers rounds to
 device the hand RA rose from 101.5 kΩ to 112.6 kΩ at tt, so the solved loop
 shrank from 20/1 µm and 50/1 µm. The re-sized cccii_loop passed drc, lvs and pex
 with R and C in the CI run. The ISS source and sink are drawn with the whole
-conveyor, which is not built yet.
+conveyor, which is not drawn yet.
 
 4. Sweeps
 =========
@@ -397,7 +397,7 @@ from 19.44 dB (ss_cold) to 20.46 dB (ff_hot), 1.02 dB, because ISS follows
 1/RB and RA/RB stays within 2.085 to 2.140. Each gain is RA over the single
 conveyor's Rx, the differential gain of the amplifier with its two conveyors,
 the triode pair and no loading. It is a prediction, and the gain_mid row is
-judged on the amplifier's ac bench, which is not built yet.
+judged on the amplifier's ac bench (Section 8).
 
 The same run compares three figures with a second calculation or simulation.
 The conveyor's Rx at tt (10.795 kΩ) lies 0.4% above the loop bench on the
@@ -408,3 +408,32 @@ Over the corners the form departs by -9.7% (ss_hot) to +21.5% (ff_cold),
 because the pair leaves weak inversion at the higher currents. The X current
 that the conveyor bench derives from its VDD current lies within 0.003 of M2's
 drain current at every corner.
+
+8. Centring the amplifier's gain
+================================
+
+The gain at mid code is centred on the amplifier's ac bench (benches/ac.sp on
+cells/ccia.spice), not on the hand forms. The aim is tt within 0.5 dB of
+20 dB, every corner and sample within the gain_mid row's 17 dB to 23 dB, and
+the bandwidth at 500 kHz or more. Each attempt is recorded below with its
+sizes, its worst corner and its figures.
+
+Attempt 1, the sizes of commit d839538: M1 and M2 10/1 µm, M5 and M6
+40/1 µm, the ISS source 10/4 µm and the ISS sink 30/4 µm, the top Z mirror
+20/2 µm and the bottom Z mirror 10/2 µm, the triode pair 0.6/5 µm at
+VC = VDD, and the reference with its pmos pair at 20/2 µm and 80/2 µm (K = 4)
+and RB 1.2/5 µm. ``make blocks`` on that commit gives 20.20 dB at tt, 0.20 dB
+above 20 dB, and 19.60 dB (ss_cold) to 20.53 dB (ff_hot) over the corners.
+``make signoff`` gives 19.26 dB (sample 24) to 20.89 dB (sample 26) in the
+40 tt samples. The figure nearest a limit is sample 24, 2.26 dB above 17 dB.
+The bandwidth is least at ss_hot, 1054 kHz. Every aim is met, so no second
+attempt was made.
+
+The spread over the corners, 0.93 dB, agrees with the second simulation of
+the loop with a tracking reference that Potwell CCIA architecture, Section
+4.3, quotes (about 1 dB). The predicted gain of Section 7 lies 0.07 dB to
+0.16 dB under the ac bench at every corner. The ac bench adds the second
+conveyor, the DAC and distribution, and the triode pair at its real drain
+levels; the small, same-sign gap suggests that the blocks' figures carry
+over to the amplifier without a term missing from the prediction.
+

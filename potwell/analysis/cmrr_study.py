@@ -216,12 +216,19 @@ def corner_values(out, corner):
     return read_values(path.read_text(), corner)
 
 
-def probe_figures(out, corner, sample):
-    folder = simulate(PROBE, pathlib.Path(out) / "probe", corner=corner, samples=SAMPLES)
-    log    = folder / "spec" / PROBE / f"{corner}_sample_{sample}" / "run.log"
-    if not log.is_file():
-        raise StudyError(f"the probe run left no {log}")
-    return read_figures(log.read_text(), probe_names())
+def probe_figures(out, corner, samples=SAMPLES):
+    """{sample: figures} of the probe deck in every sample at one corner."""
+    folder = simulate(PROBE, pathlib.Path(out) / "probe", corner=corner, samples=samples)
+    found  = {}
+    for sample in range(1, samples + 1):
+        log = folder / "spec" / PROBE / f"{corner}_sample_{sample}" / "run.log"
+        if not log.is_file():
+            raise StudyError(f"the probe run left no {log}")
+        try:
+            found[sample] = read_figures(log.read_text(), probe_names())
+        except StudyError as problem:
+            raise StudyError(f"{corner} sample {sample}: {problem}") from None
+    return found
 
 
 # ------------------------------------------------------------------ report --
@@ -232,7 +239,21 @@ def misses(results, floor=FLOOR):
             for corner, (sample, value, _) in results.items() if value < floor]
 
 
-def report(results, check, floor=FLOOR):
+def sample_table(figures, values):
+    """Hand form and cmrr bench in every sample, the worst simulated first."""
+    lines = ["| sample | cmrr bench (dB) | hand form (dB) | gap (dB) |", "|---|---|---|---|"]
+    for sample in sorted(values, key=lambda key: (values[key], key)):
+        k1, k2 = k_factor(figures[sample], "c1"), k_factor(figures[sample], "c2")
+        try:
+            db, _ = hand_cmrr(k1, k2)
+        except StudyError:
+            lines.append(f"| {sample} | {values[sample]:.1f} | K1 = K2 | |")
+            continue
+        lines.append(f"| {sample} | {values[sample]:.1f} | {db:.1f} | {db - values[sample]:+.1f} |")
+    return lines
+
+
+def report(results, check, table=(), floor=FLOOR):
     lines = ["# CMRR at every corner, 40 mismatch samples each", "",
              f"Made by python -m potwell.analysis.cmrr_study (make cmrr-corners): signoff sim {CONFIG} {BENCH} "
              f"--schematic --corner C for each corner, the 40 fixed seeds of the specification's samples. "
@@ -252,6 +273,10 @@ def report(results, check, floor=FLOOR):
               f"sense {'+' if check['simulated_sign'] > 0 else '-'}",
               f"- gap {check['gap_db']:+.1f} dB against a limit of {HAND_LIMIT_DB:g} dB and the same sense: "
               f"{'within' if check['passed'] else 'OUTSIDE'}"]
+    if table:
+        lines += ["", "## Hand form in every sample of tt", "",
+                  "The same form in each of the 40 samples, printed for comparison; only the worst sample is "
+                  "held to the limit.", ""] + list(table)
     return "\n".join(lines) + "\n"
 
 
@@ -271,16 +296,18 @@ def main(argv=None):
             sample, value = worst(values)
             results[corner] = (sample, value, values)
         sample  = results["tt"][0]
-        figures = probe_figures(out, "tt", sample)
+        probes  = probe_figures(out, "tt")
+        figures = probes[sample]
         if abs(figures["cmrr_1k_db"] - results["tt"][1]) > 0.01:
             raise StudyError(f"the probe deck's tt sample {sample} reads {figures['cmrr_1k_db']:.3f} dB and the "
                              f"cmrr bench's {results['tt'][1]:.3f} dB: not the same sample")
         check = hand_check(figures, results["tt"][1])
+        table = sample_table(probes, results["tt"][2])
     except StudyError as problem:
         print(f"cmrr_study: {problem}", file=sys.stderr)
         return 1
 
-    text = report(results, check)
+    text = report(results, check, table)
     path = out / "report.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -32,7 +32,8 @@ The table lists the make targets.
 | `make loop-sizing` | fails when the sizing file does not hold the loop sizes that the hand analysis derives |
 | `make sweeps` | runs the Rx against ISS and RA against VC sweeps and holds the sizing forms within 30% |
 | `make analysis` | writes the loop's hand analysis beside the extracted loop at every corner (`build/analysis/report.md`) |
-| `make blocks` | runs the conveyor and reference block benches on the schematics per corner and supply, and writes RA/RB and the gain per corner (`build/blocks/report.md`) |
+| `make blocks` | runs the conveyor and reference block benches on the schematics per corner and supply, writes RA/RB and the gain per corner, and holds the amplifier's gain, supply current and input bias current at tt to their hand forms (`build/blocks/report.md`) |
+| `make cmrr-corners` | runs the cmrr bench in the 40 mismatch samples at every corner, fails on a sample under 50 dB, and holds the worst tt sample to the K1 - K2 hand form (`build/cmrr/report.md`) |
 
 The project needs the machine's sign-off command `signoff`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
@@ -51,10 +52,10 @@ The table lists the folders.
 | `potwell/blocks` | block generators (`cccii_loop.py`) |
 | `potwell/views` | the netlist writer and its templates |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners and the one ngspice runner (`ngspice.py`) |
-| `cells` | SPICE schematics, generated from the sizing file; the blocks `cccii`, `active_res` and `bias_gen` are schematic only until they are drawn |
-| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, and two study decks with device probes |
+| `cells` | SPICE schematics, generated from the sizing file; the blocks `cccii`, `active_res` and `bias_gen` and the amplifier `ccia` (built of instances of the blocks) are schematic only until they are drawn |
+| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac, cmrr and supply benches, and three study decks with device probes |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
-| `doc` | design review table, hand analysis, loop bench, blocks, layout checks and run budget |
+| `doc` | design review table, hand analysis, loop bench, blocks, amplifier, layout checks and run budget |
 | `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for patches |
 
 The plan names scipy, numpy, pytest, jinja2, spicelib and klayout from PyPI,
