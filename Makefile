@@ -14,7 +14,7 @@ STUDY_VDD = 3.0 3.6
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
 .PHONY: all gds netlists cells test checks check-centroid check-rings check-rules signoff loop-bench \
-        fit loop-sizing sweeps analysis blocks cmrr-corners loop-extraction clean
+        fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range loop-extraction clean
 
 all: gds netlists
 
@@ -113,6 +113,16 @@ blocks:
 # held to 50 dB, and the K1 - K2 hand form at the worst sample of tt
 cmrr-corners:
 	$(PYTHON) -m potwell.analysis.cmrr_study --out build/cmrr
+
+# Shutdown, start-up and PSRR of the amplifier beside their second
+# simulations and hand estimates
+power:
+	$(PYTHON) -m potwell.analysis.power_report --out build/power
+
+# Shutdown and start-up at 3.0 V and 3.6 V at tt, ss_cold and ff_hot; a
+# study outside CI
+supply-range:
+	$(PYTHON) -m potwell.analysis.power_report --supply-range --out build/power
 
 clean:
 	rm -rf build

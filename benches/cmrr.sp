@@ -36,7 +36,7 @@ VIN   inn  ref  dc 0 ac {amp} {phase}
 CLP   outp 0    1p
 CLN   outn 0    1p
 
-XDUT  vdd 0 inp inn outp outn ref vc c0 c1 c2 c3 ccia
+XDUT  vdd 0 inp inn outp outn ref vc 0 c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 

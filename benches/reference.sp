@@ -25,7 +25,7 @@ VC1   c1   0    dc {3.3 * bit1}
 VC2   c2   0    dc {3.3 * bit2}
 VC3   c3   0    dc {3.3 * bit3}
 
-XDUT  vdd 0 ref c0 c1 c2 c3 nb pb bias_gen
+XDUT  vdd 0 ref 0 c0 c1 c2 c3 nb pb bias_gen
 
 * one ISS sink and one ISS source of the conveyor's size, their drains held
 * at the loop's B and A levels through ammeters

@@ -14,7 +14,7 @@ VDD   vdd  0    dc {vdd}
 VREF  ref  0    dc {vref}
 VC    c    0    dc 0
 
-XDUT  vdd 0 ref 0 0 0 c nb pb bias_gen
+XDUT  vdd 0 ref 0 0 0 0 c nb pb bias_gen
 
 * toy reference
 VTOY  reft 0    dc {vref}

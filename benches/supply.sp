@@ -30,7 +30,7 @@ VC3   c3   0    dc {3.3 * bit3}
 VIP   inp  ref  dc 0
 VIN   inn  ref  dc 0
 
-XDUT  vdd 0 inp inn outp outn ref vc c0 c1 c2 c3 ccia
+XDUT  vdd 0 inp inn outp outn ref vc 0 c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 

@@ -77,3 +77,31 @@ def test_amplifier_benches_refuse_a_code_just_outside_0_to_15(bench, figure, cod
     runs = ROOT / "build" / "signoff" / f"ccia.sim.{bench}" / "spec" / bench
     (log,) = runs.glob(f"tt_code_{code}*/run.log")
     assert f"{bench}: the bench parameter code = {code} lies outside 0 to 15" in log.read_text()
+
+
+@pytest.mark.parametrize("code", [16, -1])
+@pytest.mark.parametrize("bench, figure", [("shutdown", "idd_pd_ua="), ("startup", "t_settle_us="),
+                                           ("psrr", "psrr_1k_db=")])
+def test_power_benches_refuse_a_code_just_outside_0_to_15(bench, figure, code):
+    result = subprocess.run(["signoff", "sim", "signoff/ccia.toml", bench, "--schematic", "--samples", "0",
+                             "--corner", "tt", "--at", f"code={code}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0
+    assert figure not in output
+    runs = ROOT / "build" / "signoff" / f"ccia.sim.{bench}" / "spec" / bench
+    (log,) = runs.glob(f"tt*_code_{code}*/run.log")
+    assert f"{bench}: the bench parameter code = {code} lies outside 0 to 15" in log.read_text()
+
+
+@pytest.mark.parametrize("bench, figure", [("shutdown", "idd_pd_ua="), ("startup", "t_settle_us=")])
+def test_power_benches_refuse_a_pd_level_between_the_rails(bench, figure):
+    result = subprocess.run(["signoff", "sim", "signoff/ccia.toml", bench, "--schematic", "--samples", "0",
+                             "--corner", "tt", "--at", "vpd=1.65"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0
+    assert figure not in output
+    runs = ROOT / "build" / "signoff" / f"ccia.sim.{bench}" / "spec" / bench
+    (log,) = runs.glob("tt*_vpd_1.65*/run.log")
+    assert f"{bench}: the bench parameter vpd = 1.65 V is not VDD = 3.3 V" in log.read_text()

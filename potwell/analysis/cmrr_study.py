@@ -181,7 +181,7 @@ def hand_check(figures, simulated_db, limit=HAND_LIMIT_DB):
 
 # --------------------------------------------------------------------- run --
 
-def simulate(bench, out, corner=None, samples=None):
+def simulate(bench, out, corner=None, samples=None, at=None):
     """One signoff sim run on the schematics; the folder of its runs."""
     if shutil.which("signoff") is None:
         raise StudyError("signoff not found on PATH")
@@ -190,6 +190,8 @@ def simulate(bench, out, corner=None, samples=None):
         command += ["--corner", corner]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if at is not None:
+        command += ["--at", at]
     shown = " ".join(command)
     out = pathlib.Path(out).resolve()
     command += ["--out", str(out)]
