@@ -2,12 +2,21 @@
 Potwell CCIA amplifier at schematic level
 ==============================================
 
-This document describes the amplifier cell ccia, its three benches and the
-figures of its four binding rows on the schematic. Every figure below is from
+This document describes the amplifier cell ccia, its benches and the figures
+of its binding rows on the schematic. Sections 1 to 6 give the figures of
 runs on commit d839538: ``make signoff`` (the rows' items on the schematic),
 ``make blocks`` (the corners without mismatch and the hand comparisons) and
-``make cmrr-corners`` (40 mismatch samples at every corner). The amplifier is
-not drawn yet, so no figure here is after extraction.
+``make cmrr-corners`` (40 mismatch samples at every corner). Section 7 gives
+power-down, start-up and supply rejection from runs on commit 9199089, which
+adds the PD pin, the power-down switches and the start-up kick. On that
+commit ``make blocks`` gives the corner figures of Section 5 to the printed
+digits. The mismatch samples move a little, because the kit draws mismatch
+for the new devices too: in ``make signoff`` the gain reads 19.26 dB to
+20.90 dB, the bandwidth 1399 kHz to 1486 kHz, the supply current 25.4 µA to
+31.5 µA and the CMRR 68.2 dB (sample 7) to 124.6 dB, and ``make
+cmrr-corners`` gives the same worst sample and worst figure at every corner
+as the table of Section 3. The amplifier is not drawn yet, so no figure here
+is after extraction.
 
 1. Cell
 =======
@@ -17,8 +26,8 @@ potwell/sizing.toml. It holds two conveyors (C1 with Y at INP and Z at OUTP,
 C2 with Y at INN and Z at OUTN) with their X terminals joined on the net X,
 the triode pair R between OUTP and OUTN with its sources at REF and its gates
 at VC, and the bias generator B, whose rails PB and NB feed both conveyors.
-Its pins are those of Potwell CCIA architecture, Section 1.4, less PD, which
-comes with the power-down switches.
+Its pins are those of Potwell CCIA architecture, Section 1.4. PD, added on
+commit 9199089, reaches the bias generator alone (Section 7).
 
 The sizing reader takes an instance only in a cell whose generator is ccia,
 ties every port of the placed cell to a port or net of the amplifier, and
@@ -208,3 +217,262 @@ item: the gain reads 23.60 dB to 25.27 dB in the 40 tt samples, above 23 dB
 in each. signoff runs the fault's row in the tt samples alone; the same patch
 gave 24.46 dB at tt and 23.77 dB to 24.82 dB at the seven corners in a
 ``signoff sim ac --samples 0`` run on a patched copy of the working tree.
+
+7. Power-down, start-up and supply rejection
+============================================
+
+Figures in this section are from ``make power``, ``make supply-range`` and
+``make signoff`` on commit 9199089.
+
+7.1 Power-down
+--------------
+
+PD (active high, 3.3 V levels) drives switches in the bias generator alone;
+every switch is in the sizing file. In power-down each bias rail goes towards
+the source and well of the devices on it, so no junction is forward-biased
+and no path runs from VDD into REF (CCIA design review, case S1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - switch
+     - gate
+     - in power-down
+   * - MQN
+     - PD
+     - pulls NG, the reference's nmos mirror gate, to VSS
+   * - MQB
+     - PD
+     - pulls NB, the ISS sinks' and distribution's gate rail, to VSS
+   * - MQP
+     - PDB
+     - pulls PB, the ISS sources' gate rail, to VDD
+   * - MQM
+     - PDB
+     - pulls PM, the DAC's gate rail, to VDD
+   * - MQG
+     - PD
+     - pulls PG, the reference pair's gate rail, to REF: that pair's sources and well sit at REF
+   * - MSE
+     - PD
+     - opens the supply of the start-up device MS
+   * - MKE
+     - PDB
+     - opens the source of the start-up kick MK
+   * - MKU
+     - PDB
+     - holds the kick's gate KX at VDD, ready for the release
+   * - MXP, MXN
+     - PD
+     - the inverter that gives PDB
+
+The triode pair stays on through VC, which holds OUTP and OUTN at REF.
+
+7.2 Start-up
+------------
+
+The first start-up device, MS (0.3/10 µm, from VDD into NG with its gate at
+PG), can lift NG only while PG stands a threshold above it, and its source
+sits at NG with its body at VSS. At ss_cold PG starts at REF after the
+release, and in a run at code 8 MS held NG at 0.48 V to 0.57 V, under its
+running level of 0.77 V: the reference crept out of its zero state in
+subthreshold, and the startup bench read 119 µs, the whole simulated time,
+at every code. Wider MS devices settled at ss_cold in 91 µs (2/1 µm), 66 µs
+(10/1 µm) and 58 µs (20/1 µm), and the widest raised Iref at ff_hot by 2.7%
+through its leakage once running. Those runs were ``signoff sim startup --samples 0`` on
+uncommitted variants of the sizing file.
+
+The bias generator now has a kick. In power-down MKU holds KX at VDD. When PD
+falls, MKE closes and MK (gate KX) pulls PG down, which turns the pmos pair
+on; as NG rises, MKD pulls KX to VSS and MK opens. Once the reference runs KX
+stays at VSS, and no branch of the kick carries current: Iref and the supply
+current read as before to the printed digits. MS stays for a power-on with PD low,
+where the kick does not act; no bench covers that case yet, and at ss_cold
+MS alone would start the reference as slowly as above.
+
+The startup bench (benches/startup.sp) starts from the PD = 1 operating point
+with a fixed 10 mV differential input, releases PD at 1 µs and stops at
+120 µs with steps of at most 0.1 µs, at codes 0, 8 and 15. The final value of
+each code is the operating point at that code with PD = 0, and the settling
+time is the last time the differential output lies outside 1% of it, less
+the release. A run that never enters the band reads 119 µs, the time
+simulated after the release. t_settle_us is the longest of the three codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (µs)
+     - code 8 (µs)
+     - code 15 (µs)
+   * - tt
+     - 3.64
+     - 1.02
+     - 0.85
+   * - ss_hot
+     - 4.46
+     - 1.34
+     - 1.17
+   * - ss_cold
+     - 4.70
+     - 1.29
+     - 1.03
+   * - ff_hot
+     - 2.65
+     - 0.89
+     - 0.65
+   * - ff_cold
+     - 2.99
+     - 0.70
+     - 0.61
+   * - sf
+     - 3.90
+     - 1.10
+     - 0.91
+   * - fs
+     - 3.14
+     - 0.95
+     - 0.80
+
+The 40 tt samples read 3.24 µs to 4.04 µs (startup_time), against 100 µs.
+Code 0 is the slowest, because the DAC's unit current alone charges the rails.
+
+Hand estimate at tt, code 0: NB is charged from VSS by the unit current
+(0.206 µA) into MND, and PB is then pulled from VDD by MNP's copy (0.219 µA).
+With 2/3 Cox W L of the gates on each rail (Cox 4.65 fF/µm² from the kit's
+hv nmos oxide, 4.97 fF/µm² for the pmos), NB holds 480 µm² of gate,
+1.49 pF, and swings 0.505 V, 3.64 µs; PB holds 120 µm², 0.40 pF, and swings
+0.688 V, 1.25 µs. The estimate is 4.89 µs against 3.64 µs simulated, a ratio
+of 1.34, within the factor of 2 that ``make power`` holds it to.
+
+7.3 Shutdown
+------------
+
+The shutdown bench (benches/shutdown.sp) takes operating points with PD at
+VDD at codes 0 and 15 and counts the current drawn out of VDD plus that drawn
+out of REF, a source that absorbs current counting zero. The row runs at
+27 C at each process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (pA)
+     - code 15 (pA)
+   * - tt
+     - 2.83
+     - 8.10
+   * - ss_hot, ss_cold
+     - 1.03
+     - 1.12
+   * - ff_hot, ff_cold
+     - 18.61
+     - 99.98
+   * - sf
+     - 5.05
+     - 26.38
+   * - fs
+     - 2.77
+     - 3.33
+
+The largest, 0.1 nA at ff, is four orders under the 1 µA row. As a second
+simulation, benches/shutdown_blocks.sp puts each block alone at the levels
+that power-down gives it, on sources of its own: at tt and code 15 the bias
+generator draws 7.045 pA, the two conveyors 1.051 pA and the triode pair
+0.002 pA, 8.098 pA in all, which equals the amplifier's 8.098 pA to the
+printed digits.
+
+7.4 Supply rejection
+--------------------
+
+The psrr bench (benches/psrr.sp) drives VDD alone with 1 V AC at 1 kHz and
+code 8, with VC on its own still source, and then the inputs differentially;
+psrr_1k_db is the differential gain over the supply's gain to the
+differential output. As for CMRR, without mismatch the supply reaches the
+differential output only as solver residue, so the figure means something
+only in a mismatch sample. The specification has no PSRR row; the stretch
+row psrr of the project's own holds the 40 tt samples to 36 dB.
+
+The 40 samples read 42.2 dB (sample 4) to 92.4 dB. A 10 mV step on VDD in a
+transient, read at the output 40 µs later (benches/psrr_step.sp), gives
+42.18 dB at sample 4 against 42.18 dB from the AC run.
+
+The supply reaches the output through ISS. RB has its gate at VDD, so that it
+tracks RA with VC at VDD, and ISS rises with VDD: dlnISS/dVDD is 2.15 /V
+from the reference bench at 3.0 V and 3.6 V at tt. The differential output
+offset of a sample (σ = 24.7 mV over the 40 samples) scales with ISS, so the
+supply's gain is about |offset| × 2.15 /V. At three times the offset's
+spread that form gives 36.0 dB, the stretch row's bound. Sample by sample it
+reads about 3 dB under the simulation (39.0 dB against 42.2 dB at sample 4),
+because only part of the offset scales with ISS.
+
+7.5 Supply range
+----------------
+
+``make supply-range`` (outside CI) runs the shutdown and startup benches at
+3.0 V and 3.6 V at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - shutdown (pA)
+     - start-up, code 0 (µs)
+     - code 8 (µs)
+     - code 15 (µs)
+   * - tt
+     - 3.0
+     - 4.55
+     - 7.21
+     - 1.94
+     - 1.68
+   * - tt
+     - 3.6
+     - 14.80
+     - 2.34
+     - 0.68
+     - 0.53
+   * - ss_cold
+     - 3.0
+     - 0.97
+     - 12.59
+     - 3.21
+     - 2.95
+   * - ss_cold
+     - 3.6
+     - 1.41
+     - 3.07
+     - 0.70
+     - 0.51
+   * - ff_hot
+     - 3.0
+     - 58.00
+     - 4.50
+     - 1.42
+     - 1.13
+   * - ff_hot
+     - 3.6
+     - 164.18
+     - 1.71
+     - 0.63
+     - 0.48
+
+Every case meets the shutdown_current and startup_time rows. The start-up is
+slowest at 3.0 V, where Iref and so the unit current are less than half of
+their 3.3 V values.
+
+7.6 Start-up fault
+------------------
+
+tests/faults/startup_removed.patch removes MS and MK, the two devices that
+start the reference, from a copy of the sizing file. No run then settles, and
+every sample and corner reads 119 µs. signoff calls 40 equal samples an error
+of the bench ("all 40 samples at tt gave the same"), not a fail of
+startup_time, so the fault entry startup_removed is not caught and stands in
+the pending list as ccia:faults:startup_removed with a reason that starts
+with 'tool:'. The same patch against startup_time_corners (fault entry
+startup_removed_corners) is caught by signoff, and tests/test_faults.py
+applies the patch to a copy, runs the startup bench at tt and holds it above
+the row.

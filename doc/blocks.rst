@@ -148,19 +148,22 @@ at VC = VDD. Both pmos devices sit in one n-well tied to REF. An nmos mirror
 (MN2 diode, MN1 and MN3, each 5/4 µm) closes the loop and copies Iref into
 the DAC's pmos diode MPD (10/4 µm, five units of 2/4 µm).
 
-The start-up device MS (0.3/10 µm nmos) has its drain at VDD, its gate at the
+The start-up device MS (0.3/10 µm nmos) has its drain at VDD (through the
+pmos MSE since commit 9199089), its gate at the
 pmos gate PG and its source at the nmos gate NG. With no current PG stands
 near REF and NG near VSS, so MS drives current into NG. Once the reference
 runs PG stands only 0.08 V to 0.47 V above NG, below the threshold of MS.
 
-The DAC is a binary pmos array of 2/4 µm units on the gate PD: one unit always
+The DAC is a binary pmos array of 2/4 µm units on the gate PM (named PD
+before commit 9199089, which gives that name to the pin): one unit always
 on (MU) and bits of 1, 2, 4 and 8 units (MB0 to MB3), each through an nmos
 switch of 1/0.5 µm whose gate is its CODE pin. The units join at NB, the
 drain and gate of the nmos diode MND, so ISS = (1 + code) ILSB with ILSB =
 Iref/5. MND (30/4 µm) is the size of the ISS sink, and MNP of the same size
 feeds the pmos diode MPP (10/4 µm), the size of the ISS source, whose gate
-is PB. The power-down switches are not placed yet, and every rail (PG, NG,
-PD, NB and PB) has a gate or a diode where one can be added.
+is PB. Commit 9199089 adds a switch on every rail (PG, NG, PM, NB and PB)
+and a start-up kick, both described in Potwell CCIA amplifier at schematic
+level, Section 7.
 
 The ports are listed in the table.
 

@@ -12,10 +12,13 @@ before the pending list.
 ===========
 
 signoff run judges a row with samples in its 40 mismatch samples at tt
-alone. The project's own rows gain_mid_corners, bandwidth_mid_corners and
-supply_current_corners run the ac and supply benches at the seven corners as
-well, so each of those benches runs 47 times and the cmrr bench 40 times. A
-row without samples runs 7 times.
+alone. The project's own rows gain_mid_corners, bandwidth_mid_corners,
+supply_current_corners and startup_time_corners run the ac, supply and
+startup benches at the seven corners as well, so each of those benches runs
+47 times, and the cmrr and psrr benches 40 times. A row without samples runs
+7 times. A planted fault that fails a spec row simulates that row on the
+patched copy, and the faults check also runs every such row once on the
+clean design, one run at a time, to show that it passes there.
 Rows that share a bench share its runs. A planted fault that fails a spec row
 is taken to simulate that row again at every corner and sample, which is the
 most it can cost. The startup transient stops at 120 µs and the codes
@@ -93,6 +96,31 @@ which are wall times on two cores and are doubled to give core-seconds.
      - 1.80
      - 72
      - measured per run, commit d839538
+   * - shutdown, two operating points (shutdown_current, 27 C)
+     - 7
+     - 0.57
+     - 4
+     - measured, commit 9199089
+   * - startup, three 120 µs transients (startup_time and its corner row)
+     - 47
+     - 4.42
+     - 208
+     - measured, commit 9199089
+   * - psrr, two AC points (own stretch row psrr)
+     - 40
+     - 0.68
+     - 27
+     - measured, commit 9199089
+   * - faults startup_removed and startup_removed_corners (startup, never settling)
+     - 47
+     - 3.1
+     - 146
+     - 124 s for the 40 runs of the first in ``make signoff`` on commit 9199089
+   * - clean runs of the faulted rows (gain_mid, startup_time, startup_time_corners)
+     - 87
+     - 1.80 and 4.42
+     - 279
+     - counted from the seconds above
    * - drc, lvs, pex and faults of 11 cells (``make signoff``)
      - 1
      - see basis
@@ -126,24 +154,18 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
      - 25
      - 1,175
      - review's figure
-   * - shutdown (two operating points)
-     - shutdown_current
-     - 7
-     - 0.4
-     - 3
+   * - noise, thd
+     - noise, thd
+     - 14
+     - 1 and 5
+     - 42
      - estimated
-   * - startup (three 120 µs transients)
-     - startup_time
+   * - clean run of gain_monotonic for the fault code_reversed
+     - gain_monotonic
      - 47
-     - 10
-     - 470
-     - estimated
-   * - noise, thd, psrr
-     - noise, thd, own psrr row
-     - 21
-     - 1, 5 and 1
-     - 49
-     - estimated
+     - 25
+     - 1,175
+     - review's figure
    * - fault z_open (ac)
      - gain_mid
      - 40
@@ -156,31 +178,27 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
      - 25
      - 1,175
      - review's figure
-   * - fault startup_removed (startup)
-     - startup_time
-     - 47
-     - 10
-     - 470
-     - estimated
 
 4. Total
 ========
 
-The benches and faults of Section 2 measure about 285 core-seconds, of which
-the amplifier's benches and the m5_quarter fault take 193. The planned ones
-of Section 3 add up to about 3,410 core-seconds, so a whole sign-off run
-comes to about 3,700 core-seconds, or 31 minutes on two cores, under the
-40-minute budget. The codes bench and its fault take 64% of it. At the
-review's upper 37.8 s a codes run the total reaches about 4,900
-core-seconds (41 minutes), so the codes bench and its fault must be measured
-as soon as they exist, and the fault may have to run at tt alone, where it
-already fails the row.
+The benches and faults of Section 2 count about 950 core-seconds. The planned
+ones of Section 3 add about 3,640, so a whole sign-off run comes to about
+4,590 core-seconds, or 38 minutes on two cores, under the 40-minute budget
+but close to it. The codes bench, its fault and the fault's clean run take
+77% of it. At the review's upper 37.8 s a codes run the total reaches about
+6,400 core-seconds (53 minutes), so the codes bench and its fault must be
+measured as soon as they exist, and the fault may have to run its row at tt
+alone, where it already fails.
 
 Outside the sign-off run, CI also runs ``make blocks`` (the block benches,
 and the ac and supply benches at the seven corners) and ``make
 cmrr-corners``, which runs the cmrr bench in 40 samples at each of the seven
 corners and the probe deck in the 40 tt samples, 320 runs of about 0.33 s,
-about 106 core-seconds.
+about 106 core-seconds, and ``make power``, which runs the shutdown and
+startup benches at the seven corners, the psrr bench and its step study in
+the 40 tt samples and four single runs, about 110 core-seconds by the
+seconds above.
 
 5. Measured CI run
 ==================
@@ -203,6 +221,11 @@ each pinned to cores 0 and 1.
      - 2 min 21 s
      - 39 s
      - the block rows, 14 runs of the conveyor and reference benches
+   * - b2ce35d
+     - 6 min 26 s
+     - 3 min 28 s
+     - the block rows and the amplifier's ac, cmrr and supply rows (spec 93 s, faults 114 s)
 
 The second run also holds ``make blocks``, which makes 42 ngspice runs of
-the block benches outside the sign-off run.
+the block benches outside the sign-off run; the third adds the amplifier's
+benches to it and ``make cmrr-corners``.

@@ -96,8 +96,8 @@ are built.
      - Loop bench IX/ISS of the extracted loop at every corner, in ``make analysis``. The conveyor block bench's IX/ISS at every corner (row conveyor_ix_ratio, on the schematic). The amplifier's ac bench on its schematic: gain_mid in the 40 tt samples and gain_mid_corners at the seven corners, 19.26 dB to 20.89 dB (Potwell CCIA amplifier at schematic level).
      - The gain_mid row after extraction (ccia:spec:gain_mid).
    * - R2
-     - None.
-     - Startup bench (startup_time row). Start-up fault.
+     - The bias generator's start-up device MS and the kick MK (Potwell CCIA amplifier at schematic level, Section 7.2). The startup bench starts from the PD = 1 operating point and reads 3.24 µs to 4.04 µs in the 40 tt samples and at most 4.70 µs (ss_cold) at the corners (startup_time and startup_time_corners, on the schematic). The fault startup_removed_corners of ``make signoff`` removes MS and MK and is caught; tests/test_faults.py runs the same patch.
+     - The startup_time row after extraction (ccia:spec:startup_time). The fault startup_removed against startup_time stands as ccia:faults:startup_removed, a 'tool:' row: with no run settling, signoff calls 40 equal samples an error of the bench.
    * - R3
      - The bias generator's RB with its gate at VDD and its drain at REF. ``make blocks`` in CI tables RA/RB per corner (2.085 to 2.140) and the gain with ISS from the reference (19.44 dB to 20.46 dB), and runs the reference bench at 3.0 V and 3.6 V. The amplifier's gain at 3.3 V spreads 0.93 dB over the corners (19.60 dB to 20.53 dB).
      - The amplifier's gain at 3.0 V and 3.6 V and over VC (plan:study:supply_range, plan:study:crossings).
@@ -170,7 +170,7 @@ parts are pending and stand in signoff/pending. The table below lists them.
    * - S1
      - In power-down the plan pulls the reference's pmos gate rail to VDD. The diode-connected pmos has its source and n-well at REF (1.65 V), so its p+ drain at 3.3 V forward-biases the junction to the n-well and current flows from VDD into REF. A shutdown figure that sums the VDD and REF currents with their signs can net this to zero.
      - In power-down the bias generator pulls the pmos gate rail to REF, not to VDD. The supply and shutdown benches add only the current drawn out of each source, so current returned into REF cannot cancel current drawn from VDD.
-     - Pending (bias generator, shutdown bench).
+     - Covered on the schematic. In power-down the switch MQG pulls the reference pair's gate rail PG to REF (Potwell CCIA amplifier at schematic level, Section 7.1). The supply and shutdown benches add only the current drawn out of VDD and out of REF; the shutdown bench reads 1 pA to 100 pA at 27 C, and each block alone sums to the amplifier's figure at tt. After extraction it waits for the layout of ccia.
    * - S2
      - CMRR runs with mismatch at tt only. Without mismatch the CMRR is solver residue, so the other six corners pass trivially, although the ISS sink is nearest to triode at ss_cold.
      - The study of Potwell CCIA architecture, Section 8.3, runs the cmrr bench with the 40 mismatch seeds at each of the other six corners, and every sample must reach 50 dB.
@@ -178,7 +178,7 @@ parts are pending and stand in signoff/pending. The table below lists them.
    * - S3
      - The startup bench names no code. At code 0 ISS is 0.2 µA and start-up can take longer than 100 µs, while a run at code 8 passes.
      - The startup bench runs at codes 0, 8 and 15 with a fixed non-zero differential input (a zero output has no 1% band). It takes the final value from the operating point at that code and prints the longest of the three times as t_settle_us.
-     - Pending (startup bench).
+     - Covered on the schematic. The startup bench runs codes 0, 8 and 15 with a fixed 10 mV differential input, takes each final value from the operating point at that code with PD = 0, stops at 120 µs with steps of at most 0.1 µs, and prints the longest time; code 0 is the slowest at every corner (Potwell CCIA amplifier at schematic level, Section 7.2).
 
 4. Cases from a third review of the plan
 ========================================
