@@ -14,7 +14,7 @@ STUDY_VDD = 3.0 3.6
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
 .PHONY: all gds netlists cells test checks check-centroid check-rings check-rules signoff loop-bench \
-        fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range loop-extraction clean
+        fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range extraction loop-extraction clean
 
 all: gds netlists
 
@@ -123,6 +123,11 @@ power:
 # study outside CI
 supply-range:
 	$(PYTHON) -m potwell.analysis.power_report --supply-range --out build/power
+
+# The drawn blocks' bench figures on the schematic, extracted with C alone
+# and with R and C
+extraction: gds
+	$(PYTHON) -m potwell.analysis.extraction_report --out build/extraction
 
 clean:
 	rm -rf build

@@ -16,9 +16,9 @@ VBIAS vb   0    dc {vdd}
 VY    y    0    dc {vref}
 VX    x    0    dc {vref}
 VZ    z    0    dc {vref}
-XPB   pb   pb   vb   vb   sg13_hv_pmos w=10u l=4u ng=1
+XPB   pb   pb   vb   vb   sg13_hv_pmos w=10u l=4u ng=2
 IPB   pb   0    dc {iss}
-XNB   nb   nb   0    0    sg13_hv_nmos w=30u l=4u ng=1
+XNB   nb   nb   0    0    sg13_hv_nmos w=30u l=4u ng=6
 INB   vb   nb   dc {iss}
 
 XDUT  vdd 0 y x z pb nb cccii

@@ -34,9 +34,9 @@ ISNK  b    0    dc {iss}
 * X drains into diodes of the Z mirror input size, through ammeters, so that
 * M2 and M6 see the drain levels that the Z mirrors give them
 VZT   ztd  zt   dc 0
-XDZT  ztd  ztd  vdd  vdd  {{ top.model }} w={{ top.w }}u l={{ top.l }}u ng=1
+XDZT  ztd  ztd  vdd  vdd  {{ top.model }} w={{ top.w }}u l={{ top.l }}u ng={{ top.ng }}
 VZB   zb   zbd  dc 0
-XDZB  zbd  zbd  0    0    {{ bottom.model }} w={{ bottom.w }}u l={{ bottom.l }}u ng=1
+XDZB  zbd  zbd  0    0    {{ bottom.model }} w={{ bottom.w }}u l={{ bottom.l }}u ng={{ bottom.ng }}
 
 XDUT  vdd 0 y x a b zt zb cccii_loop
 

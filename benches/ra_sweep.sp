@@ -25,7 +25,7 @@ VS    s    0    dc {vref}
 VD    d    0    dc {vref}
 VG    g    0    dc {vc}
 
-XRA   d g s 0 sg13_hv_nmos w={{ w }}u l={{ l }}u ng=1
+XRA   d g s 0 sg13_hv_nmos w={{ w }}u l={{ l }}u ng={{ ng }}
 
 * ----------------------------------------------------------------- control --
 

@@ -30,9 +30,9 @@ XDUT  vdd 0 ref 0 c0 c1 c2 c3 nb pb bias_gen
 * one ISS sink and one ISS source of the conveyor's size, their drains held
 * at the loop's B and A levels through ammeters
 VSNK  bs   0    dc 0.39
-XSNK  bs   nb   0    0    sg13_hv_nmos w=30u l=4u ng=1
+XSNK  bs   nb   0    0    sg13_hv_nmos w=30u l=4u ng=6
 VSRC  vdd  as   dc 0.65
-XSRC  as   pb   vdd  vdd  sg13_hv_pmos w=10u l=4u ng=1
+XSRC  as   pb   vdd  vdd  sg13_hv_pmos w=10u l=4u ng=2
 
 * ----------------------------------------------------------------- control --
 

@@ -24,6 +24,8 @@ MODULES = {
     "triode_pair":   "potwell.primitives.triode_pair",
     "binary_mirror": "potwell.primitives.binary_mirror",
     "cccii_loop":    "potwell.blocks.cccii_loop",
+    "cccii":         "potwell.blocks.cccii",
+    "active_res":    "potwell.blocks.active_res",
 }
 
 

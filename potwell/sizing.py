@@ -115,7 +115,7 @@ def _check_device(device, where, cell):
     if kind == "pmos" and "ntap" not in cell["rings"]:
         raise SizingError(f"{at}: a pmos sits in an n-well, so the cell's rings must hold ntap")
     result = {"name": name, "type": kind, "model": TYPES[kind],
-              "w": _need(device, "w", float, at), "l": _need(device, "l", float, at)}
+              "w": _need(device, "w", float, at), "l": _need(device, "l", float, at), "ng": 1}
     _nets(device, result, kind, at, cell)
     return result
 
@@ -220,7 +220,7 @@ def _check_group(entry, index, cells):
         raise SizingError(f"{where}: a matched row sits in one well or substrate, so its devices share one body net")
     if arrangement in ARRAYS:
         _check_array(group, arrangement, where)
-        return group
+        return _drawn_fingers(group, arrangement)
     first, second = group["devices"]
     if first["name"] == second["name"]:
         raise SizingError(f"{where}: both devices are named {first['name']}")
@@ -230,6 +230,21 @@ def _check_group(entry, index, cells):
         raise SizingError(f"{where}: both devices have the same nets, so the group cannot be split")
     if arrangement == "triode":
         _check_triode(group, where)
+    return _drawn_fingers(group, arrangement)
+
+
+def halved(counts, arrangement):
+    """True where the row draws each finger as two of half the width: a
+    binary array, or a mirror in which more than one device has an odd count."""
+    return arrangement == "binary" or (arrangement in ARRAYS and sum(count % 2 for count in counts) > 1)
+
+
+def _drawn_fingers(group, arrangement):
+    """Each device's ng, the fingers as the row draws them, so that the schematic
+    carries the narrow-width behaviour of the drawn fingers."""
+    split = 2 if halved([device["fingers"] for device in group["devices"]], arrangement) else 1
+    for device in group["devices"]:
+        device["ng"] = device["fingers"] * split
     return group
 
 
@@ -304,6 +319,7 @@ def _check_lone(entry, index, cells):
     if kind not in TYPES:
         raise SizingError(f"{where}: type must be nmos or pmos, not {kind!r}")
     result = {"name": name, "type": kind, "model": TYPES[kind], **_size(entry, where)}
+    result["ng"] = result["fingers"]
     _nets(entry, result, kind, where, cells[cell])
     return result
 
@@ -455,7 +471,7 @@ def z_mirror_diodes(cells):
             raise SizingError(f"group {name}: a Z mirror has exactly one diode, not {len(diodes)}")
         diode = diodes[0]
         result[side] = {"type": kind, "model": group["model"], "fingers": diode["fingers"],
-                        "finger_w": group["finger_w"], "l": group["l"], "w": diode["w"]}
+                        "finger_w": group["finger_w"], "l": group["l"], "w": diode["w"], "ng": diode["ng"]}
     return result
 
 

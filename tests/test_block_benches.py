@@ -12,13 +12,13 @@ from potwell import sizing
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-DEVICE  = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_hv_[np]mos)\s+w=([\d.]+)u\s+l=([\d.]+)u", re.M)
+DEVICE  = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_hv_[np]mos)\s+w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", re.M)
 
 
 def bench_devices(name):
     """{instance: (model, w, l)} of the kit devices a bench places itself."""
     text = (BENCHES / name).read_text()
-    return {match[0]: (match[1], float(match[2]), float(match[3])) for match in DEVICE.findall(text)}
+    return {match[0]: (match[1], float(match[2]), float(match[3]), int(match[4])) for match in DEVICE.findall(text)}
 
 
 def cell_device(cell, name):
@@ -26,7 +26,7 @@ def cell_device(cell, name):
     for entry in cells[cell]["devices"] + [d | {"l": g["l"], "model": g["model"]}
                                             for g in cells[cell]["groups"] for d in g["devices"]]:
         if entry["name"] == name:
-            return entry["model"], entry["w"], entry["l"]
+            return entry["model"], entry["w"], entry["l"], entry["ng"]
     raise AssertionError(f"{cell} has no {name}")
 
 
@@ -47,7 +47,7 @@ def test_bench_bias_devices_are_the_blocks_sizes(bench, instance, cell, device):
 
 def test_reference_pair_ratio_and_rb():
     assert cell_device("bias_gen", "MP2")[1] / cell_device("bias_gen", "MP1")[1] == 4
-    assert cell_device("bias_gen", "MRB") == ("sg13_hv_nmos", 1.2, 5.0)
+    assert cell_device("bias_gen", "MRB") == ("sg13_hv_nmos", 1.2, 6.0, 4)
 
 
 # ------------------------------------------------------------- bad input --

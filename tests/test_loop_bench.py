@@ -154,8 +154,8 @@ def test_toy_netlist_holds_the_toy_sizes(tmp_path):
 
 def test_render_loads_x_drains_with_z_diodes(tmp_path):
     deck = loop_bench.render("tt", tmp_path / "loop.spice", tmp_path)
-    assert "XDZT  ztd  ztd  vdd  vdd  sg13_hv_pmos w=20u l=2u ng=1" in deck
-    assert "XDZB  zbd  zbd  0    0    sg13_hv_nmos w=10u l=2u ng=1" in deck
+    assert "XDZT  ztd  ztd  vdd  vdd  sg13_hv_pmos w=20u l=2u ng=2" in deck
+    assert "XDZB  zbd  zbd  0    0    sg13_hv_nmos w=10u l=2u ng=2" in deck
     assert ".param vdd  = 3.3" in deck
     assert ".param vdd  = 3" in loop_bench.render("ss_cold", tmp_path / "loop.spice", tmp_path, vdd=3.0)
 

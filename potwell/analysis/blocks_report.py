@@ -255,6 +255,15 @@ def reference_sizes(cells):
     return fingers["MP2"] / fingers["MP1"], lone["MRB"]["w"] / lone["MRB"]["l"]
 
 
+def resistor_size(cells):
+    """(w, l, ng) of one device of the active resistor's triode pair in the sizing file."""
+    if "active_res" not in cells or len(cells["active_res"]["groups"]) != 1:
+        raise BlocksError("the sizing file has no active_res cell of one triode group")
+    group  = cells["active_res"]["groups"][0]
+    device = group["devices"][0]
+    return device["w"], group["l"], device["ng"]
+
+
 def ratio_limits(config=ROOT / CONFIG, names=RATIO_ROWS):
     """min and max of the conveyor's ratio rows in the sign-off configuration."""
     data  = tables.read(config, "the sign-off configuration", BlocksError)
@@ -512,7 +521,8 @@ def report(corners, benches, rows, hand_iref, checks, missed, k, w_over_l, bands
         "",
         "## 3. Gain from the blocks",
         "",
-        f"RA is one {sweeps.RA_W:g}/{sweeps.RA_L:g} µm triode nmos at VC = VDD = {VDD:g} V with "
+        f"RA is one device of the active resistor, {benches['resistor'][0]:g}/{benches['resistor'][1]:g} µm in "
+        f"{benches['resistor'][2]} fingers, at VC = VDD = {VDD:g} V with "
         "its source at REF, at VDS = 0, from ngspice. RB is the reference's resistor at its operating "
         "point, the secant RB drop / Iref. Rx at real bias is the conveyor run again at each corner's ISS "
         f"at code 8 from the reference. The ideal-bias gain is 20 log10(RA/Rx) with Rx at {ISS * 1e6:g} µA, "
@@ -628,7 +638,8 @@ def make(out, table, cells, corners, jobs=JOBS):
         raise BlocksError(str(problem)) from None
 
     benches = run_benches(out, corners)
-    ra      = hand_report.ra_at_vdd(corners, out / "ra", jobs)
+    benches["resistor"] = resistor_size(cells)
+    ra      = hand_report.ra_at_vdd(corners, out / "ra", jobs, benches["resistor"])
     loop    = loop_bench.run(LOOP, out / "loop", ["tt"], jobs)["tt"]
 
     reference, conveyor, real = benches["reference"], benches["conveyor"], benches["real"]

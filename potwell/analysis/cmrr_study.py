@@ -181,11 +181,11 @@ def hand_check(figures, simulated_db, limit=HAND_LIMIT_DB):
 
 # --------------------------------------------------------------------- run --
 
-def simulate(bench, out, corner=None, samples=None, at=None):
-    """One signoff sim run on the schematics; the folder of its runs."""
+def simulate(bench, out, corner=None, samples=None, at=None, config=None, schematic=True):
+    """One signoff sim run, on the schematics unless schematic is false; the folder of its runs."""
     if shutil.which("signoff") is None:
         raise StudyError("signoff not found on PATH")
-    command = ["signoff", "sim", str(CONFIG), bench, "--schematic"]
+    command = ["signoff", "sim", str(CONFIG if config is None else config), bench] + (["--schematic"] if schematic else [])
     if corner is not None:
         command += ["--corner", corner]
     if samples is not None:

@@ -53,12 +53,13 @@ def hand(table, corner, ratios, bias, iss=ISS):
 
 # -------------------------------------------------------------- simulation --
 
-def ra_at_vdd(corners, out, jobs=loop_bench.JOBS):
-    """Simulated RA in kOhm at VDS = 0 of the active resistor's device at VC = VDD."""
+def ra_at_vdd(corners, out, jobs=loop_bench.JOBS, size=None):
+    """Simulated RA in kOhm at VDS = 0 of one triode device at VC = VDD; size is (w, l, ng),
+    by default the sweep's device."""
     kit = loop_bench.pdk_root()
 
     def run(corner):
-        figures = loop_bench.simulate(sweeps.render_ra(corner, kit, (VDD,)), pathlib.Path(out) / corner, kit,
+        figures = loop_bench.simulate(sweeps.render_ra(corner, kit, (VDD,), size), pathlib.Path(out) / corner, kit,
                                       f"RA at {corner}", names=sweeps.ra_names((VDD,)), deck=sweeps.RA_DECK.name)
         return sweeps.ra_values(figures, (VDD,))[0] / 1e3
 

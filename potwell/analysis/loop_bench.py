@@ -96,7 +96,8 @@ def toy_netlist(folder, toy=None, cells=None):
         size = toy["m1_m2"] if group["type"] == "nmos" else toy["m5_m6"]
         group["l"] = size["l"]
         for device in group["devices"]:
-            device["w"] = size["w"]
+            # the toy run's devices are single gates of its width
+            device["w"], device["ng"] = size["w"], 1
     path = pathlib.Path(folder) / "cccii_loop_toy.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist_writer.render(cell))
@@ -106,7 +107,7 @@ def toy_netlist(folder, toy=None, cells=None):
 def toy_z_mirror(toy):
     """The Z mirror diodes at the toy run's size."""
     return {side: {"type": kind, "model": sizing.TYPES[kind], "fingers": 1,
-                   "finger_w": toy["z_mirror"]["w"], "l": toy["z_mirror"]["l"], "w": toy["z_mirror"]["w"]}
+                   "finger_w": toy["z_mirror"]["w"], "l": toy["z_mirror"]["l"], "w": toy["z_mirror"]["w"], "ng": 1}
             for side, kind in sizing.Z_MIRROR.items()}
 
 

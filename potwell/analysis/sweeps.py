@@ -59,7 +59,9 @@ def ra_names(points):
     return [f"ra_kohm_{index}" for index in range(len(points))]
 
 
-def render_ra(corner, kit, points=VC_POINTS):
+def render_ra(corner, kit, points=VC_POINTS, size=None):
+    """The RA deck; size is (w, l, ng) of the device, by default the sweep's."""
+    w, l, ng = (RA_W, RA_L, 1) if size is None else size
     return ngspice.template(RA_DECK).render(
         corner  = corner,
         models  = kit / ngspice.MODELS,
@@ -67,8 +69,9 @@ def render_ra(corner, kit, points=VC_POINTS):
         temp    = loop_bench.CORNERS[corner]["temp"],
         vref    = f"{VREF:g}",
         dvd     = f"{RA_STEP:g}",
-        w       = f"{RA_W:g}",
-        l       = f"{RA_L:g}",
+        w       = f"{w:g}",
+        l       = f"{l:g}",
+        ng      = f"{ng:d}",
         points  = [f"{vc:.3f}" for vc in points],
     )
 

@@ -166,3 +166,16 @@ def finger(cell, kind, w, l, x, y):
     pad = [centre - half, top + PAD_LOW, centre + half, top + PAD_HIGH]
     box(cell, "Metal1", *pad)
     return Finger(x, y, active[2] - active[0], source, drain, gate, pad, active)
+
+
+# -------------------------------------------------------------------- grid --
+
+GRID = 0.01   # drawn widths sit on the 10 nm grid
+
+
+def grid_width(width):
+    """A finger width, which must sit on the 10 nm grid."""
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or width <= 0 \
+            or abs(width / GRID - round(width / GRID)) > 1e-6:
+        raise ValueError(f"finger width {width!r} um is not on the {GRID * 1000:g} nm grid")
+    return width

@@ -48,12 +48,15 @@ def nets(group):
 
 # ------------------------------------------------------------------ drawing --
 
-def draw(cell, group, order, width, columns=()):
+def draw(cell, group, order, width, columns=(), fixed=False):
     """Draw the group's row, tracks, port pads and rings into cell.
 
     order holds device indices and DUMMY, and width is the finger width as
-    drawn. Returns the port pads as {net: (x, y)} on Metal3, the rings' outer
-    box, and the rings' labels as {net: (x, y)} on Metal1, all in um.
+    drawn. The port columns take the caller's order first; with fixed, every
+    net must be in columns and keeps its place there, gaps and all, so that
+    rows drawn for one block share their columns and their right edge.
+    Returns the port pads as {net: (x, y)} on Metal3, the rings' outer box,
+    and the rings' labels as {net: (x, y)} on Metal1, all in um.
     """
     kind, l = group["type"], group["l"]
     devices = group["devices"]
@@ -78,8 +81,14 @@ def draw(cell, group, order, width, columns=()):
     highest = max(gate_y.values()) + kit.TRACK / 2
 
     # port columns, the caller's order first
-    ordered = [net for net in columns if net in gates + tracks]
-    ordered += [net for net in gates + tracks if net not in ordered]
+    if fixed:
+        missing = [net for net in gates + tracks if net not in columns]
+        if missing:
+            raise ValueError(f"{group['name']}: nets {', '.join(missing)} have no column of the block")
+        ordered = list(columns)
+    else:
+        ordered = [net for net in columns if net in gates + tracks]
+        ordered += [net for net in gates + tracks if net not in ordered]
     column_x = {net: row_right + COLUMN_GAP + index * kit.TRACK_PITCH for index, net in enumerate(ordered)}
     right = max(column_x.values()) + kit.TRACK / 2
 
