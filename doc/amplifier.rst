@@ -476,3 +476,63 @@ with 'tool:'. The same patch against startup_time_corners (fault entry
 startup_removed_corners) is caught by signoff, and tests/test_faults.py
 applies the patch to a copy, runs the startup bench at tt and holds it above
 the row.
+
+8. Figures with the drawn fingers
+=================================
+
+From commit f9961aa the schematics carry each device's drawn fingers as ng,
+and the triode pair and RB are drawn in 0.3 µm fingers at 6 µm (Potwell CCIA
+block layouts, Section 3; Potwell CCIA loop hand analysis, Section 8, attempt
+2). The figures of Sections 3 to 7 are those of the earlier commits they
+name. The table gives the rows on commit f9961aa: ``make signoff`` for the
+40 tt samples, ``make blocks`` and ``make power`` for the corners, and
+``make cmrr-corners`` for CMRR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - 40 tt samples
+     - seven corners
+   * - gain_mid
+     - 17 dB to 23 dB
+     - 19.41 dB (sample 40) to 20.94 dB
+     - 19.73 dB (ss_cold) to 20.52 dB (ff_hot), 20.22 dB at tt
+   * - bandwidth_mid
+     - at least 500 kHz
+     - 1349 kHz (sample 25) to 1416 kHz
+     - 1009 kHz (ss_hot) to 2025 kHz
+   * - cmrr
+     - at least 50 dB
+     - 71.3 dB (sample 27) to 121.8 dB
+     - worst 70.5 dB (ss_cold, sample 27) over the 280 samples of the seven corners
+   * - supply_current
+     - at most 60 µA
+     - 23.7 µA to 29.7 µA (sample 32)
+     - 21.8 µA (ss_hot) to 33.8 µA (ff_cold)
+   * - shutdown_current
+     - at most 1 µA at 27 C
+     - no samples
+     - 0.85 pA (ss) to 100 pA (ff)
+   * - startup_time
+     - at most 100 µs
+     - 3.48 µs to 4.17 µs (sample 5)
+     - 2.84 µs (ff_hot) to 4.95 µs (ss_cold)
+   * - psrr (own stretch row)
+     - at least 40 dB
+     - 47.3 dB (sample 27) to 76.4 dB
+     - no corners: without mismatch it is solver residue
+
+The hand comparisons hold on this commit: the gain at tt reads 20.22 dB
+against 20.08 dB from RA/Rx; the supply current at code 15 at tt 26.40 µA
+against 25.94 µA from the blocks; the input bias current 107.2 nA against
+107.8 nA; CMRR at tt sample 27 71.3 dB against 73.4 dB from K1 - K2, with the
+same sense; the blocks alone in power-down sum to the amplifier's 7.95 pA;
+the start-up hand estimate at code 0 is 5.48 µs against 3.88 µs; and a 10 mV
+step on VDD gives 47.32 dB against 47.30 dB at sample 27. The hand bound of
+PSRR (Section 7.4) is now 40.5 dB, with dlnISS/dVDD = 1.95 /V and an output
+offset spread of 16.5 mV, and the stretch row psrr holds 40 dB. ``make
+supply-range`` gives 0.85 pA to 164 pA in shutdown and 12.2 µs at most to
+start up (ss_cold at 3.0 V, code 0).
+

@@ -96,6 +96,16 @@ which are wall times on two cores and are doubled to give core-seconds.
      - 1.80
      - 72
      - measured per run, commit d839538
+   * - fault z_open (a GDS build and lvs of the conveyor)
+     - 1
+     - see basis
+     - 15
+     - estimated from the drc and lvs times of ``make signoff``
+   * - resistor, two operating points (resistor_ra, on the extracted active_res)
+     - 7
+     - 0.1
+     - 1
+     - estimated from the RA sweep's 0.09 s
    * - shutdown, two operating points (shutdown_current, 27 C)
      - 7
      - 0.57
@@ -131,8 +141,7 @@ which are wall times on two cores and are doubled to give core-seconds.
 ===========================
 
 The table gives the planned benches and faults. None of them can be measured
-before it exists, so every figure of seconds is an estimate, except the
-z_open fault, which runs the ac bench that exists. The
+before it exists, so every figure of seconds is an estimate. The
 codes bench uses the review's measured 12.7 s to 37.8 s a run (CCIA design
 review, case R7), taken at 25 s. The others are scaled from the loop bench's
 0.30 s for an operating point, a DC step and an AC point on six devices, to an
@@ -166,12 +175,6 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
      - 25
      - 1,175
      - review's figure
-   * - fault z_open (ac)
-     - gain_mid
-     - 40
-     - 1.80
-     - 72
-     - the ac bench's measured seconds
    * - fault code_reversed (codes)
      - gain_monotonic
      - 47
@@ -182,12 +185,12 @@ extracted amplifier of about 50 devices and some hundreds of parasitics.
 4. Total
 ========
 
-The benches and faults of Section 2 count about 950 core-seconds. The planned
-ones of Section 3 add about 3,640, so a whole sign-off run comes to about
-4,590 core-seconds, or 38 minutes on two cores, under the 40-minute budget
+The benches and faults of Section 2 count about 970 core-seconds. The planned
+ones of Section 3 add about 3,570, so a whole sign-off run comes to about
+4,540 core-seconds, or 38 minutes on two cores, under the 40-minute budget
 but close to it. The codes bench, its fault and the fault's clean run take
-77% of it. At the review's upper 37.8 s a codes run the total reaches about
-6,400 core-seconds (53 minutes), so the codes bench and its fault must be
+78% of it. At the review's upper 37.8 s a codes run the total reaches about
+6,340 core-seconds (53 minutes), so the codes bench and its fault must be
 measured as soon as they exist, and the fault may have to run its row at tt
 alone, where it already fails.
 
@@ -198,7 +201,9 @@ corners and the probe deck in the 40 tt samples, 320 runs of about 0.33 s,
 about 106 core-seconds, and ``make power``, which runs the shutdown and
 startup benches at the seven corners, the psrr bench and its step study in
 the 40 tt samples and four single runs, about 110 core-seconds by the
-seconds above.
+seconds above. ``make extraction`` runs the conveyor and resistor benches
+at the seven corners on the schematic and on both extractions, 42 runs of
+well under a second.
 
 5. Measured CI run
 ==================
@@ -225,6 +230,15 @@ each pinned to cores 0 and 1.
      - 6 min 26 s
      - 3 min 28 s
      - the block rows and the amplifier's ac, cmrr and supply rows (spec 93 s, faults 114 s)
+   * - 21cfa41
+     - 10 min 44 s
+     - 6 min 10 s
+     - adds shutdown, startup and psrr (spec 228 s, faults 141 s)
+
+On commit f9961aa drc, lvs and pex take in two more cells, cccii and
+active_res, with R and C; in ``make signoff`` on this machine they took 11 s,
+5 s and 12 s for all thirteen cells, against 10 s, 4 s and 8 s for eleven on
+commit b6ea033. The fault z_open adds one GDS build and one lvs run.
 
 The second run also holds ``make blocks``, which makes 42 ngspice runs of
 the block benches outside the sign-off run; the third adds the amplifier's

@@ -102,10 +102,10 @@ are built.
      - The bias generator's RB with its gate at VDD and its drain at REF. ``make blocks`` in CI tables RA/RB per corner (2.085 to 2.140) and the gain with ISS from the reference (19.44 dB to 20.46 dB), and runs the reference bench at 3.0 V and 3.6 V. The amplifier's gain at 3.3 V spreads 0.93 dB over the corners (19.60 dB to 20.53 dB).
      - The amplifier's gain at 3.0 V and 3.6 V and over VC (plan:study:supply_range, plan:study:crossings).
    * - R4
-     - Matched groups with terminal nets in potwell/sizing.toml. potwell/checks/centroid.py assigns devices by the whole net tuple on every cell in CI (``make checks``), with a test in which one pair is broken alone, and the centroid_broken fault of ``make signoff``.
+     - Matched groups with terminal nets in potwell/sizing.toml. potwell/checks/centroid.py assigns devices by the whole net tuple on every cell in CI (``make checks``), with a test in which one pair is broken alone, and the centroid_broken fault of ``make signoff``. The drawn conveyor's four groups and the triode pair each have a centroid offset of 0.000 µm (Potwell CCIA block layouts, Section 2).
      - None.
    * - R5
-     - Rings that each cell draws itself, declared in potwell/sizing.toml. potwell/checks/guard_ring.py requires each cell's own closed rings on every cell in CI (``make checks``), with a nested case whose outer ring is missing, and the ring_removed fault of ``make signoff``.
+     - Rings that each cell draws itself, declared in potwell/sizing.toml. potwell/checks/guard_ring.py requires each cell's own closed rings on every cell in CI (``make checks``), with a nested case whose outer ring is missing, and the ring_removed fault of ``make signoff``, which since commit f9961aa removes the drawn conveyor's own ring.
      - None.
    * - R6
      - Rx from the source transconductance in all-region form, held within 30% of the Rx sweep by ``make test``. The loop sizing bounds RA from the bandwidth row. The amplifier's bandwidth on its schematic: 1054 kHz at ss_hot, the least corner, and 1399 kHz in the least tt sample (bandwidth_mid and bandwidth_mid_corners).
@@ -206,12 +206,12 @@ not built names its row in signoff/pending.
      - medium
      - The loop bench held the Z drains at fixed 2.65 V and 0.65 V, where a real Z diode sits 0.975 V below VDD at ss_cold, so IX read up to 10% high.
      - The loop bench loads the X drains with diode-connected devices of the Z mirror size from the sizing file (4/2 µm, table [z_mirror]).
-     - tests/test_loop_bench.py holds IX/ISS at ss_cold to the second simulation (0.89 at 3.3 V, 0.81 at 3.0 V) within 0.02, and the ZT level to 0.975 V below VDD. ``make loop-bench`` in CI. The conveyor block bench (benches/conveyor.sp) holds IX/ISS and IZ/IX within 10% of unity at every corner through the rows conveyor_ix_ratio and conveyor_iz_ratio, on the schematic until cccii is drawn.
+     - tests/test_loop_bench.py holds IX/ISS at ss_cold to the second simulation (0.89 at 3.3 V, 0.81 at 3.0 V) within 0.02, and the ZT level to 0.975 V below VDD. ``make loop-bench`` in CI. The conveyor block bench (benches/conveyor.sp) holds IX/ISS and IZ/IX within 10% of unity at every corner through the rows conveyor_ix_ratio and conveyor_iz_ratio, on the netlist extracted with R and C since the conveyor is drawn (IX/ISS 0.928 at ss_cold).
    * - T3
      - medium
      - Z mirrors of 1000 µm² a device put their pole at 0.25 MHz to 0.71 MHz at ss_hot, under the bandwidth row once combined with the output pole.
      - Every signal node other than the outputs keeps its pole above 2.5 MHz at ss_hot, and noise area goes to the bias sources, the distribution and the reference first.
-     - The conveyor's Z mirrors stand at 20/2 µm (top) and 10/2 µm (bottom). The conveyor block bench holds the bandwidth of its Z current above 2.5 MHz (row conveyor_bandwidth, least 20.3 MHz at ss_hot on the schematic), and the amplifier's bandwidth is 1054 kHz at ss_hot. After extraction these stand in ccia:spec:conveyor_bandwidth and ccia:spec:bandwidth_mid, and the noise area in plan:study:noise_table.
+     - The conveyor's Z mirrors stand at 20/2 µm (top) and 10/2 µm (bottom). The conveyor block bench holds the bandwidth of its Z current above 2.5 MHz on the extracted conveyor (row conveyor_bandwidth, least 19.5 MHz at ss_hot, 6% to 7% under the schematic from the wiring capacitance), and the amplifier's bandwidth is 1009 kHz at ss_hot on its schematic (commit f9961aa). After the amplifier's extraction it stands in ccia:spec:bandwidth_mid, and the noise area in plan:study:noise_table.
    * - T4
      - medium
      - The sizing reader fixed every pmos body to VDD. With the reference pmos wells at VDD, Iref fell 38% at tt and the diode node reached 0.114 V at ss_cold and 3.6 V. RB at its real 0.09 V to 0.12 V VDS sits 9% above its VDS = 0 value.
@@ -221,7 +221,7 @@ not built names its row in signoff/pending.
      - medium
      - Benches that read device currents with @m probes fail on extracted netlists, where devices are renumbered, and any ngspice error voids the run.
      - Sign-off benches read only source currents and node voltages, and IX over ISS comes from a conveyor block bench with ammeters on its ports.
-     - The loop bench reads only the ammeters and node voltages and runs unchanged on the netlist extracted with R and C (``make loop-bench``, ``make loop-extraction``). The project's ngspice runner fails a run on any error line. The conveyor block bench derives the X current from the block's VDD current, and the study deck benches/conveyor_probe.sp compares that derivation with the device currents on the schematic.
+     - The loop bench reads only the ammeters and node voltages and runs unchanged on the netlist extracted with R and C (``make loop-bench``, ``make loop-extraction``). The project's ngspice runner fails a run on any error line. The conveyor block bench derives the X current from the block's VDD current, and the study deck benches/conveyor_probe.sp compares that derivation with the device currents on the schematic. The conveyor and resistor benches run unchanged on the extracted cccii and active_res in ``make signoff`` and ``make extraction``.
    * - T6
      - medium
      - Start-up at three codes adds about 94 transients to a sign-off run, for an estimate of 35 to 74 minutes against the 60-minute limit, and a printed time gates nothing.

@@ -426,8 +426,22 @@ and RB 1.2/5 µm. ``make blocks`` on that commit gives 20.20 dB at tt, 0.20 dB
 above 20 dB, and 19.60 dB (ss_cold) to 20.53 dB (ff_hot) over the corners.
 ``make signoff`` gives 19.26 dB (sample 24) to 20.89 dB (sample 26) in the
 40 tt samples. The figure nearest a limit is sample 24, 2.26 dB above 17 dB.
-The bandwidth is least at ss_hot, 1054 kHz. Every aim is met, so no second
-attempt was made.
+The bandwidth is least at ss_hot, 1054 kHz. Every aim was met.
+
+Attempt 2, the sizes of commit f9961aa. From that commit the schematics carry
+each device's drawn fingers as ng (Potwell CCIA block layouts, Section 3).
+With the sizes of attempt 1, the triode pair in 0.3 µm fingers and RB in
+0.6 µm fingers no longer tracked, and the ac bench gave 18.71 dB at tt and
+17.54 dB at ss_cold (``signoff sim ac --samples 0`` on an uncommitted copy of
+the working tree). RB is now drawn in four 0.3 µm fingers like the triode
+pair, which restored the gain but raised Iref by 23% (1.17 µA at tt and
+1.61 µA at ff_cold, over the reference_iref row), so both RB and the triode
+pair went from 5 µm to 6 µm long: the triode pair is 0.6/6 µm in two fingers
+and RB 1.2/6 µm in four. ``make blocks`` on commit f9961aa gives 20.22 dB at
+tt, 0.22 dB above 20 dB, and 19.73 dB (ss_cold) to 20.52 dB (ff_hot) over
+the corners; ``make signoff`` gives 19.41 dB (sample 40) to 20.94 dB (sample
+32) in the 40 tt samples. The figure nearest a limit is sample 40, 2.41 dB
+above 17 dB. The bandwidth is least at ss_hot, 1009 kHz. Every aim is met.
 
 The spread over the corners, 0.93 dB, agrees with the second simulation of
 the loop with a tracking reference that Potwell CCIA architecture, Section

@@ -36,6 +36,7 @@ The table lists the make targets.
 | `make cmrr-corners` | runs the cmrr bench in the 40 mismatch samples at every corner, fails on a sample under 50 dB, and holds the worst tt sample to the K1 - K2 hand form (`build/cmrr/report.md`) |
 | `make power` | runs the shutdown and startup benches at every corner and the psrr bench in the 40 samples, and holds each to a second simulation or a hand estimate (`build/power/report.md`) |
 | `make supply-range` | runs the shutdown and startup benches at 3.0 V and 3.6 V at tt, ss_cold and ff_hot, outside CI (`build/power/range.md`) |
+| `make extraction` | runs the conveyor and resistor benches on the schematics and on the drawn blocks extracted with C alone and with R and C (`build/extraction/report.md`) |
 
 The project needs the machine's sign-off command `signoff`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
@@ -51,13 +52,13 @@ The table lists the folders.
 | `potwell/sizing.toml` | device sizes, matched groups with their terminal nets, lone devices of the blocks, and each cell's own guard rings |
 | `potwell/primitives` | one generator per primitive (`cc_pair.py`, `mirror.py`, `triode_pair.py`, `binary_mirror.py`, `guard_ring.py`) |
 | `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
-| `potwell/blocks` | block generators (`cccii_loop.py`) |
+| `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, and `cccii_loop.py` for the loop bench) |
 | `potwell/views` | the netlist writer and its templates |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners and the one ngspice runner (`ngspice.py`) |
-| `cells` | SPICE schematics, generated from the sizing file; the blocks `cccii`, `active_res` and `bias_gen` and the amplifier `ccia` (built of instances of the blocks) are schematic only until they are drawn |
+| `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; `bias_gen` and the amplifier `ccia` (built of instances of the blocks) are schematic only until they are drawn |
 | `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac, cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
-| `doc` | design review table, hand analysis, loop bench, blocks, amplifier, layout checks and run budget |
+| `doc` | design review table, hand analysis, loop bench, blocks, block layouts, amplifier, layout checks and run budget |
 | `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for patches |
 
 The plan names scipy, numpy, pytest, jinja2, spicelib and klayout from PyPI,
