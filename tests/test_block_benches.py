@@ -66,23 +66,10 @@ def test_reference_bench_refuses_a_code_just_outside_0_to_15(code):
 
 
 @pytest.mark.parametrize("code", [16, -1])
-@pytest.mark.parametrize("bench, figure", [("ac", "gain_mid_db="), ("cmrr", "cmrr_1k_db="), ("supply", "idd_max_ua=")])
-def test_amplifier_benches_refuse_a_code_just_outside_0_to_15(bench, figure, code):
-    result = subprocess.run(["signoff", "sim", "signoff/ccia.toml", bench, "--schematic", "--samples", "0",
-                             "--corner", "tt", "--at", f"code={code}"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    assert result.returncode != 0
-    assert figure not in output
-    runs = ROOT / "build" / "signoff" / f"ccia.sim.{bench}" / "spec" / bench
-    (log,) = runs.glob(f"tt_code_{code}*/run.log")
-    assert f"{bench}: the bench parameter code = {code} lies outside 0 to 15" in log.read_text()
-
-
-@pytest.mark.parametrize("code", [16, -1])
-@pytest.mark.parametrize("bench, figure", [("shutdown", "idd_pd_ua="), ("startup", "t_settle_us="),
+@pytest.mark.parametrize("bench, figure", [("ac", "gain_mid_db="), ("cmrr", "cmrr_1k_db="), ("supply", "idd_max_ua="),
+                                           ("shutdown", "idd_pd_ua="), ("startup", "t_settle_us="),
                                            ("psrr", "psrr_1k_db=")])
-def test_power_benches_refuse_a_code_just_outside_0_to_15(bench, figure, code):
+def test_amplifier_benches_refuse_a_code_just_outside_0_to_15(bench, figure, code):
     result = subprocess.run(["signoff", "sim", "signoff/ccia.toml", bench, "--schematic", "--samples", "0",
                              "--corner", "tt", "--at", f"code={code}"],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from potwell.analysis import blocks_report, equations
+from potwell.analysis import blocks_report, equations, signoff_sim
 
 CASES   = pathlib.Path(__file__).parent / "cases" / "blocks"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs")
@@ -67,8 +67,8 @@ def test_parse_fails_on_a_missing_run_or_no_run_at_all():
 def test_exit_one_passes_only_for_missed_rows(monkeypatch, tmp_path, name, code, runs, passes):
     bench = "reference" if name == "supplies.txt" else "conveyor"
     names = blocks_report.REFERENCE if bench == "reference" else blocks_report.CONVEYOR
-    monkeypatch.setattr(blocks_report.shutil, "which", lambda tool: "/usr/local/bin/signoff")
-    monkeypatch.setattr(blocks_report.subprocess, "run",
+    monkeypatch.setattr(signoff_sim.shutil, "which", lambda tool: "/usr/local/bin/signoff")
+    monkeypatch.setattr(signoff_sim.subprocess, "run",
                         lambda command, **options: subprocess.CompletedProcess(command, code, case(name), ""))
     if passes:
         figures, missed = blocks_report.simulate(bench, tmp_path, names, runs)

@@ -6,24 +6,20 @@ import argparse
 import math
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
 from potwell import sizing, tables
-from potwell.analysis import cmrr_study, devices, equations, hand_report, loop_bench, loop_sizing, ngspice, sweeps
+from potwell.analysis import (cmrr_study, devices, equations, hand_report, loop_bench, loop_sizing, ngspice,
+                              signoff_sim, sweeps)
 
 ROOT     = loop_bench.ROOT
-CONFIG   = pathlib.Path("signoff") / "ccia.toml"
+CONFIG   = signoff_sim.CONFIG
 LOOP     = ROOT / "cells" / "cccii_loop.spice"
 ISS      = loop_bench.ISS
 VREF     = loop_bench.VREF
 VDD      = loop_sizing.VDD
 SUPPLIES = ("3.0", "3.6")
 JOBS     = loop_bench.JOBS
-
-# A guard against a hung run; each bench takes seconds.
-TIMEOUT = 600
 
 CONVEYOR  = ("ix_ratio", "iz_ratio", "rx_kohm", "x_offset_mv", "bw_mhz")
 REFERENCE = ("iref_ua", "iss_0_ua", "iss_8_ua", "iss_15_ua", "iss_source_8_ua", "rb_drop_mv", "diode_v")
@@ -127,34 +123,14 @@ def simulate(bench, out, names, runs, corner=None, at=None):
     latter is how the reference reads at 3.0 V and 3.6 V, so exit 1 passes
     only when every run printed its figures and the row lines name misses.
     """
-    if shutil.which("signoff") is None:
-        raise BlocksError("signoff not found on PATH")
-    command = ["signoff", "sim", str(CONFIG), bench, "--schematic"]
-    if corner is not None:
-        command += ["--corner", corner]
-    if at is not None:
-        command += ["--at", at]
-    shown = " ".join(command)
-    command += ["--out", str(pathlib.Path(out).resolve())]
-
+    stdout, code, shown, _, last = signoff_sim.run(bench, out, BlocksError, CONFIG, True, corner, None, at)
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BlocksError(f"{shown}: no answer within {TIMEOUT} s") from None
-    except OSError as problem:
-        raise BlocksError(f"{shown}: {problem}") from None
-    said = (done.stdout + done.stderr).strip().splitlines()
-    last = said[-1] if said else "no output"
-    if done.returncode not in (0, 1):
-        raise BlocksError(f"{shown} exited {done.returncode}: {last}")
-
-    try:
-        figures = parse(done.stdout, bench, names, runs)
+        figures = parse(stdout, bench, names, runs)
     except BlocksError as error:
         raise BlocksError(f"{shown}: {error}") from None
-    if done.returncode == 1 and not rows_missed_only(done.stdout):
+    if code == 1 and not rows_missed_only(stdout):
         raise BlocksError(f"{shown} exited 1 with every run read and no row missed: {last}")
-    return figures, done.returncode == 1
+    return figures, code == 1
 
 
 def amplifier_runs(out, corners):
@@ -163,23 +139,12 @@ def amplifier_runs(out, corners):
     The ac bench prints more figures than signoff sim's summary line holds, so
     the figures are read from each corner's run.log.
     """
-    if shutil.which("signoff") is None:
-        raise BlocksError("signoff not found on PATH")
     found = {}
     for bench, names in (("ac", AC), ("supply", SUPPLY)):
-        folder  = (pathlib.Path(out) / "signoff" / bench).resolve()
-        command = ["signoff", "sim", str(CONFIG), bench, "--schematic", "--samples", "0"]
-        shown   = " ".join(command)
-        try:
-            done = subprocess.run(command + ["--out", str(folder)], cwd=ROOT, capture_output=True, text=True,
-                                  timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BlocksError(f"{shown}: no answer within {TIMEOUT} s") from None
-        except OSError as problem:
-            raise BlocksError(f"{shown}: {problem}") from None
-        said = (done.stdout + done.stderr).strip().splitlines()
-        if done.returncode != 0 and not (done.returncode == 1 and rows_missed_only(done.stdout)):
-            raise BlocksError(f"{shown} exited {done.returncode}: {said[-1] if said else 'no output'}")
+        stdout, code, shown, folder, last = signoff_sim.run(bench, pathlib.Path(out) / "signoff" / bench,
+                                                            BlocksError, CONFIG, True, samples=0)
+        if code == 1 and not rows_missed_only(stdout):
+            raise BlocksError(f"{shown} exited 1 with no row missed: {last}")
         found[bench] = {}
         for corner in corners:
             log = folder / "spec" / bench / corner / "run.log"

@@ -8,16 +8,14 @@ import csv
 import math
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
 import numpy
 
-from potwell.analysis import loop_bench
+from potwell.analysis import loop_bench, signoff_sim
 
 ROOT    = loop_bench.ROOT
-CONFIG  = pathlib.Path("signoff") / "ccia.toml"
+CONFIG  = signoff_sim.CONFIG
 ROW     = "cmrr"
 BENCH   = "cmrr"
 PROBE   = "cmrr_probe"
@@ -27,9 +25,6 @@ FLOOR   = 50.0      # dB, the specification's cmrr row, held in every sample
 # The hand form and the simulation of one sample agree within 6 dB, a factor
 # of 2 in the common-mode gain.
 HAND_LIMIT_DB = 6.0
-
-# A guard against a hung run; each corner's 40 runs take seconds.
-TIMEOUT = 600
 
 DEVICES    = ("msrc", "msnk", "m1", "m2", "m5", "m6", "mzt1", "mzb1")
 PARAMETERS = ("gm", "gds", "gmb")
@@ -182,32 +177,13 @@ def hand_check(figures, simulated_db, limit=HAND_LIMIT_DB):
 # --------------------------------------------------------------------- run --
 
 def simulate(bench, out, corner=None, samples=None, at=None, config=None, schematic=True):
-    """One signoff sim run, on the schematics unless schematic is false; the folder of its runs."""
-    if shutil.which("signoff") is None:
-        raise StudyError("signoff not found on PATH")
-    command = ["signoff", "sim", str(CONFIG if config is None else config), bench] + (["--schematic"] if schematic else [])
-    if corner is not None:
-        command += ["--corner", corner]
-    if samples is not None:
-        command += ["--samples", str(samples)]
-    if at is not None:
-        command += ["--at", at]
-    shown = " ".join(command)
-    out = pathlib.Path(out).resolve()
-    command += ["--out", str(out)]
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{shown}: no answer within {TIMEOUT} s") from None
-    except OSError as problem:
-        raise StudyError(f"{shown}: {problem}") from None
-    said = (done.stdout + done.stderr).strip().splitlines()
-    # exit 1 is a missed row (the stretch row misses) or a failed run; a failed
-    # run leaves its sample out of values.csv and its figures out of its log,
-    # which the readers below refuse
-    if done.returncode not in (0, 1):
-        raise StudyError(f"{shown} exited {done.returncode}: {said[-1] if said else 'no output'}")
-    return out
+    """One signoff sim run, on the schematics unless schematic is false; the folder of its runs.
+
+    Exit 1 is a missed row (the stretch row misses) or a failed run; a failed
+    run leaves its sample out of values.csv and its figures out of its log,
+    which the readers refuse.
+    """
+    return signoff_sim.run(bench, out, StudyError, config, schematic, corner, samples, at)[3]
 
 
 def corner_values(out, corner):

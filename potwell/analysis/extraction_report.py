@@ -8,11 +8,11 @@ import pathlib
 import re
 import sys
 
-from potwell.analysis import cmrr_study, loop_bench, power_report
+from potwell.analysis import cmrr_study, loop_bench, power_report, signoff_sim
 
 StudyError = cmrr_study.StudyError
 
-CONFIG   = pathlib.Path("signoff") / "ccia.toml"
+CONFIG   = signoff_sim.CONFIG
 C_CONFIG = pathlib.Path("build") / "extraction" / "ccia_c.toml"
 CORNERS  = list(loop_bench.CORNERS)
 
@@ -52,8 +52,8 @@ def cause(schematic, c_value, rc_value, floor):
 
 def run(out):
     out = pathlib.Path(out)
-    C_CONFIG.parent.mkdir(parents=True, exist_ok=True)
-    C_CONFIG.write_text(c_only((loop_bench.ROOT / CONFIG).read_text()))
+    (loop_bench.ROOT / C_CONFIG).parent.mkdir(parents=True, exist_ok=True)
+    (loop_bench.ROOT / C_CONFIG).write_text(c_only((loop_bench.ROOT / CONFIG).read_text()))
     found = {}
     for bench, names in BENCHES.items():
         for view, config, schematic in (("schematic", CONFIG, True), ("c", C_CONFIG, False),

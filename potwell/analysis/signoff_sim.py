@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# signoff_sim.py   one `signoff sim` run of a bench, for the project's studies
+# ---------------------------------------------------------------------------
+
+import pathlib
+import shutil
+import subprocess
+
+from potwell.analysis import loop_bench
+
+ROOT   = loop_bench.ROOT
+CONFIG = pathlib.Path("signoff") / "ccia.toml"
+
+# A guard against a hung run; each study's runs take seconds to a minute.
+TIMEOUT = 600
+
+
+def run(bench, out, error, config=None, schematic=True, corner=None, samples=None, at=None):
+    """One signoff sim run into the folder out.
+
+    Returns its standard output, its exit code (0, or 1 for a missed row or
+    a failed run, which the caller tells apart), the command as shown, the
+    folder and its last line. Any other exit, a time-out or a missing tool
+    raises error.
+    """
+    if shutil.which("signoff") is None:
+        raise error("signoff not found on PATH")
+    command = ["signoff", "sim", str(CONFIG if config is None else config), bench]
+    if schematic:
+        command.append("--schematic")
+    if corner is not None:
+        command += ["--corner", corner]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    if at is not None:
+        command += ["--at", at]
+    shown  = " ".join(command)
+    folder = pathlib.Path(out).resolve()
+    try:
+        done = subprocess.run(command + ["--out", str(folder)], cwd=ROOT, capture_output=True, text=True,
+                              timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise error(f"{shown}: no answer within {TIMEOUT} s") from None
+    except OSError as problem:
+        raise error(f"{shown}: {problem}") from None
+    said = (done.stdout + done.stderr).strip().splitlines()
+    last = said[-1] if said else "no output"
+    if done.returncode not in (0, 1):
+        raise error(f"{shown} exited {done.returncode}: {last}")
+    return done.stdout, done.returncode, shown, folder, last
