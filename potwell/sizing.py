@@ -279,7 +279,7 @@ def _check_array(group, arrangement, where):
         units = [device["fingers"] for device in outputs]
         if len(units) < 2 or units != [1] + [2 ** bit for bit in range(len(units) - 1)]:
             raise SizingError(f"{where}: the outputs of an array hold 1, 1, 2, 4 ... units in order, not {units}")
-    if arrangement == "binary" or sum(count % 2 for count in counts) > 1:
+    if halved(counts, arrangement):
         half = group["finger_w"] / 2
         if half < 0.3 - 1e-9 or abs(half * 100 - round(half * 100)) > 1e-6:
             raise SizingError(f"{where}: finger_w {group['finger_w']:g} is drawn as two halves, each at least 0.3 um and on the 10 nm grid")
