@@ -234,6 +234,10 @@ each pinned to cores 0 and 1.
      - 10 min 44 s
      - 6 min 10 s
      - adds shutdown, startup and psrr (spec 228 s, faults 141 s)
+   * - 85f70e9
+     - 11 min 35 s
+     - 6 min 44 s
+     - adds the drawn cccii and active_res and the resistor row (drc 28 s, lvs 17 s, pex 28 s, spec 242 s, faults 161 s)
 
 On commit f9961aa drc, lvs and pex take in two more cells, cccii and
 active_res, with R and C; in ``make signoff`` on this machine they took 11 s,
