@@ -21,14 +21,7 @@ WIDE = 1.36     # ring width that puts a side's contacts 0.6 um from its edges
 FAR  = re.compile(r"(.+) has diffusion ([\d.]+) um from the nearest contact under its strap, "
                   r"beyond the reach of 1\.000 um, at \((-?[\d.]+), (-?[\d.]+)\)")
 
-SIZING = """\
-[[cell]]
-name      = "case"
-generator = "guard_ring"
-ports     = ["D", "G", "S", "VSS"]
-rings     = ["ptap"]
-device    = { name = "M0", type = "nmos", w = 2.0, l = 1.0, d = "D", g = "G", s = "S", b = "VSS" }
-"""
+SIZING = (pathlib.Path(__file__).parent / "cases" / "sizing" / "ring_case.toml").read_text()
 
 
 def run(tmp_path, draw, rings=("ptap",), groups=(), **options):

@@ -370,14 +370,7 @@ def test_block_cell_of_devices_alone_reads():
 
 # ---------------------------------------------------- schematic-only cells --
 
-RING_CASE = """\
-[[cell]]
-name      = "case"
-generator = "guard_ring"
-ports     = ["D", "G", "S", "VSS"]
-rings     = ["ptap"]
-device    = { name = "M0", type = "nmos", w = 2.0, l = 1.0, d = "D", g = "G", s = "S", b = "VSS" }
-"""
+RING_CASE = (CASES / "ring_case.toml").read_text()
 
 
 def undrawn_sizing(tmp_path):

@@ -75,26 +75,24 @@ def build(layout, spec):
     drawn = []
     for group, order, width in placed:
         child = layout.create_cell(f"{spec['name']}_{group['name']}")
-        ports, outer, labels = row.draw(child, group, order, width, COLUMNS, fixed=True)
+        ports, outer, _ = row.draw(child, group, order, width, COLUMNS, fixed=True)
         net, (x, _) = next(iter(ports.items()))
         base = x - COLUMNS.index(net) * kit.TRACK_PITCH
-        drawn.append((group, child, ports, outer, labels, base))
+        drawn.append((group, child, ports, outer, base))
 
     # columns lined up on the widest row, rows stacked ring to ring
-    column0 = max(entry[5] for entry in drawn)
+    column0 = max(entry[4] for entry in drawn)
     y, placed_rows = 0.0, []
-    for group, child, ports, outer, labels, base in drawn:
+    for group, child, ports, outer, base in drawn:
         dx, dy = column0 - base, y - outer[1]
         kit.place(cell, child, dx, dy)
-        move = lambda point: (point[0] + dx, point[1] + dy)
-        placed_rows.append((group, {net: move(point) for net, point in ports.items()},
-                            (outer[0] + dx, outer[1] + dy, outer[2] + dx, outer[3] + dy),
-                            {net: move(point) for net, point in labels.items()}))
+        placed_rows.append((group, {net: (px + dx, py + dy) for net, (px, py) in ports.items()},
+                            (outer[0] + dx, outer[1] + dy, outer[2] + dx, outer[3] + dy)))
         y = outer[3] + dy + STACK_GAP
 
     # one Metal3 strap a net through its pads
     pads = {}
-    for _, ports, _, _ in placed_rows:
+    for _, ports, _ in placed_rows:
         for net, point in ports.items():
             pads.setdefault(net, []).append(point)
     for net, points in pads.items():
@@ -104,18 +102,18 @@ def build(layout, spec):
             kit.box(cell, "Metal3", x - kit.TRACK / 2, low, x + kit.TRACK / 2, high)
 
     # VDD: a Metal2 bar on the right sides of the pmos rows' ntap rings
-    ntap = [(ports, outer) for group, ports, outer, _ in placed_rows if "ntap" in group["rings"]]
+    ntap = [outer for group, _, outer in placed_rows if "ntap" in group["rings"]]
     if ntap:
-        side = ntap[0][1][2] - guard_ring.WELL_TO_P - guard_ring.WIDTH["ptap"] - guard_ring.WELL_ENC \
+        side = ntap[0][2] - guard_ring.WELL_TO_P - guard_ring.WIDTH["ptap"] - guard_ring.WELL_ENC \
             - guard_ring.WIDTH["ntap"] / 2
-        middles = [(outer[1] + outer[3]) / 2 for _, outer in ntap]
+        middles = [(outer[1] + outer[3]) / 2 for outer in ntap]
         for middle in middles:
             kit.via(cell, "Metal1", side, middle)
         kit.box(cell, "Metal2", side - kit.TRACK / 2, min(middles), side + kit.TRACK / 2, max(middles))
         kit.label(cell, "Metal2", "VDD", side, middles[0])
 
     # the block's own ptap ring, tied to each row's ptap ring on Metal1
-    outers = [outer for _, _, outer, _ in placed_rows]
+    outers = [outer for _, _, outer in placed_rows]
     inner = (min(o[0] for o in outers) - MARGIN, outers[0][1] - MARGIN,
              max(o[2] for o in outers) + MARGIN, outers[-1][3] + MARGIN)
     guard_ring.rings(cell, spec["rings"], inner)
