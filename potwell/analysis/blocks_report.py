@@ -10,7 +10,7 @@ import sys
 
 from potwell import sizing, tables
 from potwell.analysis import (cmrr_study, devices, equations, hand_report, loop_bench, loop_sizing, ngspice,
-                              signoff_sim, sweeps)
+                              power_report, signoff_sim, sweeps)
 
 ROOT     = loop_bench.ROOT
 CONFIG   = signoff_sim.CONFIG
@@ -145,15 +145,10 @@ def amplifier_runs(out, corners):
                                                             BlocksError, CONFIG, True, samples=0)
         if code == 1 and not rows_missed_only(stdout):
             raise BlocksError(f"{shown} exited 1 with no row missed: {last}")
-        found[bench] = {}
-        for corner in corners:
-            log = folder / "spec" / bench / corner / "run.log"
-            if not log.is_file():
-                raise BlocksError(f"{shown}: no run.log at {corner}")
-            try:
-                found[bench][corner] = cmrr_study.read_figures(log.read_text(), names)
-            except cmrr_study.StudyError as problem:
-                raise BlocksError(f"{shown} at {corner}: {problem}") from None
+        try:
+            found[bench] = power_report.corners_of(folder, bench, names, corners)
+        except cmrr_study.StudyError as problem:
+            raise BlocksError(f"{shown}: {problem}") from None
     return found
 
 
