@@ -63,3 +63,12 @@ def test_startup_removed_never_settles_and_fails_the_row(tmp_path):
 def test_startup_settles_without_the_fault(tmp_path):
     copy = project_copy(tmp_path, "clean")
     assert settle(copy, "tt") < power_report.row_limit("startup_time", "max")
+
+
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_every_fault_patch_applies_to_the_sources_as_they_stand(patch):
+    # a patch whose context no longer matches would leave its fault unplanted
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(FAULTS / patch)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout
