@@ -22,9 +22,13 @@ all: gds netlists
 
 gds: build/gds/.stamp
 
+# The kit's PCell library writes fixed file names under the temporary
+# folder, so two KLayout runs at once (the faults check builds its copies side
+# by side) would remove each other's files; each run gets a folder of its own.
 build/gds/.stamp: $(SOURCES)
 	rm -rf build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r potwell/layout.py -rd out=build/gds
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$tmp $(KLAYOUT) -zz -r potwell/layout.py -rd out=build/gds; \
+	    status=$$?; rm -rf $$tmp; exit $$status
 	touch $@
 
 # ---------------------------------------------------------------- netlists --
