@@ -1,4 +1,4 @@
-amplifier ac bench: differential gain and bandwidth at mid code and at every code
+amplifier ac bench: differential gain and bandwidth at mid code
 * ---------------------------------------------------------------------------
 * ac.sp   differential drive about REF, 1 pF loads, VC at VDD
 * ---------------------------------------------------------------------------
@@ -46,28 +46,17 @@ if code < 0 | code > 15
   quit 1
 end
 
-* mid code first, then every code for the datasheet; each figure is named
-* by its code, so that every printed name is printed once
-foreach step 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
-  alterparam code = $step
-  reset
-  ac dec 20 100 100meg
-  let gain   = abs(v(outp) - v(outn))
-  let gain_0 = gain[0]
-  let edge   = gain_0 / sqrt(2)
-  meas ac gain_lin_code$step find gain at = 1k
-  meas ac bw_hz_code$step when gain = edge fall = 1
-  let gain_db_code$step = 20 * log10(gain_lin_code$step)
-  let bw_khz_code$step  = bw_hz_code$step / 1e3
-  print gain_db_code$step
-  print bw_khz_code$step
-  if $step = 8
-    let gain_mid_db = 20 * log10(gain_lin_code$step)
-    let bw_mid_khz  = bw_hz_code$step / 1e3
-    print gain_mid_db
-    print bw_mid_khz
-  end
-end
+* the mid code alone; every code has its own deck (ac_codes.sp)
+ac dec 20 100 100meg
+let gain   = abs(v(outp) - v(outn))
+let gain_0 = gain[0]
+let edge   = gain_0 / sqrt(2)
+meas ac gain_lin find gain at = 1k
+meas ac bw_hz when gain = edge fall = 1
+let gain_mid_db = 20 * log10(gain_lin)
+let bw_mid_khz  = bw_hz / 1e3
+print gain_mid_db
+print bw_mid_khz
 .endc
 
 .end

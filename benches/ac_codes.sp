@@ -1,0 +1,77 @@
+amplifier gain per code bench: differential gain and bandwidth at each of the 16 codes
+* ---------------------------------------------------------------------------
+* ac_codes.sp   gain and bandwidth at every code, VC at VDD
+* ---------------------------------------------------------------------------
+
+* -------------------------------------------------------------- conditions --
+
+.param vref = 1.65
+.param code = 8
+
+.csparam code = {code}
+
+* gain code bits at 3.3 V levels
+.param bit0 = {code - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8)}
+
+* --------------------------------------------------------------- testbench --
+
+VDD   vdd  0    dc {vdd}
+VREF  ref  0    dc {vref}
+VVC   vc   0    dc {vdd}
+VC0   c0   0    dc {3.3 * bit0}
+VC1   c1   0    dc {3.3 * bit1}
+VC2   c2   0    dc {3.3 * bit2}
+VC3   c3   0    dc {3.3 * bit3}
+
+* differential drive of 1 V about REF, common mode at REF
+VIP   inp  ref  dc 0 ac 0.5
+VIN   inn  ref  dc 0 ac 0.5 180
+
+CLP   outp 0    1p
+CLN   outn 0    1p
+
+XDUT  vdd 0 inp inn outp outn ref vc 0 c0 c1 c2 c3 ccia
+
+* ----------------------------------------------------------------- control --
+
+.control
+set num_threads=1
+set numdgt=7
+
+if code < 0 | code > 15
+  echo "ac_codes: the bench parameter code = $&code lies outside 0 to 15"
+  quit 1
+end
+
+* every code in turn; each figure is named by its code, so that every
+* printed name is printed once
+set bw_least = 1e9
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $step
+  reset
+  ac dec 20 100 100meg
+  let gain   = abs(v(outp) - v(outn))
+  let gain_0 = gain[0]
+  let edge   = gain_0 / sqrt(2)
+  meas ac gain_lin_code$step find gain at = 1k
+  meas ac bw_hz_code$step when gain = edge fall = 1
+  let gain_db_code$step = 20 * log10(gain_lin_code$step)
+  let bw_khz_code$step  = bw_hz_code$step / 1e3
+  print gain_db_code$step
+  print bw_khz_code$step
+  let bw_now = bw_khz_code$step
+  if bw_now < $bw_least
+    set bw_least = "$&bw_now"
+  end
+end
+
+* the least bandwidth over the 16 codes; a set variable outlives each
+* sweep's plot
+let bw_least_khz = $bw_least
+print bw_least_khz
+.endc
+
+.end
