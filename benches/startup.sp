@@ -85,6 +85,8 @@ foreach step 0 8 15
   set t_code$step = "$&t_now"
   let e_now   = abs(vd[length(vd) - 1] - $final_v) / abs($final_v) * 100
   set e_code$step = "$&e_now"
+  let m_now   = abs(vd[length(vd) - 1] - $final_v) * 1e3
+  set m_code$step = "$&m_now"
 end
 
 * the error at the end of the run in % of the final value, the largest of
@@ -97,6 +99,18 @@ if $e_code15 > error_end_pct
   let error_end_pct = $e_code15
 end
 print error_end_pct
+
+* the same distance in mV, the largest of the three codes; a run that never
+* starts reads 100% at every sample, but its distance in mV is the final
+* value, which mismatch moves from sample to sample
+let error_end_mv = $m_code0
+if $m_code8 > error_end_mv
+  let error_end_mv = $m_code8
+end
+if $m_code15 > error_end_mv
+  let error_end_mv = $m_code15
+end
+print error_end_mv
 
 * the longest of the three codes
 let t_settle_us = $t_code0
