@@ -267,7 +267,12 @@ def test_declared_group_missing_from_layout(tmp_path):
     spec = cases.cell("pair", cases.group("g", "pair", [("MA", 2, "A"), ("MB", 2, "B")]),
                       cases.group("gone", "pair", [("MC", 2, "C"), ("ME", 2, "E")]))
     summary, failures = run(tmp_path, [line("DABBAD")], spec, extra=labels("C", "E"))
-    assert failures == ["centroid: pair/gone: no gate of the group is found in the layout"]
+    assert failures == [
+        "centroid: pair/gone: no gate of the group is found in the layout: MC (gate GC, drain/source DC/SC, body VSS) "
+        "has none, and no gate differs from it in 2 nets or fewer",
+        "centroid: pair/gone: no gate of the group is found in the layout: ME (gate GE, drain/source DE/SE, body VSS) "
+        "has none, and no gate differs from it in 2 nets or fewer",
+    ]
     assert summary[0].endswith("pass")
 
 
@@ -302,7 +307,75 @@ def test_wrong_type_is_not_assigned(tmp_path):
     for device in spec["groups"][0]["devices"]:
         device["b"] = "VSS"
     summary, failures = run(tmp_path, [line("DABBAD")], spec)
-    assert failures == ["centroid: pair/g: no gate of the group is found in the layout"]
+    assert failures == [
+        "centroid: pair/g: no gate of the group is found in the layout: MA (gate GA, drain/source DA/SA, body VSS) "
+        "has none, but 2 gates have type nmos for pmos",
+        "centroid: pair/g: no gate of the group is found in the layout: MB (gate GB, drain/source DB/SB, body VSS) "
+        "has none, but 2 gates have type nmos for pmos",
+    ]
+
+
+# ------------------------------------------------- nets of a missing group --
+
+def tail(cell):
+    """The tail net ST labelled on a patch of its own, away from the row."""
+    cases.label(cell, "ST", -6.0, 3.0)
+
+
+def test_renamed_tail_label_names_both_nets(tmp_path):
+    nets = dict(cases.TAIL, A=("GA", "SX", "DA"), B=("GB", "SX", "DB"))
+    summary, failures = run(tmp_path, [dict(order="DABBAD", nets=nets)], cases.pair(nets=cases.TAIL), extra=tail)
+    assert failures == [
+        "centroid: pair/g: no gate of the group is found in the layout: MA (gate GA, drain/source DA/ST, body VSS) "
+        "has none, but 2 gates have source SX for ST",
+        "centroid: pair/g: no gate of the group is found in the layout: MB (gate GB, drain/source DB/ST, body VSS) "
+        "has none, but 2 gates have source SX for ST",
+    ]
+    assert summary == ["pair/g: centroid offset n/a, dummies n/a: fail"]
+
+
+def test_open_tail_names_the_new_nets(tmp_path):
+    # unlabelled source strips each stand on a net of their own ($n)
+    nets = dict(cases.TAIL, A=("GA", None, "DA"), B=("GB", None, "DB"))
+    summary, failures = run(tmp_path, [dict(order="DABBAD", nets=nets)], cases.pair(nets=cases.TAIL), extra=tail)
+    assert len(failures) == 2
+    for device, failure in zip(("MA", "MB"), failures):
+        assert failure.startswith(f"centroid: pair/g: no gate of the group is found in the layout: {device} ")
+        found = failure.split(", but 2 gates have source ")[1]
+        assert found.endswith(" for ST") and found.count("$") == 2
+
+
+def test_shorted_gates_name_the_joined_net(tmp_path):
+    # Metal1 across the four gate pads joins GA and GB on every finger
+    short = lambda cell: cases.box(cell, "Metal1", P - 0.15, 2.35, 4 * P + 0.15, 2.55)
+    summary, failures = run(tmp_path, [dict(order="DABBAD", nets=cases.TAIL)], cases.pair(nets=cases.TAIL), extra=short)
+    assert failures == [
+        "centroid: pair/g: no gate of the group is found in the layout: MA (gate GA, drain/source DA/ST, body VSS) "
+        "has none, but 2 gates have gate GA,GB for GA",
+        "centroid: pair/g: no gate of the group is found in the layout: MB (gate GB, drain/source DB/ST, body VSS) "
+        "has none, but 2 gates have gate GA,GB for GB",
+    ]
+
+
+@pytest.mark.parametrize("order", ["DPBBQD", "DQBBPD"])
+def test_closest_gates_are_named_in_both_orders(tmp_path, order):
+    # one A finger differs in its source alone (P), the other in source and
+    # drain (Q), so only P is named on either side of the row
+    nets = dict(cases.TAIL, P=("GA", "SX", "DA"), Q=("GA", "SY", "DX"), B=("GB", "SX", "DB"))
+    summary, failures = run(tmp_path, [dict(order=order, nets=nets)], cases.pair(nets=cases.TAIL), extra=tail)
+    assert failures[0] == ("centroid: pair/g: no gate of the group is found in the layout: MA (gate GA, "
+                           "drain/source DA/ST, body VSS) has none, but 1 gate has source SX for ST")
+
+
+def test_renamed_tail_with_broken_inputs_still_fails(tmp_path):
+    # with ST labelled nowhere the earlier message stands; a cut stream cannot be read
+    nets = dict(cases.TAIL, A=("GA", "SX", "DA"), B=("GB", "SX", "DB"))
+    summary, failures = run(tmp_path, [dict(order="DABBAD", nets=nets)], cases.pair(nets=cases.TAIL))
+    assert failures == ["centroid: pair/g: nets ST are not labelled in the top cell"]
+    path = tmp_path / "pair.gds"
+    path.write_bytes(path.read_bytes()[:-200])
+    summary, failures = centroid.check_cell(path, cases.pair(nets=cases.TAIL))
+    assert len(failures) == 1 and failures[0].startswith(f"centroid: pair: cannot read {path}")
 
 
 # ---------------------------------------------------------- broken inputs --

@@ -14,6 +14,7 @@ from potwell.primitives.kit import LAYERS
 TOLERANCE   = 0.010   # um, centroids and dummy distances
 REACH       = 1.5     # dummy step as a multiple of the group's pitch
 PITCH_ALONE = 4.0     # pitch of a group of lone gates, in gate lengths
+NEAR        = 2       # nets a gate may differ in to be named beside a missing device
 RAILS       = ("VSS", "VDD")
 TERMINALS   = ("d", "g", "s", "b")
 
@@ -184,6 +185,48 @@ def _nets(device):
     return f"gate {device['g']}, drain/source {device['d']}/{device['s']}, body {device['b']}"
 
 
+def _differences(device, gate):
+    """The terminals where a gate's nets differ from a device's, as (terminal, declared, found)."""
+    fewest = None
+    for drain, source in ((gate.drain, gate.source), (gate.source, gate.drain)):
+        pairs = (("gate", device["g"], gate.gate), ("drain", device["d"], drain),
+                 ("source", device["s"], source), ("body", device["b"], gate.body))
+        differ = [pair for pair in pairs if pair[1] != pair[2]]
+        if fewest is None or len(differ) < len(fewest):
+            fewest = differ
+    return fewest
+
+
+def _missing(group, device, gates, used):
+    """Why a device of a group without gates has none, from the free gates closest in nets."""
+    close = []
+    for gate in gates:
+        if id(gate) in used or {gate.gate, gate.source, gate.drain} <= {gate.body, *RAILS}:
+            continue
+        differ = _differences(device, gate)
+        if len(differ) > NEAR:
+            continue
+        if gate.kind != group["type"]:
+            differ = [("type", group["type"], gate.kind)] + differ
+        close.append(differ)
+
+    # the closest gates, merged by the terminals that differ
+    variants = {}
+    fewest = min((len(differ) for differ in close), default=None)
+    for differ in (differ for differ in close if len(differ) == fewest):
+        variant = variants.setdefault(tuple((word, declared) for word, declared, _ in differ), {"count": 0})
+        variant["count"] += 1
+        for word, declared, net in differ:
+            variant.setdefault(word, set()).add(net)
+    shown = []
+    for terminals, variant in sorted(variants.items()):
+        changes = " and ".join(f"{word} {' or '.join(sorted(variant[word]))} for {declared}" for word, declared in terminals)
+        verb = "has" if variant["count"] == 1 else "have"
+        shown.append(f"{_count(variant['count'], 'gate')} {verb} {changes}")
+    tail = f"but {', '.join(shown)}" if shown else f"and no gate differs from it in {NEAR} nets or fewer"
+    return f"no gate of the group is found in the layout: {device['name']} ({_nets(device)}) has none, {tail}"
+
+
 def _rows(gates):
     """Group gates in rows where their vertical extents overlap, bottom first."""
     rows = []
@@ -280,7 +323,7 @@ def _check_group(where, group, devices, labels, owners, assigned, gates, used):
         return problems, None, "n/a"
     members = {device["name"]: assigned.get((where, device["name"]), []) for device in devices}
     if not any(members.values()):
-        return ["no gate of the group is found in the layout"], None, "n/a"
+        return [_missing(group, device, gates, used) for device in devices], None, "n/a"
 
     # fingers, each drawn as one gate or as a few gates of a part of its width
     own = [g for chosen in members.values() for g in chosen]

@@ -6,7 +6,8 @@
 # Metal1 strip on each side and a gate contact above the channel. Each strip
 # and pad carries its net's label on Metal1 (8/25) in the cell, so equal
 # names make one net for the check. A row's letters name its fingers, and
-# "D" is a dummy with gate, source and drain on the body rail.
+# "D" is a dummy with gate, source and drain on the body rail. A strip whose
+# net is None carries no label, so it stands on a net of its own.
 
 import pathlib
 
@@ -63,8 +64,9 @@ def finger(cell, kind, x, y, nets, w=W, l=L, metal="Metal1"):
     for net, centre in ((source, left - SD / 2), (drain, right + SD / 2)):
         box(cell, "Cont", centre - 0.08, y + w / 2 - 0.08, centre + 0.08, y + w / 2 + 0.08)
         box(cell, "Metal1", centre - 0.13, y + 0.1, centre + 0.13, y + w - 0.1)
-        index = cell.layout().layer(*TEXT["Metal1"])
-        cell.shapes(index).insert(db.DText(net, centre, y + w / 2))
+        if net is not None:
+            index = cell.layout().layer(*TEXT["Metal1"])
+            cell.shapes(index).insert(db.DText(net, centre, y + w / 2))
 
 
 def tap(cell, kind, x, y):
@@ -112,16 +114,17 @@ def write(path, name, rows, kind="nmos", extra=None):
 # --------------------------------------------------------------- the specs --
 
 NETS = {letter: (f"G{letter}", f"S{letter}", f"D{letter}") for letter in "ABCE"}
+TAIL = dict(NETS, A=("GA", "ST", "DA"), B=("GB", "ST", "DB"))   # sources of A and B on one tail
 
 
-def group(name, cell, devices, kind="nmos", dummies=1, finger_w=W):
+def group(name, cell, devices, kind="nmos", dummies=1, finger_w=W, nets=NETS):
     """A matched group in the sizing file's form; devices are (name, fingers, letter)."""
     body = BODY[kind]
     return {
         "name": name, "cell": cell, "type": kind, "l": L, "finger_w": finger_w, "dummies": dummies,
         "rings": ["ptap"] if kind == "nmos" else ["ntap", "ptap"],
-        "devices": [{"name": device, "fingers": fingers, "g": NETS[letter][0], "s": NETS[letter][1],
-                     "d": NETS[letter][2], "b": body} for device, fingers, letter in devices],
+        "devices": [{"name": device, "fingers": fingers, "g": nets[letter][0], "s": nets[letter][1],
+                     "d": nets[letter][2], "b": body} for device, fingers, letter in devices],
     }
 
 
@@ -129,6 +132,6 @@ def cell(name, *groups):
     return {"name": name, "generator": "cc_pair", "ports": [], "rings": ["ptap"], "groups": list(groups)}
 
 
-def pair(name="pair", kind="nmos", fingers=(2, 2), dummies=1):
+def pair(name="pair", kind="nmos", fingers=(2, 2), dummies=1, nets=NETS):
     """The spec of a cell holding one pair, MA on letter A and MB on letter B."""
-    return cell(name, group("g", name, [("MA", fingers[0], "A"), ("MB", fingers[1], "B")], kind, dummies))
+    return cell(name, group("g", name, [("MA", fingers[0], "A"), ("MB", fingers[1], "B")], kind, dummies, nets=nets))
