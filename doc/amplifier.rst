@@ -2,44 +2,373 @@
 Potwell CCIA amplifier at schematic level
 ==============================================
 
-This document describes the amplifier cell ccia, its benches and the figures
-of its binding rows on the schematic. Sections 1 to 6 give the figures of
-runs on commit d839538: ``make signoff`` (the rows' items on the schematic),
-``make blocks`` (the corners without mismatch and the hand comparisons) and
-``make cmrr-corners`` (40 mismatch samples at every corner). Section 7 gives
-power-down, start-up and supply rejection from runs on commit 9199089, which
-adds the PD pin, the power-down switches and the start-up kick. On that
-commit ``make blocks`` gives the corner figures of Section 5 to the printed
-digits. The mismatch samples move a little, because the kit draws mismatch
-for the new devices too: in ``make signoff`` the gain reads 19.26 dB to
-20.90 dB, the bandwidth 1399 kHz to 1486 kHz, the supply current 25.4 µA to
-31.5 µA and the CMRR 68.2 dB (sample 7) to 124.6 dB, and ``make
-cmrr-corners`` gives the same worst sample and worst figure at every corner
-as the table of Section 3. The amplifier is not drawn yet, so no figure here
-is after extraction.
+This document describes the amplifier cell ccia, its pins, its benches and
+the figures of the specification's rows on its schematic. The amplifier is
+not drawn yet, so no figure here is after extraction. Unless another run is
+named, every figure is from ``make signoff`` (``signoff run
+signoff/ccia.toml`` after the build) on commit 2abe84a. Section 9 keeps the
+record of earlier runs.
 
-1. Cell
-=======
+1. Design
+=========
+
+1.1 Function
+------------
+
+The CCIA is a current-conveyor instrumentation amplifier with a differential
+output. Two current-controlled conveyors take the inputs on their Y
+terminals. Their X terminals are joined, so the differential input voltage
+lies across the two X resistances and sets the current ix = (INP - INN)/(2 Rx).
+Each conveyor copies its X current to its Z output, and each Z output drives
+one device of a matched triode pair returned to REF. OUTP carries +ix and
+OUTN carries -ix, so OUTP - OUTN = 2 ix RA and the differential gain is
+RA/Rx. The input and output common mode is REF (1.65 V).
+
+1.2 Blocks
+----------
 
 cells/ccia.spice is written by ``make cells`` from the instance tables of
-potwell/sizing.toml. It holds two conveyors (C1 with Y at INP and Z at OUTP,
-C2 with Y at INN and Z at OUTN) with their X terminals joined on the net X,
-the triode pair R between OUTP and OUTN with its sources at REF and its gates
-at VC, and the bias generator B, whose rails PB and NB feed both conveyors.
-Its pins are those of Potwell CCIA architecture, Section 1.4. PD, added on
-commit 9199089, reaches the bias generator alone (Section 7).
+potwell/sizing.toml. The table lists its instances. The blocks themselves
+are described in Potwell CCIA blocks at schematic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - instance
+     - block
+     - connections
+   * - XC1
+     - cccii
+     - Y at INP, Z at OUTP, X on the shared net X, rails PB and NB from XB
+   * - XC2
+     - cccii
+     - Y at INN, Z at OUTN, X on the shared net X, rails PB and NB from XB
+   * - XR
+     - active_res
+     - the triode pair between OUTP and OUTN, sources at REF, gates at VC
+   * - XB
+     - bias_gen
+     - the reference, the DAC and the distribution, with REF, PD and CODE0 to CODE3, driving the rails PB (ISS sources) and NB (ISS sinks)
 
 The sizing reader takes an instance only in a cell whose generator is ccia,
 ties every port of the placed cell to a port or net of the amplifier, and
 refuses ``m`` on an instance, so a repeated block is a repeated instance
 (tests/test_sizing.py).
 
-2. Benches
+1.3 Gain setting
+----------------
+
+The gain is set in two ways. The 4-bit code sets the conveyors' bias ISS
+through the bias generator's binary DAC, ISS = (1 + code) Iref/5, and so
+sets Rx (gain by current). The control voltage VC sets the gate drive of the
+triode pair and so sets RA (gain by voltage). RB in the bias generator is a
+triode device at the gate drive of the triode pair at VC = VDD, so RA and Rx
+track over process, temperature and supply at nominal VC. At mid code (8)
+and VC = VDD the gain is 20.22 dB at tt. Section 6 gives the gain at every
+code.
+
+2. Pins
+=======
+
+The table lists the pins of ccia in the order of its subcircuit line. They
+are those of Potwell CCIA architecture, Section 1.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 30 50
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - VDD
+     - supply
+     - 3.3 V
+     - positive supply
+   * - VSS
+     - supply
+     - 0 V
+     - ground, also the substrate
+   * - INP
+     - input
+     - analog, common mode at REF
+     - non-inverting input, Y terminal of XC1
+   * - INN
+     - input
+     - analog, common mode at REF
+     - inverting input, Y terminal of XC2
+   * - OUTP
+     - output
+     - analog, about REF
+     - positive output, Z output of XC1 into the triode pair
+   * - OUTN
+     - output
+     - analog, about REF
+     - negative output, Z output of XC2 into the triode pair
+   * - REF
+     - input
+     - 1.65 V from a low-impedance source
+     - mid-rail reference, which returns the output current and feeds the bias generator's reference
+   * - VC
+     - input
+     - analog, VDD for nominal gain
+     - gain control voltage at the gates of the triode pair
+   * - PD
+     - input
+     - 3.3 V CMOS, active high
+     - power-down of the bias generator (Section 7.1)
+   * - CODE0 to CODE3
+     - input
+     - 3.3 V CMOS
+     - gain code, CODE0 the least significant bit
+
+Note that REF carries the output current and the reference's current, so it
+counts in the supply current.
+
+3. Specification figures
+========================
+
+3.1 Rows
+--------
+
+The specification holds every row at VDD = 3.3 V and VC = VDD, with 1 pF
+from each output to VSS. Each binding row is judged at the seven corners
+without mismatch, and its row named ROW_mismatch holds the same figure in
+each of 40 fixed-seed mismatch samples at tt. The cmrr row and the stretch
+row cmrr_stretch take their 40 samples at every corner, because the
+common-mode gain exists only through mismatch. The shutdown_current row is
+judged at each process corner at 27 C.
+
+Because the specification now holds every binding row at the seven corners,
+the project's own rows gain_mid_corners, bandwidth_mid_corners,
+supply_current_corners and startup_time_corners are gone from commit
+2abe84a. The sign-off ac bench sweeps the mid code alone. Gain and bandwidth
+at every code have their own deck, benches/ac_codes.sp, held by the stretch
+row bandwidth_codes of the project's own (the least bandwidth over the 16
+codes at least 500 kHz, at the seven corners). The project's own stretch row
+psrr holds the 40 tt samples to 40 dB, because the specification has no
+PSRR row (Section 7.4).
+
+3.2 Figures of the rows
+-----------------------
+
+The table gives every row of the specification and the project's two
+amplifier stretch rows with the worst corner or sample and the range, from
+``make signoff`` on commit 2abe84a. Each binding row that is measured is met
+on the schematic, and stands in the pending list until ccia is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 18 22 24
+
+   * - row
+     - limit
+     - judged
+     - worst
+     - least to greatest
+   * - gain_mid
+     - 17 dB to 23 dB
+     - seven corners
+     - 20.52 dB (ff_hot)
+     - 19.73 dB (ss_cold) to 20.52 dB
+   * - gain_mid_mismatch
+     - 17 dB to 23 dB
+     - 40 tt samples
+     - 20.94 dB (sample 32)
+     - 19.41 dB (sample 40) to 20.94 dB
+   * - bandwidth_mid
+     - at least 500 kHz
+     - seven corners
+     - 1009 kHz (ss_hot)
+     - 1009 kHz to 2025 kHz (ff_cold)
+   * - bandwidth_mid_mismatch
+     - at least 500 kHz
+     - 40 tt samples
+     - 1349 kHz (sample 25)
+     - 1349 kHz to 1416 kHz (sample 3)
+   * - cmrr, tt
+     - at least 50 dB
+     - 40 samples
+     - 71.3 dB (sample 27)
+     - 71.3 dB to 121.8 dB
+   * - cmrr, ss_hot
+     - at least 50 dB
+     - 40 samples
+     - 71.3 dB (sample 9)
+     - 71.3 dB to 111.8 dB
+   * - cmrr, ss_cold
+     - at least 50 dB
+     - 40 samples
+     - 70.5 dB (sample 27)
+     - 70.5 dB to 114.1 dB
+   * - cmrr, ff_hot
+     - at least 50 dB
+     - 40 samples
+     - 72.1 dB (sample 9)
+     - 72.1 dB to 107.5 dB
+   * - cmrr, ff_cold
+     - at least 50 dB
+     - 40 samples
+     - 71.3 dB (sample 27)
+     - 71.3 dB to 121.0 dB
+   * - cmrr, sf
+     - at least 50 dB
+     - 40 samples
+     - 70.8 dB (sample 27)
+     - 70.8 dB to 121.9 dB
+   * - cmrr, fs
+     - at least 50 dB
+     - 40 samples
+     - 71.8 dB (sample 27)
+     - 71.8 dB to 114.0 dB
+   * - gain_monotonic, gain_monotonic_mismatch
+     - at least 0.01 dB
+     - seven corners, 40 tt samples
+     - not measured
+     - the codes bench and the register are not built
+   * - gain_span, gain_span_mismatch
+     - at least 8 dB
+     - seven corners, 40 tt samples
+     - not measured
+     - the codes bench and the register are not built
+   * - supply_current
+     - at most 60 µA
+     - seven corners
+     - 33.84 µA (ff_cold)
+     - 21.80 µA (ss_hot) to 33.84 µA
+   * - supply_current_mismatch
+     - at most 60 µA
+     - 40 tt samples
+     - 29.69 µA (sample 32)
+     - 23.67 µA (sample 40) to 29.69 µA
+   * - shutdown_current
+     - at most 1 µA
+     - each process corner at 27 C
+     - 99.8 pA (ff)
+     - 0.94 pA (ss) to 99.8 pA
+   * - startup_time
+     - at most 100 µs
+     - seven corners
+     - 4.95 µs (ss_cold)
+     - 2.84 µs (ff_hot) to 4.95 µs
+   * - startup_time_mismatch
+     - at most 100 µs
+     - 40 tt samples
+     - 4.17 µs (sample 5)
+     - 3.48 µs (sample 32) to 4.17 µs
+   * - cmrr_stretch (stretch)
+     - at least 80 dB
+     - 40 samples at every corner
+     - 70.5 dB (ss_cold, sample 27)
+     - missed in 80 of the 280 samples
+   * - noise (stretch)
+     - at most 100 nV/rtHz
+     - seven corners
+     - not measured
+     - the noise bench is not built
+   * - thd (stretch)
+     - at most 1%
+     - seven corners
+     - not measured
+     - the thd bench is not built
+   * - area (stretch)
+     - at most 50,000 µm²
+     - the drawn cell
+     - not measured
+     - ccia is not drawn
+   * - bandwidth_codes (own stretch)
+     - at least 500 kHz
+     - seven corners, least of 16 codes
+     - 908 kHz (ss_hot, code 0)
+     - 908 kHz to 1832 kHz (ff_cold)
+   * - psrr (own stretch)
+     - at least 40 dB
+     - 40 tt samples
+     - 47.3 dB (sample 27)
+     - 47.3 dB to 76.4 dB (sample 23)
+
+Every CMRR sample at every corner holds 50 dB, with 20.5 dB to spare at
+ss_cold. A sample draws the same mismatch at each corner, so sample 27 is
+the worst at five corners and sample 9 at the other two.
+
+3.3 Figures per corner
+----------------------
+
+The table gives the rows without samples at each corner from the same run,
+with the input bias current (ib_na, the larger input current at code 8) that
+the supply bench prints beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - bandwidth (kHz)
+     - least bandwidth over the codes (kHz)
+     - supply current (µA)
+     - start-up (µs)
+     - input bias current (nA)
+   * - tt
+     - 20.22
+     - 1373
+     - 1239
+     - 26.40
+     - 3.88
+     - 107.2
+   * - ss_hot
+     - 20.36
+     - 1009
+     - 908
+     - 21.80
+     - 4.66
+     - 74.1
+   * - ss_cold
+     - 19.73
+     - 1458
+     - 1315
+     - 21.86
+     - 4.95
+     - 124.8
+   * - ff_hot
+     - 20.52
+     - 1335
+     - 1203
+     - 30.82
+     - 2.84
+     - 98.4
+   * - ff_cold
+     - 19.93
+     - 2025
+     - 1832
+     - 33.84
+     - 3.11
+     - 168.3
+   * - sf
+     - 20.26
+     - 1276
+     - 1151
+     - 24.11
+     - 4.26
+     - 96.0
+   * - fs
+     - 20.19
+     - 1482
+     - 1338
+     - 29.07
+     - 3.55
+     - 120.8
+
+The gain spreads 0.80 dB over the corners. The bandwidth is least at ss_hot,
+where RA is greatest, and the least bandwidth over the codes lies at code 0
+at every corner.
+
+4. Benches
 ==========
 
 Each bench is a plain ngspice deck that reads only source voltages, source
 currents and node voltages, and refuses a code outside 0 to 15
-(tests/test_block_benches.py).
+(tests/test_block_benches.py). The table lists the amplifier's benches.
 
 .. list-table::
    :header-rows: 1
@@ -49,29 +378,409 @@ currents and node voltages, and refuses a code outside 0 to 15
      - drive and load
      - prints
    * - benches/ac.sp
-     - 0.5 V AC on each input in opposition about REF (1 V differential), VC at VDD, 1 pF from each output to VSS; the code by DC sources at 3.3 V levels, stepped with alterparam
-     - gain_mid_db at 1 kHz and bw_mid_khz at code 8, and gain_db_codeN and bw_khz_codeN at every code
+     - 0.5 V AC on each input in opposition about REF (1 V differential), VC at VDD, 1 pF from each output to VSS, the code by DC sources at 3.3 V levels, mid code (8) alone
+     - gain_mid_db at 1 kHz and bw_mid_khz
+   * - benches/ac_codes.sp
+     - as ac.sp, stepped over the 16 codes with alterparam
+     - gain_db_codeN and bw_khz_codeN at every code, and bw_least_khz, the least bandwidth over the codes
    * - benches/cmrr.sp
      - 1 V AC on both inputs in phase, then 0.5 V on each in opposition, at 1 kHz and code 8
      - cmrr_1k_db, the differential output per volt of differential input over that per volt of common mode
    * - benches/supply.sp
      - operating points at codes 0, 15 and 8 with the inputs at REF
-     - idd_0_ua, idd_15_ua, idd_mid_ua and idd_max_ua, each the current drawn out of VDD plus that drawn out of REF, a source that absorbs current counting zero; ib_na, the larger input current at code 8
+     - idd_0_ua, idd_15_ua, idd_mid_ua and idd_max_ua, each the current drawn out of VDD plus that drawn out of REF, a source that absorbs current counting zero, and ib_na, the larger input current at code 8
+   * - benches/shutdown.sp
+     - operating points with PD at VDD at codes 0 and 15
+     - idd_pd_0_ua and idd_pd_15_ua, counted as in supply.sp, and idd_pd_ua, the larger
+   * - benches/startup.sp
+     - release of PD from the powered-down operating point with a 10 mV differential input, at codes 0, 8 and 15
+     - t_settle_us, the longest settling time of the three codes, and the distance from the final value at the stop
+   * - benches/psrr.sp
+     - 1 V AC on VDD alone at 1 kHz and code 8, VC on its own still source, then the differential drive
+     - psrr_1k_db, the differential gain over the supply's gain to the differential output
 
 Without mismatch the two conveyors are alike and the common-mode output is
 solver residue of about 1e-12 V/V, so the cmrr bench floors the common-mode
 gain at 1e-12 of the differential gain and reads 240 dB at a corner without
-mismatch. The figure means something only in a mismatch sample.
+mismatch. The figure means something only in a mismatch sample, and the same
+holds for psrr.
 
-3. Figures of the binding rows
-==============================
+5. Hand comparisons
+===================
 
-signoff run judges a row with samples in its 40 tt samples alone and runs
-none of the seven corners for it (the pending row plan:tool:sampled_rows). The
-rows gain_mid_corners, bandwidth_mid_corners and supply_current_corners of the
-project's own hold the same figures to the same limits at the seven corners,
-and ``make cmrr-corners`` runs the cmrr bench in the 40 samples at every
-corner.
+Each figure below is held to a hand form or a second simulation by ``make
+blocks``, ``make cmrr-corners`` or ``make power``. Each of them runs in CI
+and fails when a figure departs beyond its limit. The table gives the figures of those
+runs on commit f9961aa, whose sizes stand unchanged at commit 2abe84a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 38 12 15 15
+
+   * - figure
+     - hand form or second simulation
+     - limit
+     - bench
+     - hand or second figure
+   * - gain at tt, code 8
+     - RA at VDS = 0 over the conveyor's Rx at the reference's ISS (Potwell CCIA loop hand analysis, Section 7)
+     - 1 dB
+     - 20.22 dB
+     - 20.08 dB
+   * - supply current at code 15, tt
+     - 2 (ISS source + 2 IX) + 2 ISS + 3 Iref from the block benches
+     - 5%
+     - 26.40 µA
+     - 25.94 µA
+   * - input bias current, tt
+     - ISS source less ISS sink at code 8 from the reference bench
+     - 10%
+     - 107.2 nA
+     - 107.8 nA
+   * - CMRR, tt sample 27
+     - (K1 + K2) / (2 (K1 - K2)), the reference paper's Eqs. (16) and (17), with each conveyor's K solved from the gm, gds and gmb of that sample
+     - 6 dB, same sign
+     - 71.3 dB
+     - 73.4 dB
+   * - shutdown current at code 15, tt
+     - the blocks alone at the levels that power-down gives them (benches/shutdown_blocks.sp)
+     - 25%
+     - 7.95 pA
+     - 7.95 pA
+   * - start-up at code 0, tt
+     - the DAC's unit current charging the gates on NB and PB (Section 7.2)
+     - factor of 2
+     - 3.88 µs
+     - 5.48 µs
+   * - PSRR, tt sample 27
+     - a 10 mV step on VDD in a transient, read at the output 40 µs later (benches/psrr_step.sp)
+     - 3 dB
+     - 47.30 dB
+     - 47.32 dB
+
+The budget of Potwell CCIA architecture, Section 4.2, gives 28.6 µA at code
+15 at tt with ILSB = 0.2 µA and Iref = 1 µA. The conveyors draw ISS source +
+2 IX each, because the Y branch takes the ISS source's current from VDD, and
+the X branch and its Z copy take IX each. The ISS source carries 5.5% to
+8.2% more than the sink over the corners (Potwell CCIA blocks at schematic
+level, Section 3.3), and that difference is the input bias current.
+
+In the CMRR hand form K1 - K2 sets the common-mode gain. ``make
+cmrr-corners`` prints the form in every tt sample and holds the worst one.
+How far it departs in the other samples was read on commit d839538 (Section
+9.2).
+
+6. Gain over the codes
+======================
+
+The table gives the ac_codes bench at tt (``make signoff`` on commit
+2abe84a) at the codes 0, 8 and 15, and the span and smallest step at the
+seven corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (dB)
+     - code 8 (dB)
+     - code 15 (dB)
+     - span (dB)
+     - smallest step (dB)
+   * - tt
+     - 4.46
+     - 20.22
+     - 23.60
+     - 19.14
+     - 0.364
+   * - ss_hot
+     - 4.02
+     - 20.36
+     - 23.91
+     - 19.89
+     - 0.382
+   * - ss_cold
+     - 4.27
+     - 19.73
+     - 23.04
+     - 18.77
+     - 0.357
+   * - ff_hot
+     - 4.66
+     - 20.52
+     - 23.93
+     - 19.27
+     - 0.366
+   * - ff_cold
+     - 5.23
+     - 19.93
+     - 23.07
+     - 17.84
+     - 0.340
+   * - sf
+     - 4.35
+     - 20.26
+     - 23.68
+     - 19.34
+     - 0.368
+   * - fs
+     - 4.59
+     - 20.19
+     - 23.53
+     - 18.93
+     - 0.359
+
+Every step is positive, and the smallest lies between codes 14 and 15 at
+every corner. The bandwidth rises with the code, from 1239 kHz at code 0 to
+1399 kHz at code 15 at tt. The rows gain_monotonic and gain_span are judged
+through the register on the codes bench, which is not built yet, so these
+figures hold no binding row (ccia:spec:gain_monotonic, ccia:spec:gain_span).
+
+7. Power-down, start-up and supply rejection
+============================================
+
+7.1 Power-down
+--------------
+
+PD (active high, 3.3 V levels) drives switches in the bias generator alone,
+and every switch is in the sizing file. In power-down each bias rail goes towards
+the source and well of the devices on it, so no junction is forward-biased
+and no path runs from VDD into REF (CCIA design review, case S1). The table
+lists the switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - switch
+     - gate
+     - in power-down
+   * - MQN
+     - PD
+     - pulls NG, the reference's nmos mirror gate, to VSS
+   * - MQB
+     - PD
+     - pulls NB, the ISS sinks' and distribution's gate rail, to VSS
+   * - MQP
+     - PDB
+     - pulls PB, the ISS sources' gate rail, to VDD
+   * - MQM
+     - PDB
+     - pulls PM, the DAC's gate rail, to VDD
+   * - MQG
+     - PD
+     - pulls PG, the reference pair's gate rail, to REF, where that pair's sources and well sit
+   * - MSE
+     - PD
+     - opens the supply of the start-up device MS
+   * - MKE
+     - PDB
+     - opens the source of the start-up kick MK
+   * - MKU
+     - PDB
+     - holds the kick's gate KX at VDD, ready for the release
+   * - MXP, MXN
+     - PD
+     - the inverter that gives PDB
+
+The triode pair stays on through VC, which holds OUTP and OUTN at REF.
+
+7.2 Start-up
+------------
+
+The bias generator has two start-up paths. In power-down MKU holds KX at
+VDD. When PD falls, MKE closes and MK (gate KX) pulls PG down, which turns
+the pmos pair on. As NG rises, MKD pulls KX to VSS and MK opens. Once the
+reference runs KX stays at VSS, and no branch of the kick carries current.
+The start-up device MS (0.3/10 µm, from VDD through MSE into NG with its
+gate at PG) stays for a power-on with PD low, where the kick does not act.
+No bench covers that case yet, and at ss_cold MS alone did not start the
+reference within the 119 µs simulated (Section 9.3).
+
+The startup bench (benches/startup.sp) starts from the PD = 1 operating point
+with a fixed 10 mV differential input, releases PD at 1 µs and stops at
+120 µs with steps of at most 0.1 µs, at codes 0, 8 and 15. The final value of
+each code is the operating point at that code with PD = 0, and the settling
+time is the last time the differential output lies outside 1% of it, less
+the release. A run that never enters the band reads 119 µs, the time
+simulated after the release. t_settle_us is the longest of the three codes.
+The table gives each code at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (µs)
+     - code 8 (µs)
+     - code 15 (µs)
+   * - tt
+     - 3.88
+     - 1.06
+     - 0.99
+   * - ss_hot
+     - 4.66
+     - 1.41
+     - 1.21
+   * - ss_cold
+     - 4.95
+     - 1.20
+     - 1.01
+   * - ff_hot
+     - 2.84
+     - 0.96
+     - 0.83
+   * - ff_cold
+     - 3.11
+     - 0.77
+     - 0.63
+   * - sf
+     - 4.26
+     - 1.19
+     - 0.97
+   * - fs
+     - 3.55
+     - 1.03
+     - 0.88
+
+The 40 tt samples read 3.48 µs to 4.17 µs (startup_time_mismatch), against
+100 µs. Code 0 is the slowest at every corner, because the DAC's unit current
+alone charges the rails. The hand estimate charges NB from VSS with the unit
+current into MND and then pulls PB from VDD with MNP's copy, each through
+2/3 Cox W L of the gates on its rail. On commit f9961aa it gives 5.48 µs at
+tt, code 0, against 3.88 µs simulated (``make power``).
+
+7.3 Shutdown
+------------
+
+The shutdown bench (benches/shutdown.sp) takes operating points with PD at
+VDD at codes 0 and 15 and counts the current drawn out of VDD plus that drawn
+out of REF, a source that absorbs current counting zero. The row runs at
+27 C at each process corner, so the hot and cold corners of a process read
+alike. The table gives both codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process corner
+     - code 0 (pA)
+     - code 15 (pA)
+   * - tt
+     - 2.68
+     - 7.95
+   * - ss
+     - 0.85
+     - 0.94
+   * - ff
+     - 18.41
+     - 99.81
+   * - sf
+     - 4.88
+     - 26.22
+   * - fs
+     - 2.62
+     - 3.17
+
+The largest, 0.1 nA at ff, lies four orders under the 1 µA row. As a second
+simulation, benches/shutdown_blocks.sp puts each block alone at the levels
+that power-down gives it, on sources of its own. At tt and code 15 the
+blocks sum to the amplifier's 7.95 pA (``make power`` on commit f9961aa).
+
+7.4 Supply rejection
+--------------------
+
+The psrr bench (benches/psrr.sp) drives VDD alone with 1 V AC at 1 kHz and
+code 8, with VC on its own still source, and then the inputs differentially.
+psrr_1k_db is the differential gain over the supply's gain to the
+differential output. As for CMRR, without mismatch the supply reaches the
+differential output only as solver residue, so the figure means something
+only in a mismatch sample. The 40 tt samples read 47.3 dB (sample 27) to
+76.4 dB against the 40 dB of the stretch row psrr.
+
+The supply reaches the output through ISS. RB has its gate at VDD, so that it
+tracks RA with VC at VDD, and ISS rises with VDD. The differential output
+offset of a sample scales with ISS, so the supply's gain is about the
+magnitude of the offset times dlnISS/dVDD. On commit f9961aa dlnISS/dVDD is
+1.95 /V from the reference bench at 3.0 V and 3.6 V at tt, and the output
+offset's spread over the 40 samples is σ = 16.5 mV. At three times that
+spread the form gives 40.5 dB, the bound from which the stretch row's 40 dB
+is taken. A 10 mV step on VDD in a transient, read at the output 40 µs later
+(benches/psrr_step.sp), gives 47.32 dB at sample 27 against 47.30 dB from the
+AC run (``make power`` on commit f9961aa).
+
+7.5 Supply range
+----------------
+
+``make supply-range`` (outside CI) runs the shutdown and startup benches at
+3.0 V and 3.6 V at tt, ss_cold and ff_hot. On commit f9961aa it gives
+0.85 pA to 164 pA in shutdown and 12.2 µs at most to start up (ss_cold at
+3.0 V, code 0), so every case meets the shutdown_current and startup_time
+rows. The start-up is slowest at 3.0 V, where Iref and so the unit current
+are less than half of their 3.3 V values. ``make supply-range`` does not
+run the amplifier's ac, cmrr and supply benches, and the supply range stands
+in plan:study:supply_range.
+
+8. Faults
+=========
+
+Every fault entry of signoff/ccia.toml is applied to a copy of the sources
+and built from its patch, and signoff judges the named check on the copy.
+The table gives the two entries aimed at the amplifier's rows and the strap
+cut of the conveyor, from ``make signoff`` on commit 2abe84a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 14 36
+
+   * - entry
+     - patch
+     - build
+     - caught by
+   * - m5_quarter
+     - tests/faults/m5_quarter.patch narrows M5 of the conveyor_p group to 2 of its 8 fingers in the sizing file
+     - ``make cells gds``
+     - spec:gain_mid on the schematic, 23.88 dB to 24.83 dB (ff_hot) at the seven corners, each above 23 dB
+   * - startup_removed
+     - tests/faults/startup_removed.patch removes MS and MK, the two devices that start the reference, from the sizing file
+     - ``make cells gds``
+     - spec:startup_time on the schematic, 119 µs at each of the seven corners
+   * - z_open
+     - tests/faults/z_open.patch cuts the Z strap of the drawn conveyor
+     - ``make gds``
+     - lvs:cccii, port Z lacks one pmos source/drain
+
+Both sizing faults build the layouts as well as the schematics, so that the
+netlist extracted from a drawn cell carries the fault too (CCIA design
+review, case U2). The fault of the plan that cuts one conveyor's Z
+wire to OUTP in the amplifier generator waits for the layout of ccia
+(plan:fault:z_open, plan:cell:ccia). tests/test_faults.py applies the
+startup_removed patch to a copy, runs the startup bench at tt and holds it
+above the row.
+
+9. Record of earlier runs
+=========================
+
+This section keeps the centring of the gain and the figures of earlier
+commits, in the order they were made. Every figure names its commit. None of
+them is current where Sections 1 to 8 give a later one.
+
+9.1 Centring
+------------
+
+The gain was centred on the ac bench at the seven corners, and the sizing
+attempts are recorded in Potwell CCIA loop hand analysis, Section 8. The
+sizes of commit d839538 gave 20.20 dB at tt, within 0.5 dB of 20 dB, and a
+spread of 0.93 dB over the corners, against about 1 dB in the second
+simulation of the loop with a tracking reference that the plan quotes.
+
+9.2 Figures on commit d839538
+-----------------------------
+
+These figures are from runs on commit d839538: ``make signoff`` (the rows'
+items on the schematic), ``make blocks`` (the corners without mismatch and
+the hand comparisons) and ``make cmrr-corners`` (40 mismatch samples at every
+corner). signoff run then judged a row with samples in its 40 tt samples
+alone, and the project's own rows gain_mid_corners, bandwidth_mid_corners and
+supply_current_corners held the same figures to the same limits at the seven
+corners. The table gives the binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -97,11 +806,9 @@ corner.
      - 25.4 µA to 31.6 µA (sample 34)
      - 22.8 µA (ss_cold) to 37.0 µA (ff_cold)
 
-Each row is met on the schematic. The stretch row cmrr_stretch (80 dB) is
-missed in 20 of the 40 samples.
-
-The table gives the cmrr bench in the 40 samples at every corner (``make
-cmrr-corners``).
+Each row was met on the schematic. The stretch row cmrr_stretch (80 dB) was
+missed in 20 of the 40 tt samples. The table gives the cmrr bench in the 40
+samples at every corner (``make cmrr-corners``).
 
 .. list-table::
    :header-rows: 1
@@ -139,165 +846,76 @@ cmrr-corners``).
      - 68.5
      - 127.4
 
-Every sample at every corner holds 50 dB, with 16.7 dB to spare at ss_cold.
-The same seed is worst at every corner, because a sample draws the same
-mismatch at each corner.
+Every sample at every corner held 50 dB, with 16.7 dB to spare at ss_cold.
 
-The gain at tt over the codes, from the ac bench at tt, rises from 4.89 dB at
-code 0 through 20.20 dB at code 8 to 23.55 dB at code 15, a span of 18.66 dB,
-and each step is positive; the bandwidth rises from 1308 kHz to 1479 kHz. The
-rows gain_monotonic and gain_span are judged through the register on the
-codes bench, which is not built yet, so these figures hold no row.
+The ac bench then swept every code. At tt the gain rose from 4.89 dB at code
+0 through 20.20 dB at code 8 to 23.55 dB at code 15, a span of 18.66 dB, and
+each step was positive. The bandwidth rose from 1308 kHz to 1479 kHz.
 
-4. Centring
-===========
-
-The gain was centred on the ac bench at the seven corners; the sizing
-attempts are recorded in Potwell CCIA loop hand analysis, Section 8. The
-sizes of commit d839538 give 20.20 dB at tt, within 0.5 dB of 20 dB, and a
-spread of 0.93 dB over the corners, against about 1 dB in the second
-simulation of the loop with a tracking reference that the plan quotes.
-
-5. Hand comparisons
-===================
+The hand comparisons of ``make blocks`` and ``make cmrr-corners`` on that
+commit are listed in the table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 40 19 19
+   :widths: 40 30 30
 
    * - figure
-     - hand form or second simulation
      - simulated
      - hand
    * - gain at tt, code 8
-     - RA at VDS = 0 over the conveyor's Rx at the reference's ISS (Potwell CCIA loop hand analysis, Section 7); held within 1 dB
      - 20.20 dB
      - 20.09 dB
    * - supply current at code 15, tt
-     - 2 (ISS source + 2 IX) + 2 ISS + 3 Iref from the block benches; held within 5%
      - 28.88 µA
      - 28.40 µA
    * - input bias current, tt
-     - ISS source less ISS sink at code 8 from the reference bench; held within 10%
      - 110.0 nA
      - 110.3 nA
    * - CMRR, tt sample 7
-     - (K1 + K2) / (2 (K1 - K2)), the reference paper's Eqs. (16) and (17), with each conveyor's K solved from the gm, gds and gmb of that sample; held within 6 dB and the same sign
      - 68.2 dB, sign -
      - 66.9 dB, sign -
 
-The budget of Potwell CCIA architecture, Section 4.2, gives 28.6 µA at code
-15 at tt with ILSB = 0.2 µA and Iref = 1 µA. The reference gives ISS =
-3.168 µA at code 15 and Iref = 0.954 µA, and the amplifier draws 28.88 µA,
-1.0% above the budget. The conveyors draw ISS source + 2 IX each because the
-Y branch takes the ISS source's current from VDD, and the X branch and its
-Z copy take IX each. The ISS source carries 6% more than the sink, and that
-difference is the input bias current.
+The reference then gave ISS = 3.168 µA at code 15 and Iref = 0.954 µA, and
+the amplifier drew 28.88 µA, 1.0% above the budget of Potwell CCIA
+architecture, Section 4.2. In the CMRR hand form K was 0.9924 to 0.9929 in
+sample 7, and K1 - K2 = -4.5e-4 set the common-mode gain. The form read
+within 3 dB of the simulation in the worst five tt samples and within 6.2 dB
+in the 18 samples under 79 dB. In the samples from 79 dB up it departed by
+up to 47 dB either way. Those samples lay 29 dB or more above the row.
 
-In the CMRR hand form K is 0.9924 to 0.9929 in sample 7, 0.7% below 1 from
-the source and body conductances of the loop; K1 - K2 = -4.5e-4 sets the
-common-mode gain. ``make cmrr-corners`` prints the same form in every tt
-sample. It reads within 3 dB of the simulation in the worst five samples and
-within 6.2 dB in the 18 samples under 79 dB. In the samples from 79 dB up it
-departs by up to 47 dB either way: there K1 - K2 is small, and mismatch that
-Eq. (17) leaves out sets the common-mode gain. Which mismatch that is has not
-been traced. Those samples lie 29 dB or more above the row.
-
-Each hand figure is printed by ``make blocks`` or ``make cmrr-corners``,
-which fail when it departs beyond its limit; both run in CI.
-
-6. M5 fault
-===========
-
-tests/faults/m5_quarter.patch narrows M5 of the conveyor_p group to 2 of
-its 8 fingers in a copy of the sizing file, and ``make cells`` writes the
-conveyor again. The [[fault]] entry m5_quarter expects spec:gain_mid to fail.
-In ``make signoff`` on commit d839538 signoff caught it on the schematic
-item: the gain reads 23.60 dB to 25.27 dB in the 40 tt samples, above 23 dB
-in each. signoff runs the fault's row in the tt samples alone; the same patch
-gave 24.46 dB at tt and 23.77 dB to 24.82 dB at the seven corners in a
+tests/faults/m5_quarter.patch was then built with ``make cells`` alone, and
+its entry expected spec:gain_mid to fail. In ``make signoff`` signoff caught
+it on the schematic item, which ran in the tt samples alone: the gain read
+23.60 dB to 25.27 dB in the 40 tt samples, above 23 dB in each. The same
+patch gave 24.46 dB at tt and 23.77 dB to 24.82 dB at the seven corners in a
 ``signoff sim ac --samples 0`` run on a patched copy of the working tree.
 
-7. Power-down, start-up and supply rejection
-============================================
+9.3 Figures on commit 9199089
+-----------------------------
 
-Figures in this section are from ``make power``, ``make supply-range`` and
-``make signoff`` on commit 9199089.
+Commit 9199089 adds the PD pin, the power-down switches and the start-up
+kick. The figures below are from ``make power``, ``make supply-range``,
+``make blocks`` and ``make signoff`` on that commit. ``make blocks`` gave the
+corner figures of Section 9.2 to the printed digits. The mismatch samples
+moved a little, because the kit draws mismatch for the new devices too. In
+``make signoff`` the gain read 19.26 dB to 20.90 dB, the bandwidth 1399 kHz
+to 1486 kHz, the supply current 25.4 µA to 31.5 µA and the CMRR 68.2 dB
+(sample 7) to 124.6 dB, and ``make cmrr-corners`` gave the same worst sample
+and worst figure at every corner as in Section 9.2.
 
-7.1 Power-down
---------------
+Before the kick, the start-up device MS alone could lift NG only while PG
+stood a threshold above it, with its source at NG and its body at VSS. At
+ss_cold PG starts at REF after the release, and in a run at code 8 MS held
+NG at 0.48 V to 0.57 V, under its running level of 0.77 V. The reference
+crept out of its zero state in subthreshold, and the startup bench read
+119 µs, the whole simulated time, at every code. Wider MS devices settled at
+ss_cold in 91 µs (2/1 µm), 66 µs (10/1 µm) and 58 µs (20/1 µm), and the
+widest raised Iref at ff_hot by 2.7% through its leakage once running. Those
+runs were ``signoff sim startup --samples 0`` on uncommitted variants of the
+sizing file. With the kick, Iref and the supply current read as before to
+the printed digits.
 
-PD (active high, 3.3 V levels) drives switches in the bias generator alone;
-every switch is in the sizing file. In power-down each bias rail goes towards
-the source and well of the devices on it, so no junction is forward-biased
-and no path runs from VDD into REF (CCIA design review, case S1).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 18 70
-
-   * - switch
-     - gate
-     - in power-down
-   * - MQN
-     - PD
-     - pulls NG, the reference's nmos mirror gate, to VSS
-   * - MQB
-     - PD
-     - pulls NB, the ISS sinks' and distribution's gate rail, to VSS
-   * - MQP
-     - PDB
-     - pulls PB, the ISS sources' gate rail, to VDD
-   * - MQM
-     - PDB
-     - pulls PM, the DAC's gate rail, to VDD
-   * - MQG
-     - PD
-     - pulls PG, the reference pair's gate rail, to REF: that pair's sources and well sit at REF
-   * - MSE
-     - PD
-     - opens the supply of the start-up device MS
-   * - MKE
-     - PDB
-     - opens the source of the start-up kick MK
-   * - MKU
-     - PDB
-     - holds the kick's gate KX at VDD, ready for the release
-   * - MXP, MXN
-     - PD
-     - the inverter that gives PDB
-
-The triode pair stays on through VC, which holds OUTP and OUTN at REF.
-
-7.2 Start-up
-------------
-
-The first start-up device, MS (0.3/10 µm, from VDD into NG with its gate at
-PG), can lift NG only while PG stands a threshold above it, and its source
-sits at NG with its body at VSS. At ss_cold PG starts at REF after the
-release, and in a run at code 8 MS held NG at 0.48 V to 0.57 V, under its
-running level of 0.77 V: the reference crept out of its zero state in
-subthreshold, and the startup bench read 119 µs, the whole simulated time,
-at every code. Wider MS devices settled at ss_cold in 91 µs (2/1 µm), 66 µs
-(10/1 µm) and 58 µs (20/1 µm), and the widest raised Iref at ff_hot by 2.7%
-through its leakage once running. Those runs were ``signoff sim startup --samples 0`` on
-uncommitted variants of the sizing file.
-
-The bias generator now has a kick. In power-down MKU holds KX at VDD. When PD
-falls, MKE closes and MK (gate KX) pulls PG down, which turns the pmos pair
-on; as NG rises, MKD pulls KX to VSS and MK opens. Once the reference runs KX
-stays at VSS, and no branch of the kick carries current: Iref and the supply
-current read as before to the printed digits. MS stays for a power-on with PD low,
-where the kick does not act; no bench covers that case yet, and at ss_cold
-MS alone would start the reference as slowly as above.
-
-The startup bench (benches/startup.sp) starts from the PD = 1 operating point
-with a fixed 10 mV differential input, releases PD at 1 µs and stops at
-120 µs with steps of at most 0.1 µs, at codes 0, 8 and 15. The final value of
-each code is the operating point at that code with PD = 0, and the settling
-time is the last time the differential output lies outside 1% of it, less
-the release. A run that never enters the band reads 119 µs, the time
-simulated after the release. t_settle_us is the longest of the three codes.
+The table gives the startup bench at every corner on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -335,24 +953,15 @@ simulated after the release. t_settle_us is the longest of the three codes.
      - 0.95
      - 0.80
 
-The 40 tt samples read 3.24 µs to 4.04 µs (startup_time), against 100 µs.
-Code 0 is the slowest, because the DAC's unit current alone charges the rails.
+The 40 tt samples read 3.24 µs to 4.04 µs. The hand estimate at tt, code 0,
+charged NB from VSS with the unit current (0.206 µA) into MND and then pulled
+PB from VDD with MNP's copy (0.219 µA). With 2/3 Cox W L of the gates on each
+rail (Cox 4.65 fF/µm² from the kit's hv nmos oxide, 4.97 fF/µm² for the
+pmos), NB held 480 µm² of gate, 1.49 pF, and swung 0.505 V in 3.64 µs, and
+PB held 120 µm², 0.40 pF, and swung 0.688 V in 1.25 µs. The estimate was
+4.89 µs against 3.64 µs simulated, a ratio of 1.34.
 
-Hand estimate at tt, code 0: NB is charged from VSS by the unit current
-(0.206 µA) into MND, and PB is then pulled from VDD by MNP's copy (0.219 µA).
-With 2/3 Cox W L of the gates on each rail (Cox 4.65 fF/µm² from the kit's
-hv nmos oxide, 4.97 fF/µm² for the pmos), NB holds 480 µm² of gate,
-1.49 pF, and swings 0.505 V, 3.64 µs; PB holds 120 µm², 0.40 pF, and swings
-0.688 V, 1.25 µs. The estimate is 4.89 µs against 3.64 µs simulated, a ratio
-of 1.34, within the factor of 2 that ``make power`` holds it to.
-
-7.3 Shutdown
-------------
-
-The shutdown bench (benches/shutdown.sp) takes operating points with PD at
-VDD at codes 0 and 15 and counts the current drawn out of VDD plus that drawn
-out of REF, a source that absorbs current counting zero. The row runs at
-27 C at each process corner.
+The table gives the shutdown bench on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -376,42 +985,19 @@ out of REF, a source that absorbs current counting zero. The row runs at
      - 2.77
      - 3.33
 
-The largest, 0.1 nA at ff, is four orders under the 1 µA row. As a second
-simulation, benches/shutdown_blocks.sp puts each block alone at the levels
-that power-down gives it, on sources of its own: at tt and code 15 the bias
-generator draws 7.045 pA, the two conveyors 1.051 pA and the triode pair
-0.002 pA, 8.098 pA in all, which equals the amplifier's 8.098 pA to the
-printed digits.
+At tt and code 15 the bias generator alone drew 7.045 pA, the two conveyors
+1.051 pA and the triode pair 0.002 pA, 8.098 pA in all, which equalled the
+amplifier's 8.098 pA to the printed digits.
 
-7.4 Supply rejection
---------------------
+The psrr bench's 40 samples read 42.2 dB (sample 4) to 92.4 dB, and the step
+on VDD gave 42.18 dB at sample 4 against 42.18 dB from the AC run.
+dlnISS/dVDD was 2.15 /V at tt, and the output offset's spread σ = 24.7 mV.
+At three times that spread the hand form gave 36.0 dB, then the stretch
+row's bound. Sample by sample it read about 3 dB under the simulation
+(39.0 dB against 42.2 dB at sample 4), because only part of the offset
+scales with ISS.
 
-The psrr bench (benches/psrr.sp) drives VDD alone with 1 V AC at 1 kHz and
-code 8, with VC on its own still source, and then the inputs differentially;
-psrr_1k_db is the differential gain over the supply's gain to the
-differential output. As for CMRR, without mismatch the supply reaches the
-differential output only as solver residue, so the figure means something
-only in a mismatch sample. The specification has no PSRR row; the stretch
-row psrr of the project's own holds the 40 tt samples to 36 dB.
-
-The 40 samples read 42.2 dB (sample 4) to 92.4 dB. A 10 mV step on VDD in a
-transient, read at the output 40 µs later (benches/psrr_step.sp), gives
-42.18 dB at sample 4 against 42.18 dB from the AC run.
-
-The supply reaches the output through ISS. RB has its gate at VDD, so that it
-tracks RA with VC at VDD, and ISS rises with VDD: dlnISS/dVDD is 2.15 /V
-from the reference bench at 3.0 V and 3.6 V at tt. The differential output
-offset of a sample (σ = 24.7 mV over the 40 samples) scales with ISS, so the
-supply's gain is about |offset| × 2.15 /V. At three times the offset's
-spread that form gives 36.0 dB, the stretch row's bound. Sample by sample it
-reads about 3 dB under the simulation (39.0 dB against 42.2 dB at sample 4),
-because only part of the offset scales with ISS.
-
-7.5 Supply range
-----------------
-
-``make supply-range`` (outside CI) runs the shutdown and startup benches at
-3.0 V and 3.6 V at tt, ss_cold and ff_hot.
+The table gives ``make supply-range`` on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -459,34 +1045,26 @@ because only part of the offset scales with ISS.
      - 0.63
      - 0.48
 
-Every case meets the shutdown_current and startup_time rows. The start-up is
-slowest at 3.0 V, where Iref and so the unit current are less than half of
-their 3.3 V values.
+tests/faults/startup_removed.patch removes MS and MK. No run then settles,
+and every sample and corner read 119 µs. signoff called 40 equal samples an
+error of the bench ("all 40 samples at tt gave the same"), not a fail of
+startup_time, so the entry startup_removed was not caught and stood in the
+pending list as a 'tool:' row. The same patch against the own row
+startup_time_corners (entry startup_removed_corners) was caught. From commit
+2abe84a startup_time is judged at the seven corners without samples, and
+the entry startup_removed is caught there (Section 8).
 
-7.6 Start-up fault
-------------------
-
-tests/faults/startup_removed.patch removes MS and MK, the two devices that
-start the reference, from a copy of the sizing file. No run then settles, and
-every sample and corner reads 119 µs. signoff calls 40 equal samples an error
-of the bench ("all 40 samples at tt gave the same"), not a fail of
-startup_time, so the fault entry startup_removed is not caught and stands in
-the pending list as ccia:faults:startup_removed with a reason that starts
-with 'tool:'. The same patch against startup_time_corners (fault entry
-startup_removed_corners) is caught by signoff, and tests/test_faults.py
-applies the patch to a copy, runs the startup bench at tt and holds it above
-the row.
-
-8. Figures with the drawn fingers
-=================================
+9.4 Figures with the drawn fingers, commit f9961aa
+--------------------------------------------------
 
 From commit f9961aa the schematics carry each device's drawn fingers as ng,
 and the triode pair and RB are drawn in 0.3 µm fingers at 6 µm (Potwell CCIA
 block layouts, Section 3; Potwell CCIA loop hand analysis, Section 8, attempt
-2). The figures of Sections 3 to 7 are those of the earlier commits they
-name. The table gives the rows on commit f9961aa: ``make signoff`` for the
-40 tt samples, ``make blocks`` and ``make power`` for the corners, and
-``make cmrr-corners`` for CMRR.
+2). The table gives the rows on that commit: ``make signoff`` for the 40 tt
+samples, ``make blocks`` and ``make power`` for the corners, and ``make
+cmrr-corners`` for CMRR. ``make signoff`` on commit 2abe84a, which judges
+the corners itself, gives the same figures to the printed digits (Section
+3.2).
 
 .. list-table::
    :header-rows: 1
@@ -522,17 +1100,4 @@ name. The table gives the rows on commit f9961aa: ``make signoff`` for the
    * - psrr (own stretch row)
      - at least 40 dB
      - 47.3 dB (sample 27) to 76.4 dB
-     - no corners: without mismatch it is solver residue
-
-The hand comparisons hold on this commit: the gain at tt reads 20.22 dB
-against 20.08 dB from RA/Rx; the supply current at code 15 at tt 26.40 µA
-against 25.94 µA from the blocks; the input bias current 107.2 nA against
-107.8 nA; CMRR at tt sample 27 71.3 dB against 73.4 dB from K1 - K2, with the
-same sense; the blocks alone in power-down sum to the amplifier's 7.95 pA;
-the start-up hand estimate at code 0 is 5.48 µs against 3.88 µs; and a 10 mV
-step on VDD gives 47.32 dB against 47.30 dB at sample 27. The hand bound of
-PSRR (Section 7.4) is now 40.5 dB, with dlnISS/dVDD = 1.95 /V and an output
-offset spread of 16.5 mV, and the stretch row psrr holds 40 dB. ``make
-supply-range`` gives 0.85 pA to 164 pA in shutdown and 12.2 µs at most to
-start up (ss_cold at 3.0 V, code 0).
-
+     - no corners, because without mismatch it is solver residue

@@ -93,13 +93,13 @@ are built.
      - covered now
      - pending
    * - R1
-     - Loop bench IX/ISS of the extracted loop at every corner, in ``make analysis``. The conveyor block bench's IX/ISS at every corner (row conveyor_ix_ratio, on the schematic). The amplifier's ac bench on its schematic: gain_mid in the 40 tt samples and gain_mid_corners at the seven corners, 19.26 dB to 20.89 dB (Potwell CCIA amplifier at schematic level).
-     - The gain_mid row after extraction (ccia:spec:gain_mid).
+     - Loop bench IX/ISS of the extracted loop at every corner, in ``make analysis``. The conveyor block bench's IX/ISS at every corner (row conveyor_ix_ratio, on the schematic). The amplifier's ac bench on its schematic: gain_mid at the seven corners, 19.73 dB to 20.52 dB, and gain_mid_mismatch in the 40 tt samples, 19.41 dB to 20.94 dB (``make signoff`` on commit 2abe84a, Potwell CCIA amplifier at schematic level).
+     - The gain_mid rows after extraction (ccia:spec:gain_mid, ccia:spec:gain_mid_mismatch).
    * - R2
-     - The bias generator's start-up device MS and the kick MK (Potwell CCIA amplifier at schematic level, Section 7.2). The startup bench starts from the PD = 1 operating point and reads 3.24 µs to 4.04 µs in the 40 tt samples and at most 4.70 µs (ss_cold) at the corners (startup_time and startup_time_corners, on the schematic). The fault startup_removed_corners of ``make signoff`` removes MS and MK and is caught; tests/test_faults.py runs the same patch.
-     - The startup_time row after extraction (ccia:spec:startup_time). The fault startup_removed against startup_time stands as ccia:faults:startup_removed, a 'tool:' row: with no run settling, signoff calls 40 equal samples an error of the bench.
+     - The bias generator's start-up device MS and the kick MK (Potwell CCIA amplifier at schematic level, Section 7.2). The startup bench starts from the PD = 1 operating point and reads at most 4.95 µs (ss_cold) at the seven corners and 3.48 µs to 4.17 µs in the 40 tt samples (startup_time and startup_time_mismatch on the schematic, ``make signoff`` on commit 2abe84a). The fault startup_removed of ``make signoff`` removes MS and MK and is caught by spec:startup_time at the seven corners. tests/test_faults.py runs the same patch.
+     - The startup_time rows after extraction (ccia:spec:startup_time, ccia:spec:startup_time_mismatch).
    * - R3
-     - The bias generator's RB with its gate at VDD and its drain at REF. ``make blocks`` in CI tables RA/RB per corner (2.085 to 2.140) and the gain with ISS from the reference (19.44 dB to 20.46 dB), and runs the reference bench at 3.0 V and 3.6 V. The amplifier's gain at 3.3 V spreads 0.93 dB over the corners (19.60 dB to 20.53 dB).
+     - The bias generator's RB with its gate at VDD and its drain at REF. ``make blocks`` in CI tables RA/RB per corner (2.085 to 2.140) and the gain with ISS from the reference (19.44 dB to 20.46 dB), and runs the reference bench at 3.0 V and 3.6 V. The amplifier's gain at 3.3 V spreads 0.80 dB over the corners (19.73 dB to 20.52 dB, ``make signoff`` on commit 2abe84a).
      - The amplifier's gain at 3.0 V and 3.6 V and over VC (plan:study:supply_range, plan:study:crossings).
    * - R4
      - Matched groups with terminal nets in potwell/sizing.toml. potwell/checks/centroid.py assigns devices by the whole net tuple on every cell in CI (``make checks``), with a test in which one pair is broken alone, and the centroid_broken fault of ``make signoff``. The drawn conveyor's four groups and the triode pair each have a centroid offset of 0.000 µm (Potwell CCIA block layouts, Section 2).
@@ -108,8 +108,8 @@ are built.
      - Rings that each cell draws itself, declared in potwell/sizing.toml. potwell/checks/guard_ring.py requires each cell's own closed rings on every cell in CI (``make checks``), with a nested case whose outer ring is missing, and the ring_removed fault of ``make signoff``, which since commit f9961aa removes the drawn conveyor's own ring.
      - None.
    * - R6
-     - Rx from the source transconductance in all-region form, held within 30% of the Rx sweep by ``make test``. The loop sizing bounds RA from the bandwidth row. The amplifier's bandwidth on its schematic: 1054 kHz at ss_hot, the least corner, and 1399 kHz in the least tt sample (bandwidth_mid and bandwidth_mid_corners).
-     - The bandwidth_mid row with Cb from the extracted output net (ccia:spec:bandwidth_mid).
+     - Rx from the source transconductance in all-region form, held within 30% of the Rx sweep by ``make test``. The loop sizing bounds RA from the bandwidth row. The amplifier's bandwidth on its schematic: 1009 kHz at ss_hot, the least corner, and 1349 kHz in the least tt sample (bandwidth_mid and bandwidth_mid_mismatch, ``make signoff`` on commit 2abe84a).
+     - The bandwidth_mid rows with Cb from the extracted output net (ccia:spec:bandwidth_mid, ccia:spec:bandwidth_mid_mismatch).
    * - R7
      - One ngspice thread for every deck, set in [spice] init of signoff/ccia.toml. The CI log prints the minutes of a whole sign-off run.
      - Codes bench with the register clocked only during writes.
@@ -120,7 +120,7 @@ are built.
      - None.
      - CMRR comparison of the Verilog-A model at one fixed mismatch seed.
    * - R10
-     - The m5_quarter fault of ``make signoff`` narrows M5 to 2 of its 8 fingers in a copy of the sizing file; signoff catches it on spec:gain_mid, 23.60 dB to 25.27 dB in the 40 tt samples. The design is unchanged.
+     - The m5_quarter fault of ``make signoff`` narrows M5 to 2 of its 8 fingers in a copy of the sizing file. signoff catches it on spec:gain_mid at the seven corners, 23.88 dB to 24.83 dB (commit 2abe84a). The design is unchanged.
      - None.
 
 2. Found sound
@@ -174,7 +174,7 @@ parts are pending and stand in signoff/pending. The table below lists them.
    * - S2
      - CMRR runs with mismatch at tt only. Without mismatch the CMRR is solver residue, so the other six corners pass trivially, although the ISS sink is nearest to triode at ss_cold.
      - The study of Potwell CCIA architecture, Section 8.3, runs the cmrr bench with the 40 mismatch seeds at each of the other six corners, and every sample must reach 50 dB.
-     - Covered on the schematic. ``make cmrr-corners`` in CI runs the cmrr bench in the 40 samples at every corner and fails on a sample under 50 dB; the worst is 66.7 dB at ss_cold (Potwell CCIA amplifier at schematic level). After extraction it waits for the layout of ccia.
+     - Covered on the schematic. ``make cmrr-corners`` in CI runs the cmrr bench in the 40 samples at every corner and fails on a sample under 50 dB. From commit 2abe84a the cmrr row of ``make signoff`` takes the same 40 samples at every corner, and the worst is 70.5 dB at ss_cold (Potwell CCIA amplifier at schematic level). After extraction it waits for the layout of ccia.
    * - S3
      - The startup bench names no code. At code 0 ISS is 0.2 µA and start-up can take longer than 100 µs, while a run at code 8 passes.
      - The startup bench runs at codes 0, 8 and 15 with a fixed non-zero differential input (a zero output has no 1% band). It takes the final value from the operating point at that code and prints the longest of the three times as t_settle_us.
@@ -227,3 +227,38 @@ not built names its row in signoff/pending.
      - Start-up at three codes adds about 94 transients to a sign-off run, for an estimate of 35 to 74 minutes against the 60-minute limit, and a printed time gates nothing.
      - The run is budgeted by count, runs times one-core seconds under 40 minutes on two cores, with the startup transient stopped at a fixed 120 µs.
      - .ci/run pins every command to cores 0 and 1 and prints the minutes of the whole run. The count table is in Potwell CCIA run budget. The startup bench stands in ccia:spec:startup_time.
+
+5. Cases from a fourth review of the plan
+=========================================
+
+The lock was restructured before a fourth review (CCIA design review,
+Section 5). Each binding row is now judged at the seven corners by a row
+without samples and in 40 tt samples by its ROW_mismatch row, and the CMRR
+rows take their 40 samples at every corner. The review read the changed plan
+with the landed project. The table below gives each case, its fix and what
+covers it now. A part that is not built names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - high
+     - The planned gain fault reused the conveyor generator's Z strap cut, which opens both conveyors once ccia places the cell twice. The Z pin still carries one mirror's current, whose DC shift moves the triode pair's resistance. With the pin on the top mirror the gain read 19.6 dB, 21.4 dB and 18.2 dB at tt, ss_hot and ff_cold, inside the row, and 12.4 dB with it on the bottom mirror. One conveyor opened with the pin on the top mirror read 19.9 dB, 20.9 dB and 19.1 dB.
+     - The strap cut stays as the fault of lvs:cccii. A second entry cuts one conveyor's Z wire to OUTP in the amplifier generator. It reads 13.9 dB to 14.3 dB and must fail lvs:ccia and spec:gain_mid at every corner.
+     - The strap cut z_open is caught by lvs:cccii in ``make signoff`` (commit 2abe84a). The amplifier generator's Z-wire fault is not built yet, because ccia is not drawn (plan:fault:z_open, plan:cell:ccia).
+   * - U2
+     - high
+     - m5_quarter and startup_removed patched the sizing file and were built with ``make cells`` alone. Once ccia is drawn its rows run on the netlist extracted from the unchanged GDS, so the gain stays at 19.3 dB to 20.9 dB and the start-up at about 4 µs, and neither fault is caught.
+     - Both entries build with ``make cells gds``. A patch that removes a device also keeps its generator drawing, because a device missing from a row must not stop the build.
+     - The [[fault]] entries m5_quarter and startup_removed in signoff/ccia.toml build with ``make cells gds``. In ``make signoff`` on commit 2abe84a spec:gain_mid catches m5_quarter (23.88 dB to 24.83 dB at the seven corners) and spec:startup_time catches startup_removed (119 µs at every corner), both on the schematic. The demonstration on the drawn conveyor is the run recorded in Potwell CCIA block layouts. The catch after extraction waits for the drawn bias_gen and ccia (plan:cell:bias_gen, plan:cell:ccia).
+   * - U3
+     - medium
+     - The budget left out the codes bench. At 13 s to 38 s a codes run the schematic total is 1,560 to 2,910 core-seconds. With the slowdown of R and C extraction at 3 and a 25 s codes run the whole CI reaches 62 minutes, over the 60-minute limit.
+     - The codes bench is timed when it first runs and counted. The R and C slowdown is measured on the drawn conveyor now. The ac bench sweeps only the mid code in sign-off.
+     - The sign-off ac bench sweeps the mid code alone, and gain and bandwidth per code run in their own deck benches/ac_codes.sp, held at the seven corners by the stretch row bandwidth_codes (Potwell CCIA amplifier at schematic level, Section 3.1). The budget of a whole run is measured in Potwell CCIA run budget. The codes bench is not built yet, so its time is still open (plan:cell:gain_reg, ccia:spec:gain_monotonic).

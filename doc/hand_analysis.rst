@@ -443,9 +443,9 @@ the corners; ``make signoff`` gives 19.41 dB (sample 40) to 20.94 dB (sample
 32) in the 40 tt samples. The figure nearest a limit is sample 40, 2.41 dB
 above 17 dB. The bandwidth is least at ss_hot, 1009 kHz. Every aim is met.
 
-The spread over the corners, 0.93 dB, agrees with the second simulation of
-the loop with a tracking reference that Potwell CCIA architecture, Section
-4.3, quotes (about 1 dB). The predicted gain of Section 7 lies 0.07 dB to
+The spread over the corners, 0.93 dB in attempt 1 and 0.79 dB in attempt 2,
+agrees with the second simulation of the loop with a tracking reference that
+Potwell CCIA architecture, Section 4.3, quotes (about 1 dB). The predicted gain of Section 7 lies 0.07 dB to
 0.16 dB under the ac bench at every corner. The ac bench adds the second
 conveyor, the DAC and distribution, and the triode pair at its real drain
 levels; the small, same-sign gap suggests that the blocks' figures carry
