@@ -11,6 +11,11 @@
 # VDD, and the block's own ptap ring is tied to each row's ptap ring on
 # Metal1. The block has no orientation of its own: the amplifier places it
 # twice, the second mirrored about its vertical axis.
+#
+# The block draws what the sizing file holds, so that a device removed there
+# reaches the layout and LVS judges it. A row whose group or lone device is
+# gone is left out and the stack closes up; a group that has lost a device
+# draws the devices that remain.
 
 from potwell.primitives import cc_pair, guard_ring, kit, mirror, row
 from potwell.primitives.row import DUMMY
@@ -35,29 +40,43 @@ def lone_group(device, dummies=LONE_DUMMIES):
             "dummies": dummies, "rings": rings, "kind": "lone", "devices": [device]}
 
 
+def order_of(group):
+    """A group's finger order and finger width as drawn.
+
+    A group left with one device is drawn as a lone device is, one run of its
+    fingers between the dummies.
+    """
+    counts = [device["fingers"] for device in group["devices"]]
+    dummies, width = group["dummies"], group["finger_w"]
+    if len(counts) == 1:
+        return [DUMMY] * dummies + [0] * counts[0] + [DUMMY] * dummies, width
+    if group["kind"] == "pair":
+        return cc_pair.pattern(counts[0], counts[1], dummies), width
+    if group["kind"] == "mirror":
+        return mirror.placement(counts, width, dummies)
+    raise ValueError(f"the conveyor draws no {group['kind']} group")
+
+
 def rows_of(spec):
-    """Each row's group, its finger order and finger width, checked before any drawing."""
+    """Each row's group, its finger order and finger width, checked before any drawing.
+
+    Rows that the sizing file no longer holds, or whose group has lost every
+    device, are left out.
+    """
     groups = {group["name"]: group for group in spec["groups"]}
     groups.update({device["name"]: lone_group(device) for device in spec["devices"]})
-    missing = [name for name in ROWS if name not in groups]
     extra = sorted(set(groups) - set(ROWS))
-    if missing or extra:
-        raise ValueError(f"{spec['name']}: the conveyor draws the rows {', '.join(ROWS)}"
-                         + (f"; missing {', '.join(missing)}" if missing else "")
-                         + (f"; not drawn {', '.join(extra)}" if extra else ""))
+    if extra:
+        raise ValueError(f"{spec['name']}: the conveyor draws the rows {', '.join(ROWS)}; not drawn {', '.join(extra)}")
+    held = [name for name in ROWS if name in groups and groups[name]["devices"]]
+    if not held:
+        raise ValueError(f"{spec['name']}: the sizing file holds none of the rows {', '.join(ROWS)}")
     placed = []
-    for name in ROWS:
+    for name in held:
         group = groups[name]
-        counts = [device["fingers"] for device in group["devices"]]
         try:
             kit.grid_width(group["finger_w"])
-            if group["kind"] == "pair":
-                order, width = cc_pair.pattern(counts[0], counts[1], group["dummies"]), group["finger_w"]
-            elif group["kind"] == "mirror":
-                order, width = mirror.placement(counts, group["finger_w"], group["dummies"])
-            else:
-                order, width = [DUMMY] * group["dummies"] + [0] * counts[0] + [DUMMY] * group["dummies"], \
-                               group["finger_w"]
+            order, width = order_of(group)
             row.nets(group)
         except ValueError as problem:
             raise ValueError(f"{spec['name']}, {name}: {problem}") from None
@@ -109,7 +128,8 @@ def build(layout, spec):
         middles = [(outer[1] + outer[3]) / 2 for outer in ntap]
         for middle in middles:
             kit.via(cell, "Metal1", side, middle)
-        kit.box(cell, "Metal2", side - kit.TRACK / 2, min(middles), side + kit.TRACK / 2, max(middles))
+        if len(middles) > 1:
+            kit.box(cell, "Metal2", side - kit.TRACK / 2, min(middles), side + kit.TRACK / 2, max(middles))
         kit.label(cell, "Metal2", "VDD", side, middles[0])
 
     # the block's own ptap ring, tied to each row's ptap ring on Metal1
@@ -122,9 +142,11 @@ def build(layout, spec):
         kit.box(cell, "Metal1", inner[0] - 0.4, middle - 0.4, outer[0] + 0.4, middle + 0.4)
 
     # ports and internal nets labelled in the top cell; the own checks find
-    # each matched device by its nets
+    # each matched device by its nets. A net that no device of the drawn rows
+    # holds any more is left unlabelled, and LVS judges the port.
+    used = {device[terminal] for group, _, _ in placed for device in group["devices"] for terminal in ("d", "g", "s")}
     for net in list(spec["ports"]) + list(spec["nets"]):
-        if net in ("VDD", "VSS"):
+        if net in ("VDD", "VSS") or net not in used:
             continue
         if net not in pads:
             raise ValueError(f"{spec['name']}: net {net} is drawn nowhere")
