@@ -113,10 +113,11 @@ analysis: gds loop-sizing
 blocks:
 	$(PYTHON) -m potwell.analysis.blocks_report --out build/blocks
 
-# The cmrr bench with the 40 mismatch seeds at every corner, every sample
-# held to 50 dB, and the K1 - K2 hand form at the worst sample of tt
+# The K1 - K2 hand form at the worst cmrr sample of tt and of all corners,
+# taken from the run of make signoff (build/signoff/ccia); one probe deck run
+# for each, so make signoff must run first
 cmrr-corners:
-	$(PYTHON) -m potwell.analysis.cmrr_study --out build/cmrr
+	$(PYTHON) -m potwell.analysis.cmrr_study --run build/signoff/ccia --out build/cmrr
 
 # Shutdown, start-up and PSRR of the amplifier beside their second
 # simulations and hand estimates

@@ -9,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from potwell.analysis import devices, equations, fit
+from potwell.analysis import common, devices, equations, fit
 
 CASES     = pathlib.Path(__file__).parent / "cases" / "devices"
 COMMITTED = devices.DEFAULT
@@ -35,7 +35,7 @@ def edited(tmp_path, pattern, replacement):
 
 def test_committed_table_loads():
     table = devices.load()
-    assert set(table) == {"reference", *devices.corners()}
+    assert set(table) == {"reference", *common.corners()}
     nmos, pmos = table["tt"]["nmos"], table["tt"]["pmos"]
     assert 0.4 < nmos["vth0"] < 0.8 and 0.4 < pmos["vth0"] < 0.8
     assert 5e-5 < nmos["u_cox"] < 2e-4 and 1e-5 < pmos["u_cox"] < 6e-5

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from potwell.analysis import cmrr_study, power_report
+from potwell.analysis import common
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -47,7 +47,7 @@ def settle(folder, corner):
                          cwd=folder, capture_output=True, text=True, timeout=600)
     log = folder / "out" / "spec" / "startup" / corner / "run.log"
     assert log.is_file(), run.stdout + run.stderr
-    return cmrr_study.read_figures(log.read_text(), ["t_settle_us"])["t_settle_us"]
+    return common.read_figures(log.read_text(), ["t_settle_us"])["t_settle_us"]
 
 
 def test_startup_removed_never_settles_and_fails_the_row(tmp_path):
@@ -57,12 +57,12 @@ def test_startup_removed_never_settles_and_fails_the_row(tmp_path):
     # a run that never enters the 1% band reads the 119 µs simulated after the release
     settled = settle(copy, "tt")
     assert settled == pytest.approx(119.0, abs=0.2)
-    assert settled > power_report.row_limit("startup_time", "max")
+    assert settled > common.row_bound("startup_time", "max")
 
 
 def test_startup_settles_without_the_fault(tmp_path):
     copy = project_copy(tmp_path, "clean")
-    assert settle(copy, "tt") < power_report.row_limit("startup_time", "max")
+    assert settle(copy, "tt") < common.row_bound("startup_time", "max")
 
 
 @pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))

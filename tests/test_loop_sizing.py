@@ -10,7 +10,7 @@ import tomllib
 import pytest
 
 from potwell import sizing
-from potwell.analysis import devices, equations, hand_report, loop_bench, loop_sizing
+from potwell.analysis import common, devices, equations, hand_report, loop_bench, loop_sizing
 
 CASES = pathlib.Path(__file__).parent / "cases"
 TABLE = tomllib.loads((CASES / "devices_tt.toml").read_text())
@@ -172,7 +172,7 @@ def test_sizing_file_holds_the_derived_sizes(capsys):
 
 def test_write_and_stale_round_trip(tmp_path):
     table = devices.load()
-    sizes = loop_sizing.derive(table, loop_sizing.spec_rows(), devices.corners())
+    sizes = loop_sizing.derive(table, loop_sizing.spec_rows(), common.corners())
     path  = tmp_path / "sizing.toml"
     text  = sizing.SIZING.read_text()
     path.write_text(text.replace('{ name = "M1", fingers = 2, d = "A"', '{ name = "M1", fingers = 6, d = "A"'))
@@ -184,7 +184,7 @@ def test_write_and_stale_round_trip(tmp_path):
 
 @pytest.mark.parametrize("markers", [0, 2])
 def test_sizing_file_with_no_or_two_generated_parts_fails(tmp_path, markers):
-    sizes = loop_sizing.derive(devices.load(), loop_sizing.spec_rows(), devices.corners())
+    sizes = loop_sizing.derive(devices.load(), loop_sizing.spec_rows(), common.corners())
     path  = tmp_path / "sizing.toml"
     part  = f"{loop_sizing.BEGIN}\n{loop_sizing.END}\n"
     path.write_text("[[cell]]\n" + part * markers)
@@ -247,7 +247,7 @@ def test_garbled_or_missing_sizing_file_fails_for_conveyor(tmp_path):
 # ------------------------------------------------------------- hand report --
 
 def test_bench_corners_are_the_specification_corners():
-    spec = devices.corners()
+    spec = common.corners()
     assert list(loop_bench.CORNERS) == list(spec)
     for name, corner in spec.items():
         assert loop_bench.CORNERS[name]["temp"] == corner["temp"]

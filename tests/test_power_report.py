@@ -7,7 +7,7 @@ import math
 import pytest
 
 from potwell import sizing
-from potwell.analysis import power_report
+from potwell.analysis import common, power_report
 
 StudyError = power_report.StudyError
 
@@ -65,19 +65,19 @@ def test_factor_check_just_past_two_either_way():
 
 
 def test_relative_check_just_past_its_limit():
-    assert power_report.relative(1.24, 1.0, 0.25)["passed"]
-    assert not power_report.relative(1.26, 1.0, 0.25)["passed"]
-    assert not power_report.relative(0.74, 1.0, 0.25)["passed"]
+    assert common.relative_check("a", 1.24, 1.0, 0.25)["passed"]
+    assert not common.relative_check("a", 1.26, 1.0, 0.25)["passed"]
+    assert not common.relative_check("a", 0.74, 1.0, 0.25)["passed"]
     with pytest.raises(StudyError):
-        power_report.relative(1.0, 0.0, 0.25)
+        common.relative_check("a", 1.0, 0.0, 0.25)
 
 
 def test_worst_sample_in_both_orders():
-    assert power_report.worst_sample({1: {"x": 50.0}, 2: {"x": 40.0}}, "x") == 2
-    assert power_report.worst_sample({1: {"x": 40.0}, 2: {"x": 50.0}}, "x") == 1
-    assert power_report.worst_sample({1: {"x": 40.0}, 2: {"x": 50.0}}, "x", least=False) == 2
+    assert common.worst_sample({1: {"x": 50.0}, 2: {"x": 40.0}}, "x") == 2
+    assert common.worst_sample({1: {"x": 40.0}, 2: {"x": 50.0}}, "x") == 1
+    assert common.worst_sample({1: {"x": 40.0}, 2: {"x": 50.0}}, "x", least=False) == 2
     with pytest.raises(StudyError):
-        power_report.worst_sample({}, "x")
+        common.worst_sample({}, "x")
 
 
 def test_psrr_bound_matches_a_hand_calculation():
@@ -93,11 +93,11 @@ def test_psrr_bound_matches_a_hand_calculation():
 
 
 def test_row_limit_reads_the_specification_and_fails_on_a_missing_row(tmp_path):
-    assert power_report.row_limit("shutdown_current", "max") == 1.0
-    assert power_report.row_limit("startup_time", "max") == 100.0
+    assert common.row_bound("shutdown_current", "max") == 1.0
+    assert common.row_bound("startup_time", "max") == 100.0
     with pytest.raises(StudyError, match="no nokit_row row"):
-        power_report.row_limit("nokit_row", "max")
+        common.row_bound("nokit_row", "max")
     garbled = tmp_path / "limits.toml"
     garbled.write_text("[[spec]\nname = ")
     with pytest.raises(StudyError, match="garbled"):
-        power_report.row_limit("startup_time", "max", garbled)
+        common.row_bound("startup_time", "max", garbled)

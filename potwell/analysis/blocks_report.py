@@ -3,20 +3,17 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import functools
 import math
 import pathlib
 import re
 import sys
 
-from potwell import sizing, tables
-from potwell.analysis import (cmrr_study, devices, equations, hand_report, loop_bench, loop_sizing, ngspice,
-                              power_report, signoff_sim, sweeps)
+from potwell import sizing
+from potwell.analysis import common, devices, equations, hand_report, loop_bench, loop_sizing, ngspice, signoff_sim
+from potwell.analysis.common import CONFIG, CORNERS, ISS, ROOT, VREF
 
-ROOT     = loop_bench.ROOT
-CONFIG   = signoff_sim.CONFIG
 LOOP     = ROOT / "cells" / "cccii_loop.spice"
-ISS      = loop_bench.ISS
-VREF     = loop_bench.VREF
 VDD      = loop_sizing.VDD
 SUPPLIES = ("3.0", "3.6")
 JOBS     = loop_bench.JOBS
@@ -146,8 +143,8 @@ def amplifier_runs(out, corners):
         if code == 1 and not rows_missed_only(stdout):
             raise BlocksError(f"{shown} exited 1 with no row missed: {last}")
         try:
-            found[bench] = power_report.corners_of(folder, bench, names, corners)
-        except cmrr_study.StudyError as problem:
+            found[bench] = common.corners_of(folder, bench, names, corners)
+        except common.StudyError as problem:
             raise BlocksError(f"{shown}: {problem}") from None
     return found
 
@@ -226,16 +223,9 @@ def resistor_size(cells):
 
 def ratio_limits(config=ROOT / CONFIG, names=RATIO_ROWS):
     """min and max of the conveyor's ratio rows in the sign-off configuration."""
-    data  = tables.read(config, "the sign-off configuration", BlocksError)
-    rows  = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
-    found = {}
-    for figure, name in names.items():
-        row = rows.get(name, {})
-        bounds = [row.get(key) for key in ("min", "max")]
-        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in bounds):
-            raise BlocksError(f"the sign-off configuration has no {name} row with a numeric min and max")
-        found[figure] = tuple(float(value) for value in bounds)
-    return found
+    return {figure: tuple(common.row_bound(name, key, config, BlocksError, "the sign-off configuration")
+                          for key in ("min", "max"))
+            for figure, name in names.items()}
 
 
 # ------------------------------------------------------------------- hand --
@@ -309,13 +299,7 @@ def spread(values):
 
 # ------------------------------------------------------------------ checks --
 
-def relative_check(name, value, reference, limit):
-    """A second simulation held within a relative limit of its reference."""
-    if not reference:
-        raise BlocksError(f"{name}: the reference is zero")
-    error = (value - reference) / reference
-    return {"name": name, "value": value, "reference": reference, "error": error, "limit": limit,
-            "passed": abs(error) <= limit}
+relative_check = functools.partial(common.relative_check, error=BlocksError)
 
 
 def worst_gap(probe):
@@ -439,7 +423,7 @@ def report(corners, benches, rows, hand_iref, checks, missed, k, w_over_l, bands
            amplifier_checks=None):
     conveyor, reference, probe, real = (benches[key] for key in ("conveyor", "reference", "probe", "real"))
     loop, hand_rx, iref, gap = checks
-    supplies = sorted({loop_bench.CORNERS[corner]["vdd"] for corner in corners})
+    supplies = sorted({CORNERS[corner]["vdd"] for corner in corners})
     text = [
         "# Block figures per corner",
         "",
@@ -608,7 +592,7 @@ def make(out, table, cells, corners, jobs=JOBS):
                                  conveyor[corner]["ix_ratio"], conveyor[corner]["rx_kohm"], real[corner]["rx_kohm"])
                 for corner in corners}
         hand_rx   = equations.rx_sizing(table, "tt", ISS, ratios["M2"], ratios["M6"]) / 1e3
-        hand_iref = {corner: iref_hand(table, corner, loop_bench.CORNERS[corner]["vdd"], k, w_over_l)
+        hand_iref = {corner: iref_hand(table, corner, CORNERS[corner]["vdd"], k, w_over_l)
                      for corner in corners}
     except ValueError as problem:
         raise BlocksError(f"hand analysis cannot run: {problem}") from None
@@ -648,28 +632,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if "tt" not in loop_bench.CORNERS:
+        if "tt" not in CORNERS:
             raise BlocksError("the specification has no corner tt")
         table   = devices.load(args.devices)
         cells   = sizing.load()
-        text, failed = make(args.out, table, cells, list(loop_bench.CORNERS), max(1, args.jobs))
+        text, failed = make(args.out, table, cells, list(CORNERS), max(1, args.jobs))
     except (BlocksError, hand_report.ReportError, loop_bench.BenchError, devices.DeviceTableError,
             sizing.SizingError) as problem:
         print(f"blocks_report: {problem}", file=sys.stderr)
         return 1
 
-    path = pathlib.Path(args.out) / "report.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(text)
-    print(f"wrote {path}")
-
-    for failure in failed:
-        print(f"blocks_report: {failure}", file=sys.stderr)
-    if failed:
-        return 1
-    print("every second simulation lies within its tolerance")
-    return 0
+    return common.write_report(pathlib.Path(args.out) / "report.md", text, "blocks_report", failed,
+                               passed="every second simulation lies within its tolerance")
 
 
 if __name__ == "__main__":

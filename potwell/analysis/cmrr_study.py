@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
-# cmrr_study.py   the cmrr bench's 40 samples at every corner, and the K1 - K2
-#                 hand form of the reference paper at the worst sample
+# cmrr_study.py   the K1 - K2 hand form at the worst cmrr samples of make
+#                 signoff's run
 # ---------------------------------------------------------------------------
 
 import argparse
 import csv
+import hashlib
+import json
 import math
 import pathlib
 import re
@@ -12,47 +14,81 @@ import sys
 
 import numpy
 
-from potwell.analysis import loop_bench, signoff_sim
+from potwell.analysis import common, ngspice, signoff_sim
+from potwell.analysis.common import CORNERS, StudyError
 
-ROOT    = loop_bench.ROOT
-CONFIG  = signoff_sim.CONFIG
-ROW     = "cmrr"
-BENCH   = "cmrr"
-PROBE   = "cmrr_probe"
-SAMPLES = 40
-FLOOR   = 50.0      # dB, the specification's cmrr row, held in every sample
+ROW   = "cmrr"
+ITEM  = f"{ROW}/schematic"
+BENCH = "cmrr"
+PROBE = "cmrr_probe"
+RUN   = pathlib.Path("build") / "signoff" / "ccia"
 
 # The hand form and the simulation of one sample agree within 6 dB, a factor
 # of 2 in the common-mode gain.
 HAND_LIMIT_DB = 6.0
 
+# the probe deck and the cmrr bench read one sample alike to this
+SAME_DB = 0.01
+
 DEVICES    = ("msrc", "msnk", "m1", "m2", "m5", "m6", "mzt1", "mzb1")
 PARAMETERS = ("gm", "gds", "gmb")
 CONVEYORS  = ("c1", "c2")
-FIGURE     = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SAMPLE     = re.compile(r"^(\w+) sample (\d+)$")
+WORST      = re.compile(r"^(\S+) .*? at (\w+) sample (\d+); (\d+) values\b")
 
 
-class StudyError(RuntimeError):
-    """A run failed, or its figures cannot be read."""
+# ------------------------------------------------------------ signoff run --
+
+def _entry(data, key):
+    return data.get(key) if isinstance(data, dict) else None
 
 
-# ----------------------------------------------------------------- reading --
+def read_report(data):
+    """The worst sample that report.json gives for the row's schematic item, and the run's inputs."""
+    try:
+        report = json.loads(data)
+    except ValueError as problem:
+        raise StudyError(f"report.json is garbled: {problem}") from None
+    items  = _entry(_entry(_entry(report, "checks"), "spec"), "items")
+    inputs = _entry(report, "inputs")
+    if not isinstance(items, list) or not isinstance(inputs, dict):
+        raise StudyError("report.json holds no spec items or no inputs, so it is no report of signoff run")
+    texts = [item.get("text") for item in items if isinstance(item, dict) and item.get("name") == ITEM]
+    if not texts:
+        raise StudyError(f"report.json holds no item {ITEM}, so the run judged no {ROW} samples on the schematic")
+    match = WORST.match(str(texts[0]))
+    if not match:
+        raise StudyError(f"report.json: item {ITEM} names no worst sample: {texts[0]!r}")
+    return {"value": ngspice.number(f"{ITEM} of report.json", match.group(1), StudyError), "corner": match.group(2),
+            "sample": int(match.group(3)), "count": int(match.group(4)), "inputs": inputs}
 
-def read_values(text, corner, samples=SAMPLES, row=ROW):
-    """{sample: dB} of one row at one corner from signoff sim's values.csv."""
+
+def stale(inputs, root=common.ROOT):
+    """The cmrr deck and the schematics that the working tree holds other than the run read them."""
+    names = [f"benches/{BENCH}.sp"] + sorted(name for name in inputs if name.startswith("cells/"))
+    changed = []
+    for name in names:
+        path = pathlib.Path(root) / name
+        if not path.is_file() or inputs.get(name) != hashlib.sha256(path.read_bytes()).hexdigest():
+            changed.append(name)
+    return changed
+
+
+def read_values(text, corners, samples, row=ROW):
+    """{corner: {sample: dB}} of the row's schematic runs in signoff's values.csv."""
     lines = text.splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
-        raise StudyError("values.csv has no header row,where,value")
-    found = {}
+    if not lines or lines[0].split(",")[:5] != ["row", "where", "value", "unit", "netlist"]:
+        raise StudyError("values.csv has no header row,where,value,unit,netlist")
+    found = {corner: {} for corner in corners}
     for record in csv.DictReader(lines):
-        if record.get("row") != row:
+        if record.get("row") != row or record.get("netlist") != "schematic":
             continue
         match = SAMPLE.match(record.get("where") or "")
-        if not match or match.group(1) != corner:
-            raise StudyError(f"values.csv: row {row} at {record.get('where')!r}, not a sample of {corner}")
-        sample = int(match.group(2))
-        if sample in found:
+        if not match or match.group(1) not in found:
+            raise StudyError(f"values.csv: row {row} at {record.get('where')!r}, not a sample of "
+                             f"{', '.join(corners)}")
+        corner, sample = match.group(1), int(match.group(2))
+        if sample in found[corner]:
             raise StudyError(f"values.csv: {corner} sample {sample} is given twice")
         try:
             value = float(record.get("value"))
@@ -60,44 +96,48 @@ def read_values(text, corner, samples=SAMPLES, row=ROW):
             raise StudyError(f"values.csv: {corner} sample {sample} has no number: {record.get('value')!r}") from None
         if not math.isfinite(value):
             raise StudyError(f"values.csv: {corner} sample {sample} is not finite")
-        found[sample] = value
+        found[corner][sample] = value
+
     expected = set(range(1, samples + 1))
-    if set(found) != expected:
-        missing = sorted(expected - set(found))
-        extra   = sorted(set(found) - expected)
-        raise StudyError(f"values.csv: {corner} holds samples {sorted(found)[:3]}..., not 1 to {samples}"
-                         + (f"; missing {missing[:5]}" if missing else "") + (f"; extra {extra[:5]}" if extra else ""))
+    for corner, values in found.items():
+        missing = sorted(expected - set(values))
+        extra   = sorted(set(values) - expected)
+        if missing or extra:
+            raise StudyError(f"values.csv: {corner} holds {len(values)} samples of row {row}, not 1 to {samples}"
+                             + (f"; missing {missing[:5]}" if missing else "") + (f"; extra {extra[:5]}" if extra else ""))
     return found
 
 
-def worst(values):
-    """The sample of the least value, and that value; ties go to the lower sample."""
-    if not values:
-        raise StudyError("no sample to judge")
-    sample = min(values, key=lambda key: (values[key], key))
-    return sample, values[sample]
+def worst_of_run(values, report):
+    """The report's worst sample, held to the least value of values.csv."""
+    count = sum(len(samples) for samples in values.values())
+    if count != report["count"]:
+        raise StudyError(f"report.json counts {report['count']} {ROW} values and values.csv {count}: not one run")
+    least = min(min(samples.values()) for samples in values.values())
+    named = values.get(report["corner"], {}).get(report["sample"])
+    if named is None or not math.isclose(named, least, rel_tol=1e-6) \
+            or not math.isclose(report["value"], least, rel_tol=1e-6):
+        raise StudyError(f"report.json names {report['corner']} sample {report['sample']} at {report['value']:g} dB "
+                         f"the worst and values.csv holds {least:g} dB the least: not one run")
+    return report["corner"], report["sample"]
 
 
-def read_figures(text, names):
-    """The named figures printed as 'name = number' in an ngspice log."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            name = match.group(1)
-            if name in found:
-                raise StudyError(f"figure {name} is printed twice")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise StudyError(f"figure {name} is not a number: {match.group(2)!r}") from None
-            if not math.isfinite(value):
-                raise StudyError(f"figure {name} is not finite")
-            found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StudyError(f"figures missing: {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
-    return found
+def read_run(folder, corners, samples, root=common.ROOT):
+    """The row's samples of a signoff run folder and its worst sample, from report.json and values.csv."""
+    folder = pathlib.Path(folder)
+    path   = folder / "report.json"
+    if not path.is_file():
+        raise StudyError(f"no {path}: run make signoff first")
+    report  = read_report(path.read_bytes())
+    changed = stale(report["inputs"], root)
+    if changed:
+        raise StudyError(f"{path} was made from another {', '.join(changed[:3])} than the working tree holds: "
+                         "run make signoff again")
+    table = folder / "spec" / "values.csv"
+    if not table.is_file():
+        raise StudyError(f"no {table} beside {path}")
+    values = read_values(table.read_text(), corners, samples)
+    return values, worst_of_run(values, report)
 
 
 def probe_names():
@@ -176,126 +216,88 @@ def hand_check(figures, simulated_db, limit=HAND_LIMIT_DB):
 
 # --------------------------------------------------------------------- run --
 
-def simulate(bench, out, corner=None, samples=None, at=None, config=None, schematic=True):
-    """One signoff sim run, on the schematics unless schematic is false; the folder of its runs.
+def probe_run(out, corner, sample):
+    """The probe deck's figures at one sample.
 
-    Exit 1 is a missed row (the stretch row misses) or a failed run; a failed
-    run leaves its sample out of values.csv and its figures out of its log,
-    which the readers refuse.
+    signoff sim runs samples 1 to N of --samples N (at least 2) and no
+    single one, so the run goes up to the sample and reads that one.
     """
-    return signoff_sim.run(bench, out, StudyError, config, schematic, corner, samples, at)[3]
+    folder = signoff_sim.simulate(PROBE, pathlib.Path(out) / f"probe_{corner}", corner=corner,
+                                  samples=max(2, sample))
+    return common.run_figures(folder, PROBE, f"{corner}_sample_{sample}", probe_names())
 
 
-def corner_values(out, corner):
-    folder = simulate(BENCH, pathlib.Path(out) / corner, corner=corner)
-    path   = folder / "spec" / "values.csv"
-    if not path.is_file():
-        raise StudyError(f"{corner}: signoff sim left no {path}")
-    return read_values(path.read_text(), corner)
-
-
-def probe_figures(out, corner, samples=SAMPLES):
-    """{sample: figures} of the probe deck in every sample at one corner."""
-    folder = simulate(PROBE, pathlib.Path(out) / "probe", corner=corner, samples=samples)
-    found  = {}
-    for sample in range(1, samples + 1):
-        log = folder / "spec" / PROBE / f"{corner}_sample_{sample}" / "run.log"
-        if not log.is_file():
-            raise StudyError(f"the probe run left no {log}")
-        try:
-            found[sample] = read_figures(log.read_text(), probe_names())
-        except StudyError as problem:
-            raise StudyError(f"{corner} sample {sample}: {problem}") from None
-    return found
+def hand_at(out, corner, sample, simulated_db):
+    figures = probe_run(out, corner, sample)
+    if abs(figures["cmrr_1k_db"] - simulated_db) > SAME_DB:
+        raise StudyError(f"the probe deck's {corner} sample {sample} reads {figures['cmrr_1k_db']:.3f} dB and the "
+                         f"cmrr bench's {simulated_db:.3f} dB: not the same sample")
+    return hand_check(figures, simulated_db)
 
 
 # ------------------------------------------------------------------ report --
 
-def misses(results, floor=FLOOR):
-    """Every corner whose worst sample lies under the row's floor."""
-    return [f"{corner}: sample {sample} at {value:.1f} dB, under {floor:g} dB"
-            for corner, (sample, value, _) in results.items() if value < floor]
+def under(values, floor):
+    """How many samples lie under the row's floor."""
+    return sum(1 for value in values.values() if value < floor)
 
 
-def sample_table(figures, values):
-    """Hand form and cmrr bench in every sample, the worst simulated first."""
-    lines = ["| sample | cmrr bench (dB) | hand form (dB) | gap (dB) |", "|---|---|---|---|"]
-    for sample in sorted(values, key=lambda key: (values[key], key)):
-        k1, k2 = k_factor(figures[sample], "c1"), k_factor(figures[sample], "c2")
-        try:
-            db, _ = hand_cmrr(k1, k2)
-        except StudyError:
-            lines.append(f"| {sample} | {values[sample]:.1f} | K1 = K2 | |")
-            continue
-        lines.append(f"| {sample} | {values[sample]:.1f} | {db:.1f} | {db - values[sample]:+.1f} |")
-    return lines
+def _sense(sign):
+    return "+" if sign > 0 else "-"
 
 
-def report(results, check, table=(), floor=FLOOR):
-    lines = ["# CMRR at every corner, 40 mismatch samples each", "",
-             f"Made by python -m potwell.analysis.cmrr_study (make cmrr-corners): signoff sim {CONFIG} {BENCH} "
-             f"--schematic --corner C for each corner, the 40 fixed seeds of the specification's samples. "
-             f"The cmrr row holds every sample to {floor:g} dB.", "",
-             "| corner | worst sample | worst CMRR (dB) | greatest (dB) | samples under 50 dB |",
+def report(values, checks, floor, run, samples):
+    lines = ["# CMRR hand form at the worst mismatch samples", "",
+             f"Made by python -m potwell.analysis.cmrr_study (make cmrr-corners) from the run of make signoff in "
+             f"{run}: the item {ITEM} of its report.json and the {ROW} row's {samples} samples at each corner in "
+             f"spec/values.csv. The {ROW} row holds every sample to {floor:g} dB, and make signoff judges it.", "",
+             f"| corner | worst sample | worst CMRR (dB) | greatest (dB) | samples under {floor:g} dB |",
              "|---|---|---|---|---|"]
-    for corner, (sample, value, values) in results.items():
-        under = sum(1 for v in values.values() if v < floor)
-        lines.append(f"| {corner} | {sample} | {value:.1f} | {max(values.values()):.1f} | {under} |")
-    lines += ["", "## Hand form at the worst sample of tt", "",
-              "K of each conveyor is solved from the gm, gds and gmb that the probe deck prints for that "
-              "sample (X open, Y driven, bias rails still), and the CMRR is (K1 + K2) / (2 |K1 - K2|), "
-              "the reference paper's Eqs. (16) and (17) with equal Rx and alpha.", "",
-              f"- K1 = {check['k1']:.6f}, K2 = {check['k2']:.6f}",
-              f"- hand form: {check['hand_db']:.1f} dB, sense {'+' if check['hand_sign'] > 0 else '-'}",
-              f"- cmrr bench: {check['simulated_db']:.1f} dB; probe deck, same seed: {check['probe_db']:.1f} dB, "
-              f"sense {'+' if check['simulated_sign'] > 0 else '-'}",
-              f"- gap {check['gap_db']:+.1f} dB against a limit of {HAND_LIMIT_DB:g} dB and the same sense: "
-              f"{'within' if check['passed'] else 'OUTSIDE'}"]
-    if table:
-        lines += ["", "## Hand form in every sample of tt", "",
-                  "The same form in each of the 40 samples, printed for comparison; only the worst sample is "
-                  "held to the limit.", ""] + list(table)
+    for corner, found in values.items():
+        sample = common.worst_sample(found)
+        lines.append(f"| {corner} | {sample} | {found[sample]:.1f} | {max(found.values()):.1f} | "
+                     f"{under(found, floor)} |")
+    for (corner, sample), check in checks.items():
+        lines += ["", f"## Hand form at {corner} sample {sample}", "",
+                  f"signoff sim {common.CONFIG} {PROBE} --schematic --corner {corner} --samples {max(2, sample)} "
+                  f"runs the probe deck in samples 1 to {max(2, sample)} with the seeds of make signoff, and sample "
+                  f"{sample} is read. K of each conveyor is solved from the gm, gds and gmb that it prints (X open, "
+                  "Y driven, bias rails still), and the CMRR is (K1 + K2) / (2 |K1 - K2|), the reference paper's "
+                  "Eqs. (16) and (17) with equal Rx and alpha.", "",
+                  f"- K1 = {check['k1']:.6f}, K2 = {check['k2']:.6f}",
+                  f"- hand form: {check['hand_db']:.1f} dB, sense {_sense(check['hand_sign'])}",
+                  f"- cmrr bench: {check['simulated_db']:.1f} dB; probe deck, same seed: {check['probe_db']:.1f} dB, "
+                  f"sense {_sense(check['simulated_sign'])}",
+                  f"- gap {check['gap_db']:+.1f} dB against a limit of {HAND_LIMIT_DB:g} dB and the same sense: "
+                  f"{'within' if check['passed'] else 'OUTSIDE'}"]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the cmrr bench's 40 samples at every corner")
+    parser = argparse.ArgumentParser(description="the K1 - K2 hand form at the worst cmrr samples of make signoff")
+    parser.add_argument("--run", default=str(RUN), help="folder of the make signoff run")
     parser.add_argument("--out", default="build/cmrr")
     args = parser.parse_args(argv)
-    out = pathlib.Path(args.out)
 
     try:
-        corners = list(loop_bench.CORNERS)
-        if "tt" not in corners:
+        if "tt" not in CORNERS:
             raise StudyError("the specification has no corner tt")
-        results = {}
-        for corner in corners:
-            values = corner_values(out, corner)
-            sample, value = worst(values)
-            results[corner] = (sample, value, values)
-        sample  = results["tt"][0]
-        probes  = probe_figures(out, "tt")
-        figures = probes[sample]
-        if abs(figures["cmrr_1k_db"] - results["tt"][1]) > 0.01:
-            raise StudyError(f"the probe deck's tt sample {sample} reads {figures['cmrr_1k_db']:.3f} dB and the "
-                             f"cmrr bench's {results['tt'][1]:.3f} dB: not the same sample")
-        check = hand_check(figures, results["tt"][1])
-        table = sample_table(probes, results["tt"][2])
+        floor   = common.row_bound(ROW, "min")
+        samples = int(common.row_bound(ROW, "samples"))
+        values, worst = read_run(args.run, list(CORNERS), samples)
+
+        # the worst sample of tt, and the worst of every corner where it lies elsewhere
+        targets = dict.fromkeys([("tt", common.worst_sample(values["tt"])), worst])
+        checks  = {(corner, sample): hand_at(args.out, corner, sample, values[corner][sample])
+                   for corner, sample in targets}
     except StudyError as problem:
         print(f"cmrr_study: {problem}", file=sys.stderr)
         return 1
 
-    text = report(results, check, table)
-    path = out / "report.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(text)
-    print(f"wrote {path}")
-
-    failed = misses(results) + ([] if check["passed"] else ["the hand form departs from the simulation"])
-    for failure in failed:
-        print(f"cmrr_study: {failure}", file=sys.stderr)
-    return 1 if failed else 0
+    failed = [f"the hand form departs from the simulation at {corner} sample {sample}"
+              for (corner, sample), check in checks.items() if not check["passed"]]
+    return common.write_report(pathlib.Path(args.out) / "report.md", report(values, checks, floor, args.run, samples),
+                               "cmrr_study", failed)
 
 
 if __name__ == "__main__":

@@ -6,10 +6,9 @@ import math
 import pathlib
 
 from potwell import tables
+from potwell.analysis import common
 
-ROOT    = pathlib.Path(__file__).resolve().parents[2]
 DEFAULT = pathlib.Path(__file__).with_name("devices.toml")
-LIMITS  = ROOT / "signoff" / "ccia.limits.toml"
 DEVICES = ("nmos", "pmos")
 
 # sane ranges of every key, (low, high), both ends included
@@ -30,7 +29,7 @@ REFERENCE = {
 }
 
 FIGURES = {
-    "temp":    (-60.0, 150.0),
+    "temp":    common.TEMPS,
     "u_cox":   (1e-6, 1e-3),
     "vth0":    (0.1, 1.5),
     "gamma":   (0.05, 2.0),
@@ -53,9 +52,6 @@ TRIODE = {
 
 KEYS = {"nmos": {**FIGURES, **TRIODE}, "pmos": FIGURES}
 
-# supply of a corner, V
-SUPPLY = (1.0, 5.0)
-
 
 class DeviceTableError(ValueError):
     """The device table or the corner list is missing, garbled or out of range."""
@@ -67,56 +63,21 @@ def _read(path, what):
     return tables.read(path, what, DeviceTableError)
 
 
-def _number(entry, key, low, high, where):
-    if key not in entry:
-        raise DeviceTableError(f"{where}: missing '{key}'")
-    value = entry[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DeviceTableError(f"{where}: '{key}' must be a number, not {value!r}")
-    if not low <= value <= high:
-        raise DeviceTableError(f"{where}: '{key}' = {value:g} lies outside {low:g} to {high:g}")
-    return float(value)
-
-
 def _table(entry, keys, where):
     if not isinstance(entry, dict):
         raise DeviceTableError(f"{where}: not a table")
-    values = {key: _number(entry, key, *keys[key], where) for key in keys}
+    values = {key: common.number(entry, key, *keys[key], where, DeviceTableError) for key in keys}
     unknown = sorted(set(entry) - set(keys))
     if unknown:
         raise DeviceTableError(f"{where}: unknown key {', '.join(unknown)}")
     return values
 
 
-# ----------------------------------------------------------------- corners --
-
-def corners(path=LIMITS):
-    """Corner name to process, temperature and supply, from the specification."""
-    data = _read(path, "specification")
-    entries = data.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise DeviceTableError(f"specification {path} holds no [[corner]]")
-    result = {}
-    for index, entry in enumerate(entries):
-        where = f"specification corner {index + 1}"
-        if not isinstance(entry, dict):
-            raise DeviceTableError(f"{where}: not a table")
-        name, process = entry.get("name"), entry.get("process")
-        if not isinstance(name, str) or not name or not isinstance(process, str) or not process:
-            raise DeviceTableError(f"{where}: needs a name and a process")
-        if name in result:
-            raise DeviceTableError(f"{where}: corner {name} repeats")
-        temp = _number(entry, "temp", *FIGURES["temp"], f"specification corner {name}")
-        vdd  = _number(entry, "vdd", *SUPPLY, f"specification corner {name}")
-        result[name] = {"process": process, "temp": temp, "vdd": vdd}
-    return result
-
-
 # ------------------------------------------------------------------ reader --
 
-def load(path=DEFAULT, limits=LIMITS):
+def load(path=DEFAULT, limits=common.LIMITS):
     """The device table as {'reference': {...}, corner: {device: {...}}}."""
-    spec = corners(limits)
+    spec = common.corners(limits, DeviceTableError)
     data = _read(path, "device table")
     try:
         return _check(data, spec)

@@ -8,13 +8,10 @@ import pathlib
 import re
 import sys
 
-from potwell.analysis import cmrr_study, loop_bench, power_report, signoff_sim
+from potwell.analysis import common, signoff_sim
+from potwell.analysis.common import CONFIG, CORNERS, ROOT, StudyError
 
-StudyError = cmrr_study.StudyError
-
-CONFIG   = signoff_sim.CONFIG
 C_CONFIG = pathlib.Path("build") / "extraction" / "ccia_c.toml"
-CORNERS  = list(loop_bench.CORNERS)
 
 # bench, figures, and the absolute move under which a figure near zero is not judged
 BENCHES = {
@@ -52,19 +49,19 @@ def cause(schematic, c_value, rc_value, floor):
 
 def run(out):
     out = pathlib.Path(out)
-    (loop_bench.ROOT / C_CONFIG).parent.mkdir(parents=True, exist_ok=True)
-    (loop_bench.ROOT / C_CONFIG).write_text(c_only((loop_bench.ROOT / CONFIG).read_text()))
+    (ROOT / C_CONFIG).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / C_CONFIG).write_text(c_only((ROOT / CONFIG).read_text()))
     found = {}
     for bench, names in BENCHES.items():
         for view, config, schematic in (("schematic", CONFIG, True), ("c", C_CONFIG, False),
                                         ("rc", CONFIG, False)):
             folder = simulate(bench, out / f"{bench}_{view}", config, schematic)
-            found[(bench, view)] = power_report.corners_of(folder, bench, list(names))
+            found[(bench, view)] = common.corners_of(folder, bench, list(names))
     return found
 
 
 def simulate(bench, out, config, schematic):
-    return cmrr_study.simulate(bench, out, samples=0 if schematic else None, config=config, schematic=schematic)
+    return signoff_sim.simulate(bench, out, samples=0 if schematic else None, config=config, schematic=schematic)
 
 
 def report(found):
@@ -103,12 +100,7 @@ def main(argv=None):
     except StudyError as problem:
         print(f"extraction_report: {problem}", file=sys.stderr)
         return 1
-    path = pathlib.Path(args.out) / "report.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(text)
-    print(f"wrote {path}")
-    return 0
+    return common.write_report(pathlib.Path(args.out) / "report.md", text, "extraction_report")
 
 
 if __name__ == "__main__":

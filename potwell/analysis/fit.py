@@ -15,7 +15,7 @@ import jinja2
 import numpy as np
 from scipy import optimize
 
-from potwell.analysis import devices, equations, loop_sizing, ngspice
+from potwell.analysis import common, devices, equations, loop_sizing, ngspice
 
 DECK    = "fit.sp"
 JOBS    = 4
@@ -27,7 +27,7 @@ L        = 1.0    # um
 VDD      = 3.3
 VDS      = 1.65
 VSB      = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.65)
-VSB_REF  = 1.65   # source of the X devices and of the triode pair
+VSB_REF  = common.VREF   # source of the X devices and of the triode pair
 VGS_STOP = 2.4
 VGS_STEP = 0.005
 
@@ -433,14 +433,11 @@ def run_one(corner, device, conditions, work, kit):
         raise FitError(f"{corner} {device}: {error}") from None
 
 
-def run(work, jobs=JOBS, limits=devices.LIMITS):
+def run(work, jobs=JOBS, limits=common.LIMITS):
     if shutil.which("ngspice") is None:
         raise FitError("ngspice not found on PATH")
     kit = pdk_root()
-    try:
-        spec = devices.corners(limits)
-    except devices.DeviceTableError as error:
-        raise FitError(str(error)) from None
+    spec = common.corners(limits, FitError)
 
     results, errors = {corner: {} for corner in spec}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:

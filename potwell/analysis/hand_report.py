@@ -9,12 +9,11 @@ import pathlib
 import sys
 
 from potwell import sizing
-from potwell.analysis import devices, equations, loop_bench, loop_sizing, sweeps
+from potwell.analysis import common, devices, equations, loop_bench, loop_sizing, sweeps
+from potwell.analysis.common import ISS, ROOT
 
-ROOT      = loop_bench.ROOT
 SCHEMATIC = ROOT / "cells" / "cccii_loop.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "cccii_loop.spice"
-ISS       = loop_bench.ISS
 VDD       = loop_sizing.VDD
 
 
@@ -77,7 +76,7 @@ def ra_at_vdd(corners, out, jobs=loop_bench.JOBS, size=None):
 
 
 def check_corners(corners):
-    unknown = [corner for corner in corners if corner not in loop_bench.CORNERS]
+    unknown = [corner for corner in corners if corner not in common.CORNERS]
     if unknown:
         raise ReportError(f"the loop bench has no corner {', '.join(unknown)}")
 
@@ -246,7 +245,7 @@ def main(argv=None):
 
     try:
         table   = devices.load(args.devices)
-        corners = devices.corners()
+        corners = list(common.CORNERS)
         cells   = sizing.load()
         bias    = sizing.conveyor()
         hands, sim, ext, ra, text = make(args.schematic, args.extracted, args.out, table, cells, bias,
@@ -256,12 +255,7 @@ def main(argv=None):
         print(f"hand_report: {problem}", file=sys.stderr)
         return 1
 
-    path = pathlib.Path(args.out) / "report.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(text)
-    print(f"wrote {path}")
-    return 0
+    return common.write_report(pathlib.Path(args.out) / "report.md", text, "hand_report")
 
 
 if __name__ == "__main__":

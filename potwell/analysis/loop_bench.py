@@ -7,48 +7,25 @@ import concurrent.futures
 import copy
 import math
 import pathlib
-import re
 import shutil
 import sys
 
 from potwell import sizing, tables
-from potwell.analysis import devices, equations, ngspice
+from potwell.analysis import common, equations, ngspice
+from potwell.analysis.common import CORNERS, ISS, ROOT, VREF
 from potwell.views import netlist as netlist_writer
 
-ROOT     = pathlib.Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "loop_rx.sp"
 TOY_RUN  = ROOT / "tests" / "fixtures" / "toy_run.toml"
 DECK     = "loop_rx.sp"
 JOBS     = 3
-
-# ------------------------------------------------------------- conditions --
-
-VREF = 1.65
-ISS  = 1.8e-6
-DVX  = 5e-3
+DVX      = 5e-3
 
 FIGURES = ("rx_kohm", "rx_ac_kohm", "ix_ua", "ix_ratio", "ix_net_na", "va", "vb", "zt_level", "zb_level")
-
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 
 class BenchError(RuntimeError):
     """A run of the bench failed or printed no usable figures."""
-
-
-# ----------------------------------------------------------------- corners --
-
-def bench_corners(limits=devices.LIMITS):
-    """Corner name to model section, temperature and supply, from the specification."""
-    try:
-        spec = devices.corners(limits)
-    except devices.DeviceTableError as error:
-        raise BenchError(str(error)) from None
-    return {name: {"section": ngspice.section(corner["process"]), "temp": corner["temp"], "vdd": corner["vdd"]}
-            for name, corner in spec.items()}
-
-
-CORNERS = bench_corners()
 
 
 # ----------------------------------------------------------------- toy run --
@@ -114,19 +91,7 @@ def toy_z_mirror(toy):
 # ------------------------------------------------------------------ parser --
 
 def parse(text, names=FIGURES):
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise BenchError(f"figure {name} is printed twice")
-        found[name] = ngspice.number(name, value, BenchError)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"figure {', '.join(missing)} missing from the ngspice output")
-    return found
+    return common.read_figures(text, names, BenchError)
 
 
 # -------------------------------------------------------------------- deck --
@@ -375,10 +340,8 @@ def main(argv=None):
         return 1
 
     print(table(rows, toy, args.vdd))
-    path = pathlib.Path(args.out) / "report.md"
-    path.write_text(report(rows, netlist, toy, args.vdd, z_mirror))
-    print(f"wrote {path}")
-    return 0
+    return common.write_report(pathlib.Path(args.out) / "report.md", report(rows, netlist, toy, args.vdd, z_mirror),
+                               "loop_bench", echo=False)
 
 
 if __name__ == "__main__":

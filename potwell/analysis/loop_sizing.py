@@ -10,11 +10,10 @@ import sys
 
 from scipy import optimize
 
-from potwell import sizing, tables
-from potwell.analysis import devices, equations
+from potwell import sizing
+from potwell.analysis import common, devices, equations
+from potwell.analysis.common import ISS, LIMITS, VREF
 
-ROOT    = devices.ROOT
-LIMITS  = devices.LIMITS
 SIZING  = sizing.SIZING
 BEGIN   = "# begin loop_sizing"
 END     = "# end loop_sizing"
@@ -22,8 +21,6 @@ END     = "# end loop_sizing"
 # ------------------------------------------------------------- conditions --
 
 VDD     = 3.3
-VREF    = 1.65
-ISS     = 1.8e-6     # mid code
 CORNER  = "tt"
 
 # load of each output until the extracted net gives it
@@ -52,16 +49,8 @@ class LoopSizingError(RuntimeError):
 
 def spec_rows(path=LIMITS):
     """The gain window in dB and the least bandwidth in Hz at mid code."""
-    data = tables.read(path, "the specification", LoopSizingError)
-    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
-
     def bound(name, key):
-        if name not in rows:
-            raise LoopSizingError(f"the specification has no {name} row")
-        value = rows[name].get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LoopSizingError(f"the {name} row has no numeric {key}")
-        return float(value)
+        return common.row_bound(name, key, path, LoopSizingError)
 
     gain_min = bound("gain_mid", "min")
     gain_max = bound("gain_mid", "max")
@@ -376,7 +365,7 @@ def main(argv=None):
 
     try:
         table   = devices.load(args.devices, args.limits)
-        corners = devices.corners(args.limits)
+        corners = common.corners(args.limits, devices.DeviceTableError)
         sizes   = derive(table, spec_rows(args.limits), corners)
         print(summary(sizes, table, corners))
         if args.write:

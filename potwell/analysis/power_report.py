@@ -11,13 +11,10 @@ import re
 import statistics
 import sys
 
-from potwell import sizing, tables
-from potwell.analysis import cmrr_study, loop_bench, loop_sizing
+from potwell import sizing
+from potwell.analysis import common, signoff_sim
+from potwell.analysis.common import CORNERS, StudyError, run_figures
 
-StudyError = cmrr_study.StudyError
-
-CORNERS  = list(loop_bench.CORNERS)
-SAMPLES  = cmrr_study.SAMPLES
 SUPPLIES = ("3.0", "3.6")
 RANGE_CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -43,32 +40,7 @@ TOXO = re.compile(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_(nmos|pmos)_toxo'")
 
 # ----------------------------------------------------------------- reading --
 
-def row_limit(name, key, path=loop_sizing.LIMITS):
-    """One bound of a row of the specification."""
-    data = tables.read(path, "the specification", StudyError)
-    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
-    value = rows.get(name, {}).get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise StudyError(f"the specification has no {name} row with a numeric {key}")
-    return float(value)
-
-
-def run_figures(folder, bench, run, names):
-    """The named figures of one run (a corner, a sample or a point) of a signoff sim run."""
-    log = pathlib.Path(folder) / "spec" / bench / run / "run.log"
-    if not log.is_file():
-        raise StudyError(f"{bench}: no run.log at {run}")
-    try:
-        return cmrr_study.read_figures(log.read_text(), names)
-    except StudyError as problem:
-        raise StudyError(f"{bench} at {run}: {problem}") from None
-
-
-def corners_of(folder, bench, names, corners=CORNERS, suffix=""):
-    return {corner: run_figures(folder, bench, corner + suffix, names) for corner in corners}
-
-
-def samples_of(folder, bench, names, corner="tt", samples=SAMPLES):
+def samples_of(folder, bench, names, samples, corner="tt"):
     return {sample: run_figures(folder, bench, f"{corner}_sample_{sample}", names)
             for sample in range(1, samples + 1)}
 
@@ -142,21 +114,6 @@ def factor_check(simulated, hand, factor=STARTUP_FACTOR):
     return {"ratio": ratio, "passed": 1 / factor <= ratio <= factor}
 
 
-def relative(value, reference, limit):
-    if not reference:
-        raise StudyError("the reference of a comparison is zero")
-    error = value / reference - 1
-    return {"error": error, "passed": abs(error) <= limit}
-
-
-def worst_sample(figures, name, least=True):
-    """The sample of the least (or greatest) figure; ties go to the lower sample."""
-    if not figures:
-        raise StudyError("no sample to judge")
-    sign = 1 if least else -1
-    return min(figures, key=lambda key: (sign * figures[key][name], key))
-
-
 def psrr_bound(adm, offsets_mv, iss_low, iss_high, vdd_low, vdd_high):
     """Adm / (3 sigma of the output offset x dlnISS/dVDD), in dB, and its parts."""
     if len(offsets_mv) < 2:
@@ -172,27 +129,30 @@ def psrr_bound(adm, offsets_mv, iss_low, iss_high, vdd_low, vdd_high):
 
 def run(out, cells, cox):
     out = pathlib.Path(out)
-    sim = cmrr_study.simulate
-    shutdown  = corners_of(sim("shutdown", out / "shutdown"), "shutdown", SHUTDOWN, suffix="_temp_27")
+    sim = signoff_sim.simulate
+    samples = int(common.row_bound("psrr", "samples", common.ROOT / common.CONFIG, what="the sign-off configuration"))
+    shutdown  = common.corners_of(sim("shutdown", out / "shutdown"), "shutdown", SHUTDOWN, suffix="_temp_27")
     blocks    = run_figures(sim("shutdown_blocks", out / "shutdown_blocks", corner="tt"), "shutdown_blocks", "tt",
                             BLOCKS)
-    startup   = corners_of(sim("startup", out / "startup", samples=0), "startup", STARTUP)
+    startup   = common.corners_of(sim("startup", out / "startup", samples=0), "startup", STARTUP)
     probe     = run_figures(sim("startup_probe", out / "startup_probe", corner="tt"), "startup_probe", "tt", PROBE)
-    psrr      = samples_of(sim("psrr", out / "psrr", corner="tt", samples=SAMPLES), "psrr", PSRR)
-    step      = samples_of(sim("psrr_step", out / "psrr_step", corner="tt", samples=SAMPLES), "psrr_step", STEP)
+    psrr      = samples_of(sim("psrr", out / "psrr", corner="tt", samples=samples), "psrr", PSRR, samples)
+    step      = samples_of(sim("psrr_step", out / "psrr_step", corner="tt", samples=samples), "psrr_step", STEP,
+                           samples)
     supplies  = sim("reference", out / "reference", corner="tt", at=f"vdd={','.join(SUPPLIES)}")
     reference = {vdd: run_figures(supplies, "reference", f"tt_vdd_{vdd}", REFERENCE) for vdd in SUPPLIES}
 
-    vdd   = loop_bench.CORNERS["tt"]["vdd"]
+    vdd   = CORNERS["tt"]["vdd"]
     areas = {net: gate_area(cells, "ccia", net) for net in ("NB", "PB")}
     hand  = startup_hand(probe, areas, cox, vdd)
-    worst = worst_sample(psrr, "psrr_1k_db")
+    worst = common.worst_sample(psrr, "psrr_1k_db")
     bound = psrr_bound(statistics.fmean(psrr[s]["adm_lin"] for s in psrr),
                        [psrr[s]["vos_mv"] for s in psrr],
                        reference[SUPPLIES[0]]["iss_8_ua"], reference[SUPPLIES[1]]["iss_8_ua"],
                        float(SUPPLIES[0]), float(SUPPLIES[1]))
     checks = {
-        "blocks":  relative(blocks["blocks_pd_ua"], shutdown["tt"]["idd_pd_15_ua"], BLOCKS_LIMIT),
+        "blocks":  common.relative_check("the blocks' leakage against the amplifier's", blocks["blocks_pd_ua"],
+                                         shutdown["tt"]["idd_pd_15_ua"], BLOCKS_LIMIT),
         "startup": factor_check(startup["tt"]["t_settle_us_code0"], hand["t_us"]),
         "step":    {"gap": step[worst]["psrr_step_db"] - psrr[worst]["psrr_1k_db"]},
     }
@@ -207,8 +167,8 @@ def supply_range(out):
     out, found = pathlib.Path(out), {}
     at = f"vdd={','.join(SUPPLIES)}"
     for corner in RANGE_CORNERS:
-        down = cmrr_study.simulate("shutdown", out / f"shutdown_{corner}", corner=corner, at=at)
-        up   = cmrr_study.simulate("startup", out / f"startup_{corner}", corner=corner, samples=0, at=at)
+        down = signoff_sim.simulate("shutdown", out / f"shutdown_{corner}", corner=corner, at=at)
+        up   = signoff_sim.simulate("startup", out / f"startup_{corner}", corner=corner, samples=0, at=at)
         for vdd in SUPPLIES:
             found[(corner, vdd)] = {
                 **run_figures(down, "shutdown", f"{corner}_temp_27_vdd_{vdd}", SHUTDOWN),
@@ -253,7 +213,7 @@ def report(r):
              f"- NB: {a_nb:g} µm² of {k_nb} gate, {hand['c_nb_pf']:.3f} pF, {probe['nb_v']:.3f} V at "
              f"{probe['ilsb_ua']:.4f} µA: {hand['t_nb_us']:.2f} µs",
              f"- PB: {a_pb:g} µm² of {k_pb} gate, {hand['c_pb_pf']:.3f} pF, "
-             f"{loop_bench.CORNERS['tt']['vdd'] - probe['pb_v']:.3f} V at {probe['ipb_ua']:.4f} µA: "
+             f"{CORNERS['tt']['vdd'] - probe['pb_v']:.3f} V at {probe['ipb_ua']:.4f} µA: "
              f"{hand['t_pb_us']:.2f} µs",
              f"- hand estimate {hand['t_us']:.2f} µs against {r['startup']['tt']['t_settle_us_code0']:.2f} µs "
              f"simulated, a ratio of {checks['startup']['ratio']:.2f} (limit a factor of {STARTUP_FACTOR:g}): "
@@ -300,8 +260,8 @@ def main(argv=None):
 
     try:
         if args.supply_range:
-            most   = row_limit("shutdown_current", "max")
-            longest = row_limit("startup_time", "max")
+            most   = common.row_bound("shutdown_current", "max")
+            longest = common.row_bound("startup_time", "max")
             found  = supply_range(out)
             text   = range_report(found)
             failed = [f"{corner} at {vdd} V: shutdown {row['idd_pd_ua']:g} µA or start-up {row['t_settle_us']:g} µs "
@@ -315,14 +275,8 @@ def main(argv=None):
         print(f"power_report: {problem}", file=sys.stderr)
         return 1
 
-    path = out / ("range.md" if args.supply_range else "report.md")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(text)
-    print(f"wrote {path}")
-    for failure in failed:
-        print(f"power_report: {failure} fails", file=sys.stderr)
-    return 1 if failed else 0
+    return common.write_report(out / ("range.md" if args.supply_range else "report.md"), text, "power_report",
+                               [f"{failure} fails" for failure in failed])
 
 
 if __name__ == "__main__":

@@ -6,10 +6,7 @@ import pathlib
 import shutil
 import subprocess
 
-from potwell.analysis import loop_bench
-
-ROOT   = loop_bench.ROOT
-CONFIG = pathlib.Path("signoff") / "ccia.toml"
+from potwell.analysis import common
 
 # A guard against a hung run; each study's runs take seconds to a minute.
 TIMEOUT = 600
@@ -25,7 +22,7 @@ def run(bench, out, error, config=None, schematic=True, corner=None, samples=Non
     """
     if shutil.which("signoff") is None:
         raise error("signoff not found on PATH")
-    command = ["signoff", "sim", str(CONFIG if config is None else config), bench]
+    command = ["signoff", "sim", str(common.CONFIG if config is None else config), bench]
     if schematic:
         command.append("--schematic")
     if corner is not None:
@@ -37,7 +34,7 @@ def run(bench, out, error, config=None, schematic=True, corner=None, samples=Non
     shown  = " ".join(command)
     folder = pathlib.Path(out).resolve()
     try:
-        done = subprocess.run(command + ["--out", str(folder)], cwd=ROOT, capture_output=True, text=True,
+        done = subprocess.run(command + ["--out", str(folder)], cwd=common.ROOT, capture_output=True, text=True,
                               timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise error(f"{shown}: no answer within {TIMEOUT} s") from None
@@ -48,3 +45,13 @@ def run(bench, out, error, config=None, schematic=True, corner=None, samples=Non
     if done.returncode not in (0, 1):
         raise error(f"{shown} exited {done.returncode}: {last}")
     return done.stdout, done.returncode, shown, folder, last
+
+
+def simulate(bench, out, corner=None, samples=None, at=None, config=None, schematic=True, error=common.StudyError):
+    """One signoff sim run, on the schematics unless schematic is false; the folder of its runs.
+
+    Exit 1 is a missed row (the stretch row misses) or a failed run; a failed
+    run leaves its sample out of values.csv and its figures out of its log,
+    which the readers refuse.
+    """
+    return run(bench, out, error, config, schematic, corner, samples, at)[3]

@@ -11,9 +11,9 @@ import sys
 import numpy
 
 from potwell import sizing
-from potwell.analysis import devices, equations, loop_bench, loop_sizing, ngspice
+from potwell.analysis import common, devices, equations, loop_bench, loop_sizing, ngspice
+from potwell.analysis.common import CORNERS, ROOT, VREF
 
-ROOT     = loop_bench.ROOT
 NETLIST  = ROOT / "cells" / "cccii_loop.spice"
 DEVICES  = devices.DEFAULT
 RA_DECK  = ROOT / "benches" / "ra_sweep.sp"
@@ -22,8 +22,6 @@ LIMIT    = 0.30
 JOBS     = loop_bench.JOBS
 
 # ------------------------------------------------------------- conditions --
-
-VREF = loop_bench.VREF
 
 # Rx sweep, from the code-0 current up, log-spaced
 ISS_POINTS = tuple(float(iss) for iss in numpy.geomspace(0.2e-6, 20e-6, 12))
@@ -65,8 +63,8 @@ def render_ra(corner, kit, points=VC_POINTS, size=None):
     return ngspice.template(RA_DECK).render(
         corner  = corner,
         models  = kit / ngspice.MODELS,
-        section = loop_bench.CORNERS[corner]["section"],
-        temp    = loop_bench.CORNERS[corner]["temp"],
+        section = CORNERS[corner]["section"],
+        temp    = CORNERS[corner]["temp"],
         vref    = f"{VREF:g}",
         dvd     = f"{RA_STEP:g}",
         w       = f"{w:g}",
@@ -446,17 +444,8 @@ def main(argv=None):
     print(_summary("RA sweep", ra, "the paper's Eq. (7)"))
     print()
 
-    path = pathlib.Path(args.out) / "report.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(f"wrote {path}")
-
-    for failure in failures:
-        print(f"sweeps: {failure}", file=sys.stderr)
-    if failures:
-        return 1
-    print(f"sizing forms within {100 * LIMIT:g}% at every point of both sweeps")
-    return 0
+    return common.write_report(pathlib.Path(args.out) / "report.md", text, "sweeps", failures, echo=False,
+                               passed=f"sizing forms within {100 * LIMIT:g}% at every point of both sweeps")
 
 
 if __name__ == "__main__":
