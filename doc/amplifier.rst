@@ -603,6 +603,12 @@ each code is the operating point at that code with PD = 0, and the settling
 time is the last time the differential output lies outside 1% of it, less
 the release. A run that never enters the band reads 119 µs, the time
 simulated after the release. t_settle_us is the longest of the three codes.
+Beside it the bench prints the differential output's distance from its final
+value at the end of the run, the largest of the three codes, in percent
+(error_end_pct) and in millivolts (error_end_mv). A circuit that never starts
+reads 119 µs and 100% in every sample, but its distance in millivolts is the
+final value, which mismatch moves from sample to sample, so signoff judges
+startup_time_mismatch as a plain fail and not as 40 equal samples.
 The table gives each code at every corner.
 
 .. list-table::
@@ -751,9 +757,13 @@ Both sizing faults build the layouts as well as the schematics, so that the
 netlist extracted from a drawn cell carries the fault too (CCIA design
 review, case U2). The fault of the plan that cuts one conveyor's Z
 wire to OUTP in the amplifier generator waits for the layout of ccia
-(plan:fault:z_open, plan:cell:ccia). tests/test_faults.py applies the
-startup_removed patch to a copy, runs the startup bench at tt and holds it
-above the row.
+(plan:fault:z_open, plan:cell:ccia). The faulted reference's start-up
+figures are held to a second simulation by tests/test_faults.py. It applies
+the startup_removed patch to a copy and runs the startup bench at tt, which
+reads 119 µs, 100% and 153.0 mV. The gain at code 15 of the ac_codes bench
+on the clean design, 23.60 dB, gives 151.4 mV for the 10 mV input, 1.0%
+from the dead circuit's distance (pytest run on commit 5f251f2 with the test
+as committed after it).
 
 9. Record of earlier runs
 =========================

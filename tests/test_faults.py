@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_faults.py   planted faults that signoff cannot judge, run on a copy
+# test_faults.py   fault patches and a dead circuit's start-up figures
 # ---------------------------------------------------------------------------
 
 import os
@@ -41,28 +41,31 @@ def patched_copy(tmp_path, patch):
     return copy
 
 
-def settle(folder, corner):
-    run = subprocess.run(["signoff", "sim", "signoff/ccia.toml", "startup", "--schematic", "--corner", corner,
+def figures(folder, bench, corner, names):
+    """Figures of one bench run on the schematics at one corner, without samples."""
+    run = subprocess.run(["signoff", "sim", "signoff/ccia.toml", bench, "--schematic", "--corner", corner,
                           "--samples", "0", "--out", str(folder / "out")],
                          cwd=folder, capture_output=True, text=True, timeout=600)
-    log = folder / "out" / "spec" / "startup" / corner / "run.log"
+    log = folder / "out" / "spec" / bench / corner / "run.log"
     assert log.is_file(), run.stdout + run.stderr
-    return common.read_figures(log.read_text(), ["t_settle_us"])["t_settle_us"]
+    return common.read_figures(log.read_text(), names)
 
 
-def test_startup_removed_never_settles_and_fails_the_row(tmp_path):
+def test_startup_removed_reads_the_final_value_as_its_distance(tmp_path):
+    # With the start-up devices removed the amplifier never leaves the
+    # powered-down state, so the distance at the end of the run is the final
+    # differential output itself. The second simulation is the gain at code
+    # 15 of the ac_codes bench on the clean design, times the bench's 10 mV.
     copy  = patched_copy(tmp_path, "startup_removed.patch")
     cells = (copy / "cells" / "bias_gen.spice").read_text()
     assert "XMS " not in cells and "XMK " not in cells
-    # a run that never enters the 1% band reads the 119 µs simulated after the release
-    settled = settle(copy, "tt")
-    assert settled == pytest.approx(119.0, abs=0.2)
-    assert settled > common.row_bound("startup_time", "max")
+    dead  = figures(copy, "startup", "tt", ["t_settle_us", "error_end_pct", "error_end_mv"])
+    assert dead["t_settle_us"] == pytest.approx(119.0, abs=0.2)
+    assert dead["error_end_pct"] == pytest.approx(100.0, abs=2.0)
 
-
-def test_startup_settles_without_the_fault(tmp_path):
-    copy = project_copy(tmp_path, "clean")
-    assert settle(copy, "tt") < common.row_bound("startup_time", "max")
+    clean = figures(project_copy(tmp_path, "clean"), "ac_codes", "tt", ["gain_db_code15"])
+    final = 10.0 * 10 ** (clean["gain_db_code15"] / 20)
+    assert dead["error_end_mv"] == pytest.approx(final, rel=0.05)
 
 
 @pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))

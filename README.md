@@ -23,7 +23,7 @@ The table lists the make targets.
 | target | what it does |
 |---|---|
 | `make signoff` | builds every layout (`build/gds`) and netlist (`build/cells`) from source and runs `signoff run signoff/ccia.toml` |
-| `make test` | runs the unit tests |
+| `make test` | runs the unit tests, among them one that renders every document under `doc/` with docutils and fails on any error or warning |
 | `make cells` | writes the generated schematics into `cells/` |
 | `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at every corner, and at ss_cold at 3.0 V and 3.6 V |
 | `make loop-extraction` | runs the loop bench on `cccii_loop` extracted with C only and with R and C |
@@ -33,7 +33,7 @@ The table lists the make targets.
 | `make sweeps` | runs the Rx against ISS and RA against VC sweeps and holds the sizing forms within 30% |
 | `make analysis` | writes the loop's hand analysis beside the extracted loop at every corner (`build/analysis/report.md`) |
 | `make blocks` | runs the conveyor and reference block benches on the schematics per corner and supply, writes RA/RB and the gain per corner, and holds the amplifier's gain, supply current and input bias current at tt to their hand forms (`build/blocks/report.md`) |
-| `make cmrr-corners` | runs the cmrr bench in the 40 mismatch samples at every corner, fails on a sample under 50 dB, and holds the worst tt sample to the K1 - K2 hand form (`build/cmrr/report.md`) |
+| `make cmrr-corners` | after `make signoff`: reads the worst cmrr samples that its `report.json` names (tt, and the worst of all seven corners), runs the probe deck once at each, and holds each to the K1 - K2 hand form (`build/cmrr/report.md`); the 40 samples at every corner are judged by `make signoff` |
 | `make power` | runs the shutdown and startup benches at every corner and the psrr bench in the 40 samples, and holds each to a second simulation or a hand estimate (`build/power/report.md`) |
 | `make supply-range` | runs the shutdown and startup benches at 3.0 V and 3.6 V at tt, ss_cold and ff_hot, outside CI (`build/power/range.md`) |
 | `make extraction` | runs the conveyor and resistor benches on the schematics and on the drawn blocks extracted with C alone and with R and C (`build/extraction/report.md`) |
@@ -54,12 +54,12 @@ The table lists the folders.
 | `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
 | `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, and `cccii_loop.py` for the loop bench) |
 | `potwell/views` | the netlist writer and its templates |
-| `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners and the one ngspice runner (`ngspice.py`) |
+| `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners, the one ngspice runner (`ngspice.py`) and the studies' shared readers and report writer (`common.py`) |
 | `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; `bias_gen` and the amplifier `ccia` (built of instances of the blocks) are schematic only until they are drawn |
-| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac, cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
+| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac (the mid code), ac_codes (gain and bandwidth at each of the 16 codes), cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
-| `doc` | design review table, hand analysis, loop bench, blocks, block layouts, amplifier, layout checks and run budget |
-| `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for patches |
+| `doc` | design review table, hand analysis, loop bench, blocks, block layouts, amplifier, layout checks, faults on drawn cells and run budget (reStructuredText) |
+| `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for the sign-off's fault patches |
 
 The plan names scipy, numpy, pytest, jinja2, spicelib and klayout from PyPI,
 and each is served there. spicelib is not installed, because the project
