@@ -762,8 +762,8 @@ figures are held to a second simulation by tests/test_faults.py. It applies
 the startup_removed patch to a copy and runs the startup bench at tt, which
 reads 119 µs, 100% and 153.0 mV. The gain at code 15 of the ac_codes bench
 on the clean design, 23.60 dB, gives 151.4 mV for the 10 mV input, 1.0%
-from the dead circuit's distance (pytest run on commit 5f251f2 with the test
-as committed after it).
+from the dead circuit's distance (pytest of tests/test_faults.py on commit
+0b3d7a9).
 
 9. Record of earlier runs
 =========================
