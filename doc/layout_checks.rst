@@ -194,6 +194,59 @@ diffusion and contacts intact (the fault that the check once passed in
 binary_mirror_p_test), the same cut on an ntap ring, and a ring with every
 contact of one side removed. All of them fail.
 
+3.4 Net of an n-well
+--------------------
+
+Every n-well must be tied to the body that the sizing file declares for the
+pmos devices in it. The body is VDD in most cells. The bias generator's
+reference pair (group reference_p) sits in an n-well of its own whose ntap
+ring is tied to REF.
+
+The net of a tied ntap ring is found by connectivity over the listed cell,
+flattened. The conductors are the ntap diffusion, NWell, gate poly, contacts
+and the metal and via stack, and the nets are named by the Metal1, Metal2
+and Metal3 labels of the top cell. Labels in sub-cells are not read, so the
+VDD label that a row cell puts on its own ntap ring never names that ring.
+The net is taken at a contact under the ring's strap, and a net that
+carries two different labels is a short.
+
+The declared pmos devices of the listed cell, in its groups and alone, are
+found in a well by the nets of their gates. Every gate over pSD in the well
+is probed on its poly, and a declared pmos device belongs to the well when
+its gate net is among those found. A dummy has its gate on the ring and
+matches no declared device. The declared net of the well is the body of the
+devices found in it, or VDD when none is found. A pass line names the nets
+of the rings when one of them is not VDD (for example, ntap ring in 1
+n-well tied to REF).
+
+The table gives the faults of the net of an n-well with the messages of the
+drawn test cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - fault
+     - message
+   * - ring tied to a net other than the declared body
+     - the ntap ring in the n-well at (0.500, 1.150) is tied to VDD, but MP1 declares body REF
+   * - ring of a well without declared devices not at VDD
+     - the ntap ring in the n-well at (0.500, 1.150) is tied to REF, but no declared pmos device lies in the well, so it belongs at VDD
+   * - devices of two bodies in one well
+     - the n-well at (2.500, 1.150) holds devices of more than one body: MP1 declares body REF and MPP declares body VDD
+   * - strap on an unlabelled net
+     - the strap of the ntap ring in the n-well at (0.500, 1.150) reaches no labelled net
+   * - strap on a net of two labels
+     - the ntap ring in the n-well at (0.500, 1.150) is tied to one net labelled REF and VDD
+   * - n-well at REF without a ring
+     - the n-well at (0.500, 1.000) has no closed ntap ring of its own (MP1 declares body REF)
+
+The test suite holds a well at REF and a well at VDD with their straps right
+and swapped, in both orders, a REF device in the ring of a VDD device, a
+strap label 0.01 µm on and 0.01 µm off the Metal1 of the strap, and a row
+at REF in a sub-cell whose ring is labelled in the top cell or only in the
+sub-cell.
+
 4. Rule script
 ==============
 
@@ -282,4 +335,7 @@ The following cases are not checked:
 - dummy rows above or below a multi-row array, and the width and length of
   the dummies;
 - the gate length against the declared one;
+- a pmos device whose gate net is shared by declared pmos devices of two
+  bodies, because devices are found in a well by their gate nets alone (its
+  well fails as a well of two bodies);
 - spacings between 45-degree edges, which are measured by projection.

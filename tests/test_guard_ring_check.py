@@ -23,12 +23,33 @@ FAR  = re.compile(r"(.+) has diffusion ([\d.]+) um from the nearest contact unde
 
 SIZING = (pathlib.Path(__file__).parent / "cases" / "sizing" / "ring_case.toml").read_text()
 
+# declared devices of the biased cases: the reference pmos at REF, a pmos at
+# VDD, and an nmos that shares the reference's gate net
+MP1 = {"name": "MP1", "type": "pmos", "d": "PG", "g": "PG", "s": "REF", "b": "REF"}
+MPP = {"name": "MPP", "type": "pmos", "d": "PB", "g": "PB", "s": "VDD", "b": "VDD"}
+MS  = {"name": "MS",  "type": "nmos", "d": "SU", "g": "PG", "s": "NG",  "b": "VSS"}
+BIAS = (MP1, MPP, MS)
 
-def run(tmp_path, draw, rings=("ptap",), groups=(), **options):
-    """Draw a case as cell 'case' and check it; returns {where: (problems, summary)}."""
+# the well of one device in its ntap ring: NWell from (-3.2, -2.7) to
+# (4.2, 5.0), the next well's 2 um to the right; two devices share one
+# from (-3.2, -2.7) to (8.2, 5.0)
+FIRST, SECOND, SHARED = "(0.500, 1.150)", "(9.900, 1.150)", "(2.500, 1.150)"
+
+
+def run(tmp_path, draw, rings=("ptap",), groups=(), devices=(), **options):
+    """Draw a case as cell 'case' and check it; returns {where: (problems, summary)}.
+
+    devices are the cell's declared lone devices.
+    """
     draw(tmp_path / "case.gds", "case", **options)
-    spec = {"rings": list(rings), "groups": [{"name": name, "rings": list(kinds)} for name, kinds in groups]}
+    spec = {"rings": list(rings), "groups": [{"name": name, "rings": list(kinds)} for name, kinds in groups],
+            "devices": list(devices)}
     return {where: (problems, summary) for where, problems, summary in guard_ring.check_listed(tmp_path, "case", spec)}
+
+
+def biased(tmp_path, wells, **options):
+    """The problems and summary of a biased case with the BIAS devices declared."""
+    return run(tmp_path, cases.biased, rings=("ntap", "ptap"), devices=BIAS, wells=wells, **options)["case"]
 
 
 def far(problems):
@@ -209,6 +230,109 @@ def test_drawn_ntap_ring_not_declared_fails(tmp_path):
     assert problems == ["draws an ntap ring that is not declared"]
 
 
+# ----------------------------------------------------------- biased wells --
+
+def test_ref_well_with_its_ring_at_ref_passes(tmp_path):
+    assert biased(tmp_path, [(("PG",), "REF")]) == ([], "ptap ring around 1 gate, ntap ring in 1 n-well tied to REF")
+
+
+def test_ref_well_with_its_ring_at_vdd_fails(tmp_path):
+    problems, _ = biased(tmp_path, [(("PG",), "VDD")])
+    assert problems == [f"the ntap ring in the n-well at {FIRST} is tied to VDD, but MP1 declares body REF"]
+
+
+def test_vdd_well_with_its_ring_at_ref_fails(tmp_path):
+    problems, _ = biased(tmp_path, [(("PB",), "REF")])
+    assert problems == [f"the ntap ring in the n-well at {FIRST} is tied to REF, but MPP declares body VDD"]
+
+
+def test_well_of_no_declared_device_belongs_at_vdd(tmp_path):
+    assert biased(tmp_path, [(("G",), "VDD")]) == ([], "ptap ring around 1 gate, ntap ring in 1 n-well")
+    problems, _ = biased(tmp_path, [(("G",), "REF")])
+    assert problems == [f"the ntap ring in the n-well at {FIRST} is tied to REF, "
+                        "but no declared pmos device lies in the well, so it belongs at VDD"]
+
+
+def test_ref_well_without_a_ring_of_its_own_fails(tmp_path):
+    # the pmos's own NWell from (-0.9, -0.4) to (1.9, 2.4)
+    problems, _ = biased(tmp_path, [(("PG",), None)])
+    assert problems == ["the n-well at (0.500, 1.000) has no closed ntap ring of its own (MP1 declares body REF)"]
+
+
+def test_dummies_with_their_gates_on_the_ring_are_ignored(tmp_path):
+    result = biased(tmp_path, [(("REF", "PG", "REF"), "REF")])
+    assert result == ([], "ptap ring around 3 gates, ntap ring in 1 n-well tied to REF")
+
+
+@pytest.mark.parametrize("gates", [("PG", "PB"), ("PB", "PG")])
+@pytest.mark.parametrize("strap", ["REF", "VDD"])
+def test_ref_device_in_the_vdd_well_fails_in_either_order(tmp_path, gates, strap):
+    problems, _ = biased(tmp_path, [(gates, strap)])
+    assert problems == [f"the n-well at {SHARED} holds devices of more than one body: "
+                        "MP1 declares body REF and MPP declares body VDD"]
+
+
+@pytest.mark.parametrize("wells", [[(("PG",), "REF"), (("PB",), "VDD")], [(("PB",), "VDD"), (("PG",), "REF")]])
+def test_wells_at_ref_and_at_vdd_pass_in_either_order(tmp_path, wells):
+    assert biased(tmp_path, wells) == ([], "ptap ring around 2 gates, ntap ring in 2 n-wells tied to REF, VDD")
+
+
+@pytest.mark.parametrize("wells, found", [
+    ([(("PG",), "VDD"), (("PB",), "REF")], [("VDD", "MP1 declares body REF"), ("REF", "MPP declares body VDD")]),
+    ([(("PB",), "REF"), (("PG",), "VDD")], [("REF", "MPP declares body VDD"), ("VDD", "MP1 declares body REF")]),
+])
+def test_swapped_straps_fail_in_both_wells_in_either_order(tmp_path, wells, found):
+    problems, _ = biased(tmp_path, wells)
+    assert problems == [f"the ntap ring in the n-well at {where} is tied to {net}, but {why}"
+                        for where, (net, why) in zip((FIRST, SECOND), found)]
+
+
+def test_strap_without_a_labelled_net_fails(tmp_path):
+    problems, _ = biased(tmp_path, [(("PG",), "")])
+    assert problems == [f"the strap of the ntap ring in the n-well at {FIRST} reaches no labelled net"]
+
+
+@pytest.mark.parametrize("edge, passed", [(0.01, True), (-0.01, False)])
+def test_label_just_on_and_just_off_the_strap(tmp_path, edge, passed):
+    problems, _ = biased(tmp_path, [(("PG",), "REF")], edge=edge)
+    if passed:
+        assert problems == []
+    else:
+        assert problems == [f"the strap of the ntap ring in the n-well at {FIRST} reaches no labelled net"]
+
+
+def test_straps_shorted_across_two_wells_fail(tmp_path):
+    problems, _ = biased(tmp_path, [(("PG",), "REF"), (("PB",), "VDD")], short=True)
+    assert problems == [f"the ntap ring in the n-well at {where} is tied to one net labelled REF and VDD"
+                        for where in (FIRST, SECOND)]
+
+
+GROUP = {"name": "reference_p", "type": "pmos", "rings": ["ntap", "ptap"],
+         "devices": [{"name": "MP1", "fingers": 2, "d": "PG", "g": "PG", "s": "REF", "b": "REF"},
+                     {"name": "MP2", "fingers": 2, "d": "NG", "g": "PG", "s": "SB", "b": "REF"}]}
+
+
+def test_ref_row_in_a_sub_cell_is_named_by_the_top_cells_labels(tmp_path):
+    cases.biased_row(tmp_path / "case.gds", "case")
+    found = guard_ring.check_listed(tmp_path, "case", {"rings": ["ptap"], "groups": [GROUP]})
+    assert found == [("case", [], "ptap ring around 1 gate"),
+                     ("case/reference_p", [], "ptap ring around 1 gate, ntap ring in 1 n-well tied to REF")]
+
+
+def test_label_of_a_sub_cell_does_not_name_its_ring(tmp_path):
+    cases.biased_row(tmp_path / "case.gds", "case", strap_in_top=False)
+    found = dict((where, problems) for where, problems, _ in
+                 guard_ring.check_listed(tmp_path, "case", {"rings": ["ptap"], "groups": [GROUP]}))
+    assert found["case/reference_p"] == ["the strap of the ntap ring in the n-well at (0.500, 1.150) reaches no labelled net"]
+
+
+@pytest.mark.parametrize("device", [{"name": "MP1", "type": "pmos", "g": "PG"}, "MP1"])
+def test_garbled_declared_device_fails(tmp_path, device):
+    cases.biased(tmp_path / "case.gds", "case")
+    with pytest.raises(guard_ring.RingError, match="a declared device lacks its name, gate or body"):
+        guard_ring.check_listed(tmp_path, "case", {"rings": ["ntap", "ptap"], "devices": [device]})
+
+
 # ---------------------------------------------------------- broken inputs --
 
 def test_missing_layout_fails(tmp_path):
@@ -258,6 +382,37 @@ def test_cli_fails_on_a_garbled_sizing_file(tmp_path, capsys):
     cases.single(tmp_path / "case.gds", "case")
     assert guard_ring.main(["--gds", str(tmp_path), "--sizing", sizing_file(tmp_path, "[[cell]\n")]) == 1
     assert "guard ring: the sizing file" in capsys.readouterr().out
+
+
+BIASED_SIZING = """\
+[[cell]]
+name      = "case"
+generator = "bias_gen"
+ports     = ["VDD", "VSS", "REF", "PG"]
+rings     = ["ntap", "ptap"]
+
+[[device]]
+name     = "MP1"
+cell     = "case"
+type     = "pmos"
+fingers  = 1
+finger_w = 2.0
+l        = 1.0
+d        = "PG"
+g        = "PG"
+s        = "REF"
+b        = "REF"
+"""
+
+
+@pytest.mark.parametrize("strap, code, text", [
+    ("REF", 0, "case: pass, ptap ring around 1 gate, ntap ring in 1 n-well tied to REF\n"),
+    ("VDD", 1, f"guard ring: case: the ntap ring in the n-well at {FIRST} is tied to VDD, but MP1 declares body REF\n"),
+])
+def test_cli_reads_the_declared_body_from_the_sizing_file(tmp_path, capsys, strap, code, text):
+    cases.biased(tmp_path / "case.gds", "case", wells=[(("PG",), strap)])
+    assert guard_ring.main(["--gds", str(tmp_path), "--sizing", sizing_file(tmp_path, BIASED_SIZING)]) == code
+    assert text in capsys.readouterr().out
 
 
 def test_cli_fails_on_an_unknown_cell(tmp_path, capsys):

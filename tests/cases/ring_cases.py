@@ -12,6 +12,7 @@ JOINT    = 0.4    # gap between a side and a flat tap
 WELL_ENC = 0.5    # NWell beyond the ntap ring
 CONT     = 0.16
 PITCH    = 0.36   # contact to contact
+RAIL     = {"ptap": "VSS", "ntap": "VDD"}
 
 
 # ----------------------------------------------------------------- drawing --
@@ -25,6 +26,12 @@ def new_layout():
 def box(cell, layer, x0, y0, x1, y1):
     index = cell.layout().layer(*LAYERS[layer])
     cell.shapes(index).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def label(cell, net, x, y):
+    """A Metal1 net label at (x, y), without metal of its own."""
+    index = cell.layout().layer(*LAYERS["Metal1.text"])
+    cell.shapes(index).insert(db.DText(net, db.DTrans(x, y)))
 
 
 def kit_cell(layout, base):
@@ -89,7 +96,8 @@ def tap(layout, kind, w, h, contacts=True, hole=None, cut=None):
     return cell
 
 
-def ring(cell, kind, x0, y0, x1, y1, width=WIDTH, gap=False, contacts=True, cut=None, bare=False, holes=None):
+def ring(cell, kind, x0, y0, x1, y1, width=WIDTH, gap=False, contacts=True, cut=None, bare=False, holes=None,
+         net=None):
     """A tap ring around the inner box, drawn as the generator draws it; returns the outer box.
 
     Two full-height sides hold two flat taps between them, with a joint of
@@ -97,7 +105,8 @@ def ring(cell, kind, x0, y0, x1, y1, width=WIDTH, gap=False, contacts=True, cut=
     across the middle of the right side, bare draws the right side without
     contacts, and holes gives a side ("left" or "right") a centred stretch
     of that length without contacts. An ntap ring gets its NWell, WELL_ENC
-    beyond the ring, in the same cell.
+    beyond the ring, in the same cell. net labels the middle of the left
+    side, its rail (VSS or VDD) by default and nothing when empty.
     """
     layout = cell.layout()
     holes = holes or {}
@@ -120,6 +129,9 @@ def ring(cell, kind, x0, y0, x1, y1, width=WIDTH, gap=False, contacts=True, cut=
         if kind == "ptap":
             box(cell, "pSD", x, y - 0.03, x + JOINT, y + width + 0.03)
         box(cell, "Metal1", x - 0.1, y + 0.05, x + JOINT + 0.1, y + width - 0.05)
+    net = RAIL[kind] if net is None else net
+    if net:
+        label(cell, net, x0 - width / 2, (y0 + y1) / 2)
     outer = (x0 - width, y0 - width, x1 + width, y1 + width)
     if kind == "ntap":
         outer = (outer[0] - WELL_ENC, outer[1] - WELL_ENC, outer[2] + WELL_ENC, outer[3] + WELL_ENC)
@@ -127,11 +139,13 @@ def ring(cell, kind, x0, y0, x1, y1, width=WIDTH, gap=False, contacts=True, cut=
     return outer
 
 
-def device(cell, kind, x, y, w=2.0, l=1.0):
+def device(cell, kind, x, y, w=2.0, l=1.0, gate=None):
     """A kit-like single-gate device with its channel's lower left at (x, y).
 
-    A pmos carries its pSD and its own NWell, as the kit's pmosHV does.
-    Returns the device's extent, NWell included.
+    A pmos carries its pSD and its own NWell, as the kit's pmosHV does. gate
+    names the gate's net: its poly then runs up to a contact under a Metal1
+    pad that carries the net's label, all in cell. Returns the device's
+    extent, NWell and gate pad included.
     """
     layout = cell.layout()
     child = kit_cell(layout, {"nmos": "nmosHV", "pmos": "pmosHV"}[kind])
@@ -147,6 +161,13 @@ def device(cell, kind, x, y, w=2.0, l=1.0):
         extent = (-sd - 0.4, -0.4, l + sd + 0.4, w + 0.4)
         box(child, "NWell", *extent)
     place(cell, child, x, y)
+    if gate is not None:
+        middle = x + l / 2
+        box(cell, "GatPoly", x, y + w + 0.2, x + l, y + w + 0.7)
+        box(cell, "Cont", middle - CONT / 2, y + w + 0.37, middle + CONT / 2, y + w + 0.37 + CONT)
+        box(cell, "Metal1", middle - 0.15, y + w + 0.3, middle + 0.15, y + w + 0.6)
+        label(cell, gate, middle, y + w + 0.45)
+        extent = (extent[0], extent[1], extent[2], max(extent[3], w + 0.7))
     return (extent[0] + x, extent[1] + y, extent[2] + x, extent[3] + y)
 
 
@@ -262,4 +283,69 @@ def without(path, name, layer):
     layout = db.Layout()
     layout.read(str(path))
     layout.clear_layer(layout.find_layer(*LAYERS[layer]))
+    return write(layout, path)
+
+
+# ------------------------------------------------------------ biased wells --
+
+STEP     = 4.0    # device to device in one well
+WELL_GAP = 2.0    # NWell to NWell
+
+
+def biased(path, name, wells=((("PG",), "REF"),), edge=None, short=False):
+    """pmos devices in n-wells side by side, left to right, in one ptap ring.
+
+    Each well is (gate nets, strap net): a device for each gate net, STEP
+    apart, in an ntap ring whose strap is labelled with the strap net. An
+    empty strap net leaves the strap unlabelled, and None draws no ntap
+    ring, so each device sits in its own NWell. edge puts each strap label
+    that far right of the Metal1 edge of the ring's left side, so a negative
+    edge leaves it off the metal. short joins the straps of the first two
+    rings with a Metal1 bar.
+    """
+    layout = new_layout()
+    top = layout.create_cell(name)
+    left, outers, sides = 0.0, [], []
+    for gates, strap in wells:
+        extents = [device(top, "pmos", left + index * STEP, 0.0, gate=gate) for index, gate in enumerate(gates)]
+        outer = (min(e[0] for e in extents), min(e[1] for e in extents),
+                 max(e[2] for e in extents), max(e[3] for e in extents))
+        if strap is not None:
+            inner = around(outer)
+            outer = ring(top, "ntap", *inner, net=strap if edge is None else "")
+            middle = (inner[1] + inner[3]) / 2
+            if edge is not None and strap:
+                label(top, strap, inner[0] - WIDTH + 0.05 + edge, middle)
+            sides.append((inner[0] - WIDTH / 2, inner[2] + WIDTH / 2, middle))
+        outers.append(outer)
+        left += outer[2] + WELL_GAP - outer[0]
+    if short:
+        (_, right, y), (start, _, _) = sides[:2]
+        box(top, "Metal1", right, y - 0.15, start, y + 0.15)
+    whole = (min(o[0] for o in outers), min(o[1] for o in outers),
+             max(o[2] for o in outers), max(o[3] for o in outers))
+    ring(top, "ptap", *around(whole))
+    return write(layout, path)
+
+
+def biased_row(path, name, strap_in_top=True, sub="reference_p"):
+    """A pmos with gate PG in its ntap ring at REF and a ptap ring, in a
+    project sub-cell placed at (3, 4) in the top cell, whose own ptap ring
+    encloses it.
+
+    The sub-cell labels the gate, the ntap ring (REF) and the ptap ring;
+    the top cell labels the gate over the sub-cell's pad and, with
+    strap_in_top, the ntap ring over the sub-cell's strap.
+    """
+    layout = new_layout()
+    top = layout.create_cell(name)
+    child = layout.create_cell(sub)
+    inner = around(device(child, "pmos", 0.0, 0.0, gate="PG"))
+    outer = ring(child, "ptap", *around(ring(child, "ntap", *inner, net="REF")))
+    x, y = 3.0, 4.0
+    place(top, child, x, y)
+    label(top, "PG", x + 0.5, y + 2.45)
+    if strap_in_top:
+        label(top, "REF", x + inner[0] - WIDTH / 2, y + (inner[1] + inner[3]) / 2)
+    ring(top, "ptap", *around((outer[0] + x, outer[1] + y, outer[2] + x, outer[3] + y)))
     return write(layout, path)
