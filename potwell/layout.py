@@ -26,6 +26,7 @@ MODULES = {
     "cccii_loop":    "potwell.blocks.cccii_loop",
     "cccii":         "potwell.blocks.cccii",
     "active_res":    "potwell.blocks.active_res",
+    "bias_gen":      "potwell.blocks.bias_gen",
 }
 
 

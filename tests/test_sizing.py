@@ -19,7 +19,7 @@ DATA  = tomllib.loads(sizing.SIZING.read_text())
 BLOCK = tomllib.loads((CASES / "block.toml").read_text())
 
 # schematic-only cells: the bias generator, the amplifier and the block case
-UNDRAWN = {"bias_gen", "ccia", "block"}
+UNDRAWN = {"ccia", "block"}
 
 
 def edited(change):

@@ -17,6 +17,7 @@ C_CONFIG = pathlib.Path("build") / "extraction" / "ccia_c.toml"
 BENCHES = {
     "conveyor": {"ix_ratio": 0.0, "iz_ratio": 0.0, "rx_kohm": 0.0, "x_offset_mv": 0.05, "bw_mhz": 0.0},
     "resistor": {"ra_kohm": 0.0},
+    "reference": {"iref_ua": 0.0, "iss_0_ua": 0.0, "iss_8_ua": 0.0, "iss_15_ua": 0.0, "rb_drop_mv": 0.0},
 }
 LIMIT = 0.10   # a move beyond 10% is explained
 
@@ -66,8 +67,8 @@ def simulate(bench, out, config, schematic):
 
 def report(found):
     lines = ["# Drawn blocks: schematic against extraction", "",
-             "Made by python -m potwell.analysis.extraction_report (make extraction): signoff sim of the conveyor "
-             "and resistor benches on the schematics (--schematic), on the netlists extracted with C alone (the "
+             "Made by python -m potwell.analysis.extraction_report (make extraction): signoff sim of the conveyor, "
+             "resistor and reference benches on the schematics (--schematic), on the netlists extracted with C alone (the "
              "configuration without its parasitics line) and with R and C (signoff/ccia.toml). A move is the "
              "R and C figure over the schematic's; the cause is C where C alone makes half the move or more, "
              "else R.", ""]

@@ -62,16 +62,17 @@ def ring_label(cell, net, inner, width):
     return x, y
 
 
-def rings(cell, kinds, inner):
+def rings(cell, kinds, inner, well="VDD"):
     """The rings a cell declares, innermost first: ntap in its well, then ptap.
 
-    Each ring's net is labelled (ntap VDD, ptap VSS). Returns the outer box
-    and the labels' places as {net: (x, y)} on Metal1.
+    Each ring's net is labelled (ntap the well's net, VDD unless a block
+    gives its own, ptap VSS). Returns the outer box and the labels' places as
+    {net: (x, y)} on Metal1.
     """
     x0, y0, x1, y1 = inner
     places = {}
     if "ntap" in kinds:
-        places["VDD"] = ring_label(cell, "VDD", (x0, y0, x1, y1), WIDTH["ntap"])
+        places[well] = ring_label(cell, well, (x0, y0, x1, y1), WIDTH["ntap"])
         x0, y0, x1, y1 = ring(cell, "ntap", x0, y0, x1, y1)
         x0, y0, x1, y1 = x0 - WELL_TO_P, y0 - WELL_TO_P, x1 + WELL_TO_P, y1 + WELL_TO_P
     places["VSS"] = ring_label(cell, "VSS", (x0, y0, x1, y1), WIDTH["ptap"])

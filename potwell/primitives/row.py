@@ -7,7 +7,7 @@
 # nets on Metal2 tracks above it, each ending in a Metal3 port pad in a
 # column to the right of the row, where a parent cell can strap to it. A
 # drain or source on its own gate is diode-connected at the finger, and one
-# on the body rail is tied to the innermost ring on Metal1, as the dummies
+# on the body is tied to the innermost ring on Metal1, as the dummies
 # are. The pair, mirror and binary array generators draw with it.
 
 from potwell import sizing
@@ -22,13 +22,29 @@ DUMMY      = -1
 
 # ------------------------------------------------------------------- nets --
 
+def body_of(group):
+    """The net of the row's innermost ring: the devices' one body.
+
+    An nmos sits in the substrate at VSS; a pmos row's n-well takes its
+    devices' body, VDD or, in a block, a net of its own.
+    """
+    bodies = sorted({device["b"] for device in group["devices"]})
+    if len(bodies) > 1:
+        raise ValueError(f"the devices of one row share one body, not {', '.join(bodies)}")
+    if not bodies:
+        return sizing.BODY[group["type"]]
+    if group["type"] == "nmos" and bodies[0] != sizing.BODY["nmos"]:
+        raise ValueError(f"an nmos row sits in the substrate at VSS, not {bodies[0]}")
+    return bodies[0]
+
+
 def nets(group):
     """Gate nets and track nets of a group, in order of first use.
 
     A drain or source on its own device's gate is diode-connected at the
-    finger, and one on the body rail goes to the ring; neither needs a track.
+    finger, and one on the body goes to the ring; neither needs a track.
     """
-    body = sizing.BODY[group["type"]]
+    body = body_of(group)
     gates, tracks = [], []
     for device in group["devices"]:
         if device["g"] == body:
@@ -60,7 +76,7 @@ def draw(cell, group, order, width, columns=(), fixed=False):
     """
     kind, l = group["type"], group["l"]
     devices = group["devices"]
-    body = sizing.BODY[kind]
+    body = body_of(group)
     gates, tracks = nets(group)
 
     # fingers
@@ -137,7 +153,7 @@ def draw(cell, group, order, width, columns=(), fixed=False):
 
     # thick oxide and implant over the whole row
     cover(cell, kind)
-    outer, ring_labels = guard_ring.rings(cell, group["rings"], inner)
+    outer, ring_labels = guard_ring.rings(cell, group["rings"], inner, well=body if kind == "pmos" else "VDD")
     return ports, outer, ring_labels
 
 

@@ -55,7 +55,7 @@ The table lists the folders.
 | `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, and `cccii_loop.py` for the loop bench) |
 | `potwell/views` | the netlist writer and its templates |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners, the one ngspice runner (`ngspice.py`) and the studies' shared readers and report writer (`common.py`) |
-| `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; `bias_gen` and the amplifier `ccia` (built of instances of the blocks) are schematic only until they are drawn |
+| `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; the amplifier `ccia` (built of instances of the blocks) is schematic only until it is drawn |
 | `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac (the mid code), ac_codes (gain and bandwidth at each of the 16 codes), cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
 | `doc` | design review table, hand analysis, loop bench, blocks, block layouts, amplifier, layout checks, faults on drawn cells and run budget (reStructuredText) |
