@@ -2,10 +2,13 @@
 Potwell CCIA block layouts
 ==============================
 
-This document describes the layouts of the conveyor (cccii) and the active
-resistor (active_res), their sign-off, and their bench figures on the
-schematic and after extraction. Every figure below is from runs on commit
-f9961aa: ``make signoff``, ``make checks`` and ``make extraction``.
+This document describes the layouts of the conveyor (cccii), the active
+resistor (active_res) and the bias generator (bias_gen), their sign-off, and
+their bench figures on the schematic and after extraction. The figures of
+the conveyor and the resistor are from runs on commit f9961aa, and those of
+the bias generator from runs on the working tree that became the commit
+which draws it (Section 6): ``make signoff``, ``make checks`` and ``make
+extraction``.
 
 1. Generators
 =============
@@ -31,10 +34,13 @@ cell of its own (ABBA between dummies) inside the block's own ptap ring, and
 labels OUTP, OUTN, REF and VC on the pair's Metal3 pads. It is 53.9 µm by
 10.9 µm.
 
-Both generators check what they draw before KLayout writes anything: a
+The generators check what they draw before KLayout writes anything: a
 finger width off the 10 nm grid, a pair that cannot share a centroid, a
-mirror whose halved fingers fall under 0.3 µm or a missing row fails with a
-message naming the cell and the row (tests/test_blocks_layout.py).
+mirror whose halved fingers fall under 0.3 µm or a group that no row draws
+fails with a message naming the cell and the row (tests/test_blocks_layout.py).
+The conveyor and the bias generator draw what the sizing file holds. A row
+whose devices are all removed there is left out and the stack closes up, so
+a fault that removes a device reaches the layout and LVS judges it.
 
 2. Sign-off and own checks
 ==========================
@@ -137,18 +143,178 @@ to 0.52 mV, the Z bandwidth at least 19.5 MHz (ss_hot) and RA 79.2 kΩ
 5. Area and floor plan
 ======================
 
-signoff gives cccii.area_um2 = 5679.3 and active_res.area_um2 = 588.7. The
-conveyor's area is 14.9 times its 380 µm² of gate, most of it rings, dummies
-and the port columns. The bias generator, not drawn yet, holds 726 µm² of
-gate; at the conveyor's ratio it would take about 10,900 µm².
+signoff gives cccii.area_um2 = 5679.3, active_res.area_um2 = 588.7 and
+bias_gen.area_um2 = 27979. The conveyor's area is 14.9 times its 380 µm² of
+gate, most of it rings, dummies and the port columns. The bias generator
+holds 726 µm² of gate and takes 38.5 times that. The estimate before it was
+drawn (10,900 µm² at the conveyor's ratio) missed by a factor of 2.6,
+because every row of the stack is as wide as the port columns of 21 nets
+and the rows are right-aligned on them, so the narrow rows of lone devices
+leave most of the block's left part empty (Section 6.1).
 
 With the floor plan of Potwell CCIA architecture, Section 6 (the two
 conveyors mirrored about the vertical axis, the triode pair turned upright
 between the Z outputs on the axis, the bias generator at the lower edge),
-the amplifier is about 2 × 59.8 µm + 11 µm + gaps, about 136 µm wide. The
-conveyors and a strip for the top ring and straps take about 100 µm of
-height (13,600 µm²), and the bias generator about 10,900 µm² below them: about
-24,500 µm², and about 26,000 µm² with the amplifier's own ring and supply
-straps. That is an estimate, about half the 50,000 µm² stretch row, and it
-leaves room for part of the gate area that the noise row asks for (Potwell
-CCIA architecture, Section 4.5), not for all of it.
+the conveyors and the triode pair are about 2 × 59.8 µm + 11 µm + gaps,
+about 136 µm wide, and the bias generator 148.6 µm wide, which sets the
+amplifier's width at about 151 µm with its own ring. The conveyors and a
+strip for the top ring and straps take about 100 µm of height and the bias
+generator 188.3 µm below them, so the amplifier is about 151 µm by 292 µm,
+about 44,000 µm². That is an estimate, under the 50,000 µm² stretch row by
+12%, and it leaves little room for the gate area that the noise row asks for
+(Potwell CCIA architecture, Section 4.5). The blocks alone take 39,926 µm².
+
+6. Bias generator
+=================
+
+6.1 Generator
+-------------
+
+potwell/blocks/bias_gen.py draws the bias generator from the primitives
+alone, wires and vias, on the stack of rows that the conveyor also uses
+(potwell/blocks/stack.py). The rows are, from the bottom (the edge that
+faces the pins) to the top (the edge that faces the conveyors), the
+following:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - row
+     - devices
+     - drawn as
+   * - code_switches
+     - SW0 to SW3
+     - lone nmos fingers of 1.0/0.5 µm between two dummies
+   * - power_down_n
+     - MXN, MQN, MQB, MQG
+     - lone nmos fingers, gates on PD
+   * - power_down_p
+     - MXP, MSE
+     - lone pmos fingers, gates on PD
+   * - release_p
+     - MQP, MQM
+     - lone pmos fingers, gates on PDB
+   * - kick_p, kick_n, kick
+     - MKU; MKD, MKE; MK
+     - lone fingers, three rows, because KX is the drain of MKU and MKD and the gate of MK
+   * - startup
+     - MS
+     - one nmos finger of 0.3/10 µm
+   * - MRB
+     - MRB
+     - four nmos fingers of 0.3/6 µm, gate on VDD
+   * - reference_n
+     - MN2, MN1, MN3
+     - interdigitated mirror, halved fingers
+   * - reference_p
+     - MP1, MP2
+     - common-centroid pair in an n-well of its own at REF
+   * - dac_1, dac_2
+     - MPD, MU, MB0 to MB3
+     - the binary array in halved fingers, folded into two rows
+   * - MPP
+     - MPP
+     - two pmos fingers of 5/4 µm
+   * - distribution
+     - MND, MNP
+     - interdigitated mirror
+
+A row holds lone devices of one type, width and length, and no net may be the
+gate of one device and the drain or source of another in the same row,
+because the row routes gates above and drains and sources below on
+separate tracks. The lone devices are therefore grouped by function (code
+switches, power-down, kick, start-up) and split where a net would be both.
+Every row is drawn with the block's port columns in one fixed order (CODE0 to
+CODE3, PD, PDB, SU, KX, KS, REF, PG, SB, NG, PM, D0 to D3, NB, PB, VDD), so
+one Metal3 strap a net joins the rows' pads. A Metal2 bar joins the ntap
+rings at VDD on their right sides and runs down to the bottom edge. MRB's
+gate sits on VDD, so VDD also has a column, joined to the bar on Metal2
+below the rows.
+
+The binary array is 44 halved fingers of 4 µm length in one row, 251 µm
+wide, so it is folded: the first row takes the left half of the
+mirror-symmetric finger order and the second row the right half, each
+between its own dummies, with the fingers lined up. Each device then has
+as many fingers in each row, placed as mirror images about the rows'
+middle, so every device's centroid is the same point. The block is 148.6 µm
+by 188.3 µm after the fold, against 259.5 µm by 172.9 µm before it.
+
+MP1's source and the well of both reference devices sit at REF. The row
+takes REF as the body, so MP1's source and the dummies are tied to the row's ntap ring, which
+is labelled REF in the row's cell, and a via stack on the ring's lower side
+joins the ring to the REF column. NB and PB leave on the top edge, and CODE0
+to CODE3, PD and REF on the bottom edge, each labelled on Metal3 at the end
+of its strap; VDD is labelled on the bar at the bottom edge and VSS on the
+block's own ptap ring, which runs along every edge.
+
+The generator refuses, before KLayout writes anything, a finger width off
+the 10 nm grid, a pmos well on a net that is not a port, a pair whose two
+counts are odd, an order that cannot be folded about a common centroid,
+lone devices of unlike size in one row, and a device that no row draws.
+With the start-up devices MS and MK removed (the fault startup_removed) it
+draws every other row.
+
+6.2 Sign-off and own checks
+---------------------------
+
+bias_gen is listed with its layout and parasitics = "rc". In ``make
+signoff`` it passes drc, lvs and pex with the other 13 cells (14 of 14
+each), and the faults check passes all six entries. ``make checks`` passes:
+reference_p, reference_n, the folded dac and the distribution mirror each
+have a centroid offset of 0.000 µm and one dummy at each end of each row,
+every row and the block hold their declared closed rings, the reference
+pair's ntap ring is tied to REF as its devices' body declares, the other
+wells are at VDD, LU.b holds with at most 4.79 µm from N+ to a substrate
+tie, and no metal is wide enough for the wide-metal rules.
+
+6.3 Schematic against extraction
+--------------------------------
+
+``make extraction`` runs the reference bench on the schematic and on the
+block extracted with C alone and with R and C, at the seven corners. The
+table gives the figures at tt and the extremes of each move over the
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic, tt
+     - R and C, tt
+     - move over the corners
+     - cause
+   * - Iref (µA)
+     - 0.8711
+     - 0.8705
+     - -0.05% to -0.12%
+     - R
+   * - ISS at code 0 (µA)
+     - 0.1820
+     - 0.1819
+     - -0.04% to -0.09%
+     - R
+   * - ISS at code 8 (µA)
+     - 1.6261
+     - 1.6261
+     - -0.01% to +0.00%
+     - none within 0.01%
+   * - ISS at code 15 (µA)
+     - 2.886
+     - 2.887
+     - +0.03% to +0.04%
+     - R
+   * - drop over RB (mV)
+     - 48.36
+     - 48.41
+     - +0.07% to +0.13%
+     - R
+
+No figure moves by 10%, nor by 0.2%. The drop over RB rises by about
+0.05 mV, which R alone makes, and Iref falls by about 0.1%. The wire
+resistance in series with RB (REF to MRB's drain, SB to MP2's source) most
+likely adds to it, though no run here splits the move by net. The currents are DC
+figures, so C alone moves none of them. After extraction signoff judges
+reference_iref at 0.722 µA (ss_hot) to 1.109 µA (ff_cold) and
+reference_iss_mid at 1.347 µA (ss_hot) to 2.074 µA (ff_cold), each within
+its row.
