@@ -256,7 +256,7 @@ covers it now. A part that is not built names its row in signoff/pending.
      - high
      - m5_quarter and startup_removed patched the sizing file and were built with ``make cells`` alone. Once ccia is drawn its rows run on the netlist extracted from the unchanged GDS, so the gain stays at 19.3 dB to 20.9 dB and the start-up at about 4 µs, and neither fault is caught.
      - Both entries build with ``make cells gds``. A patch that removes a device also keeps its generator drawing, because a device missing from a row must not stop the build.
-     - The [[fault]] entries m5_quarter and startup_removed in signoff/ccia.toml build with ``make cells gds``. In ``make signoff`` on commit 2abe84a spec:gain_mid catches m5_quarter (23.88 dB to 24.83 dB at the seven corners) and spec:startup_time catches startup_removed (119 µs at every corner), both on the schematic. The demonstration on the drawn conveyor is the run recorded in Potwell CCIA block layouts. The catch after extraction waits for the drawn bias_gen and ccia (plan:cell:bias_gen, plan:cell:ccia).
+     - The [[fault]] entries m5_quarter and startup_removed in signoff/ccia.toml build with ``make cells gds``. In ``make signoff`` on commit 2abe84a spec:gain_mid catches m5_quarter (23.88 dB to 24.83 dB at the seven corners) and spec:startup_time catches startup_removed (119 µs at every corner), both on the schematic. The generators leave out a row whose devices are removed (tests/test_blocks_layout.py). The demonstration on the drawn conveyor is recorded in Potwell CCIA faults on drawn cells, Section 2: with ``make cells`` alone the conveyor rows read the clean figures, and with ``make cells gds`` conveyor_rx and conveyor_x_offset fail at the seven corners. With bias_gen drawn, startup_removed builds its layout without MS and MK and is still caught by spec:startup_time. The catch of m5_quarter after extraction waits for the drawn ccia (plan:cell:ccia).
    * - U3
      - medium
      - The budget left out the codes bench. At 13 s to 38 s a codes run the schematic total is 1,560 to 2,910 core-seconds. With the slowdown of R and C extraction at 3 and a 25 s codes run the whole CI reaches 62 minutes, over the 60-minute limit.

@@ -52,7 +52,7 @@ The table lists the folders.
 | `potwell/sizing.toml` | device sizes, matched groups with their terminal nets, lone devices of the blocks, and each cell's own guard rings |
 | `potwell/primitives` | one generator per primitive (`cc_pair.py`, `mirror.py`, `triode_pair.py`, `binary_mirror.py`, `guard_ring.py`) |
 | `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
-| `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, and `cccii_loop.py` for the loop bench) |
+| `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, `bias_gen.py`, the stack of rows that the conveyor and the bias generator share, `stack.py`, and `cccii_loop.py` for the loop bench) |
 | `potwell/views` | the netlist writer and its templates |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners, the one ngspice runner (`ngspice.py`) and the studies' shared readers and report writer (`common.py`) |
 | `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; the amplifier `ccia` (built of instances of the blocks) is schematic only until it is drawn |
