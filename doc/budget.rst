@@ -3,247 +3,600 @@ Potwell CCIA run budget
 ==========================
 
 This document counts the ngspice runs of a whole sign-off run
-(``make signoff``) and the time they take on one core, against the budget of
-40 minutes on two cores (4,800 core-seconds). CI does not gate on time. It
-prints the minutes of its whole run, pinned to cores 0 and 1, as the last line
-before the pending list.
+(``make signoff``, which runs ``signoff run signoff/ccia.toml``) and the time
+they take on one core, against the budget of 40 minutes on two cores (4,800
+core-seconds). CI does not gate on time. It prints the minutes of its whole
+run, pinned to cores 0 and 1, as the last line before the pending list.
+
+The counts and seconds below are those of commit 5f251f2, where 13 cells
+were drawn. From commit 161634c the bias generator is drawn too, so the
+reference bench's seven runs use its extracted netlist and drc, lvs and pex
+take 14 cells; its extracted run was not timed on one core yet.
 
 1. Counting
 ===========
 
-signoff run judges a row with samples in its 40 mismatch samples at tt
-alone. The project's own rows gain_mid_corners, bandwidth_mid_corners,
-supply_current_corners and startup_time_corners run the ac, supply and
-startup benches at the seven corners as well, so each of those benches runs
-47 times, and the cmrr and psrr benches 40 times. A row without samples runs
-7 times. A planted fault that fails a spec row simulates that row on the
-patched copy, and the faults check also runs every such row once on the
-clean design, one run at a time, to show that it passes there.
-Rows that share a bench share its runs. A planted fault that fails a spec row
-is taken to simulate that row again at every corner and sample, which is the
-most it can cost. The startup transient stops at 120 µs and the codes
-transient clocks the register only during its 16 writes, so each run has a
-fixed length whether it settles or not.
+The spec check runs a row's bench once for each of the row's corners and
+samples. Rows that share a bench share its runs. Each binding row holds at
+the seven corners without samples and again, as its ``*_mismatch`` row, in 40
+samples at tt, so the ac, supply and startup benches run 47 times each. The
+cmrr and cmrr_stretch rows take 40 samples at each of the seven corners, 280
+runs of the cmrr bench. The stretch row psrr takes 40 samples at tt.
+shutdown_current runs at 27 C at each corner. The block rows and the stretch
+row bandwidth_codes run at the seven corners.
 
-2. Benches that exist
-=====================
+The conveyor (cccii) and the active resistor (active_res) are drawn, so their
+benches run on the netlists extracted with R and C. The reference bench runs
+on the schematic of bias_gen, and the amplifier's benches run on the schematic
+of ccia, until these cells are drawn (plan:cell:bias_gen, plan:cell:ccia).
+The library holds 13 drawn cells, the 11 cells of its list together with
+cccii and active_res.
 
-The table gives the runs that exist now. The seconds were measured on this
-machine with ``taskset -c 5 ngspice -b DECK``, one thread, as the mean of
-three runs of the deck that the named target wrote, on commit c87b657 unless
-another is named. The block benches were timed on the decks that ``make
-signoff`` wrote at tt, and the amplifier's benches on those it wrote for tt
-sample 1. The
-sign-off checks are taken from the check times that ``signoff run`` prints,
-which are wall times on two cores and are doubled to give core-seconds.
+The table gives the runs of each bench in one spec check.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 18 16 18
+   :widths: 16 44 20 10
+
+   * - bench
+     - rows
+     - netlist
+     - runs
+   * - conveyor
+     - conveyor_ix_ratio, conveyor_iz_ratio, conveyor_rx, conveyor_x_offset, conveyor_bandwidth
+     - cccii, extracted
+     - 7
+   * - resistor
+     - resistor_ra
+     - active_res, extracted
+     - 7
+   * - reference
+     - reference_iref, reference_iss_mid
+     - bias_gen, schematic
+     - 7
+   * - ac
+     - gain_mid, bandwidth_mid and their mismatch rows
+     - ccia, schematic
+     - 47
+   * - ac_codes
+     - bandwidth_codes (stretch)
+     - ccia, schematic
+     - 7
+   * - cmrr
+     - cmrr, cmrr_stretch (stretch)
+     - ccia, schematic
+     - 280
+   * - supply
+     - supply_current and its mismatch row
+     - ccia, schematic
+     - 47
+   * - shutdown
+     - shutdown_current, at 27 C
+     - ccia, schematic
+     - 7
+   * - startup
+     - startup_time and its mismatch row
+     - ccia, schematic
+     - 47
+   * - psrr
+     - psrr (stretch)
+     - ccia, schematic
+     - 40
+   * - total
+     -
+     -
+     - 496
+
+The spec check of ``signoff run signoff/ccia.toml --only spec`` on commit
+5f251f2 wrote exactly these 496 run folders.
+
+A fault costs the runs on its patched copy and its build. The faults check
+plants each fault in a copy of the project and runs the fault's build there.
+For a fault that names a spec row it then runs that row alone on the copy
+(``signoff run --only =spec --items=ROW -j 1``), one simulation at a time, at
+the row's corners and samples. The item must pass in the spec check of the
+same run, so the faults check adds no clean run of the row. The build
+``make cells gds`` writes every schematic and draws every layout.
+
+The table gives the cost of each fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 20 42
+
+   * - fault
+     - fails
+     - build
+     - runs on the patched copy
+   * - m5_quarter
+     - spec:gain_mid
+     - ``make cells gds``
+     - 7 runs of the ac bench
+   * - startup_removed
+     - spec:startup_time
+     - ``make cells gds``
+     - 7 runs of the startup bench, each to 120 µs
+   * - z_open
+     - lvs:cccii
+     - ``make gds``
+     - lvs of the 13 cells
+   * - centroid_broken
+     - ``make check-centroid``
+     - ``make gds``
+     - the command, and once on a clean copy
+   * - ring_removed, ring_strap_cut
+     - ``make check-rings``
+     - ``make gds``
+     - the command for each, and once on a clean copy
+
+The startup transient stops at a fixed 120 µs, so a run that never settles
+costs no more than one that does.
+
+2. Seconds per run
+==================
+
+Each deck was timed with ``taskset -c 6 ngspice -b run.sp`` in a folder that
+holds the deck, its cells file and the .spiceinit that signoff writes beside
+it (one thread). Every figure is the mean of three runs, taken in turn over
+the decks. The decks are those that signoff wrote on commit 5f251f2 after
+``make gds netlists``. The spec decks come from ``signoff run
+signoff/ccia.toml --only spec``. The schematic decks of the drawn blocks come
+from ``signoff sim signoff/ccia.toml conveyor --corner tt --schematic`` and
+the same command for the resistor bench. The fault decks come from the faults
+check of ``signoff run signoff/ccia.toml -v``. Other cores of the machine
+carried other work during the runs, so the three values of a deck spread by
+up to 41%.
+
+The table gives the measured seconds of one run on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 18 12 28
+
+   * - bench
+     - netlist
+     - corner
+     - mean s
+     - three runs, s
+   * - conveyor
+     - cccii, schematic
+     - tt
+     - 0.173
+     - 0.192, 0.168, 0.158
+   * - conveyor
+     - cccii, extracted with R and C
+     - tt
+     - 0.345
+     - 0.353, 0.348, 0.333
+   * - resistor
+     - active_res, schematic
+     - tt
+     - 0.165
+     - 0.167, 0.171, 0.157
+   * - resistor
+     - active_res, extracted with R and C
+     - tt
+     - 0.170
+     - 0.134, 0.186, 0.189
+   * - reference
+     - bias_gen, schematic
+     - tt
+     - 0.294
+     - 0.293, 0.304, 0.285
+   * - ac (mid code)
+     - ccia, schematic
+     - tt
+     - 0.288
+     - 0.285, 0.284, 0.294
+   * - ac (mid code)
+     - ccia, schematic
+     - tt sample 1
+     - 0.235
+     - 0.209, 0.304, 0.191
+   * - ac_codes (16 sweeps)
+     - ccia, schematic
+     - tt
+     - 1.995
+     - 1.717, 1.950, 2.318
+   * - cmrr
+     - ccia, schematic
+     - tt sample 1
+     - 0.354
+     - 0.313, 0.384, 0.365
+   * - supply
+     - ccia, schematic
+     - tt
+     - 0.507
+     - 0.454, 0.622, 0.444
+   * - supply
+     - ccia, schematic
+     - tt sample 1
+     - 0.494
+     - 0.466, 0.595, 0.421
+   * - shutdown
+     - ccia, schematic
+     - tt, 27 C
+     - 0.333
+     - 0.302, 0.431, 0.265
+   * - startup
+     - ccia, schematic
+     - tt
+     - 2.998
+     - 2.814, 3.529, 2.651
+   * - startup
+     - ccia, schematic
+     - tt sample 1
+     - 2.702
+     - 3.105, 2.747, 2.256
+   * - psrr
+     - ccia, schematic
+     - tt sample 1
+     - 0.373
+     - 0.350, 0.457, 0.312
+   * - ac, fault m5_quarter
+     - ccia, schematic
+     - tt
+     - 0.206
+     - 0.191, 0.198, 0.229
+   * - startup, fault startup_removed
+     - ccia, schematic
+     - tt
+     - 1.800
+     - 1.787, 1.775, 1.838
+
+Extraction with R and C slows the conveyor bench by 0.345 s / 0.173 s = 1.99
+and the resistor bench by 0.170 s / 0.165 s = 1.03. Both schematic runs take
+about as long as a deck of one resistor with the same model libraries and
+.spiceinit, 0.174 s (0.181 s, 0.172 s, 0.170 s), so the start of ngspice
+makes most of them. The analysis time that ngspice itself reports
+(``rusage all`` added to the conveyor deck, three runs) rises from 9.1 ms on
+the schematic to 87.8 ms on the extraction, a factor of 9.7. The ratio 1.99
+is therefore a ratio of whole runs, and it will be low for a bench that
+spends most of its run in analysis.
+
+3. Budget of the sign-off run
+=============================
+
+The table gives the runs and core-seconds of a whole sign-off run as it now
+stands. The seconds of a bench are the larger of its tt and tt sample 1
+figures in Section 2 where both were measured. The drawn checks and the faults check are taken from
+the check times that ``time taskset -c 6,7 signoff run signoff/ccia.toml -v``
+printed on commit 5f251f2, which are wall times on two cores and are doubled
+to give core-seconds, an upper bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 16 12 28
 
    * - run
      - runs
      - s per run, one core
      - core-s
      - basis
-   * - loop bench, one corner (``make loop-bench``)
-     - 9
-     - 0.30
-     - 2.7
-     - measured
-   * - RA sweep, 11 points (``make sweeps``)
-     - 1
-     - 0.09
-     - 0.1
-     - measured
-   * - device fit, saturation deck (``make fit``)
-     - 14
-     - 0.18
-     - 2.5
-     - measured
-   * - device fit, triode deck (``make fit``)
+   * - conveyor, extracted cccii
      - 7
-     - 0.07
-     - 0.5
-     - measured
-   * - conveyor block bench, schematic (rows of cccii)
+     - 0.345
+     - 2.4
+     - measured, Section 2
+   * - resistor, extracted active_res
      - 7
-     - 0.24
-     - 1.7
-     - measured, commit b87cd57
-   * - reference block bench, schematic (rows of bias_gen)
+     - 0.170
+     - 1.2
+     - measured, Section 2
+   * - reference, schematic bias_gen
      - 7
-     - 0.39
-     - 2.7
-     - measured, commit b87cd57
-   * - ac, 16 AC sweeps a run (gain_mid, bandwidth_mid and their corner rows)
+     - 0.294
+     - 2.1
+     - measured, Section 2
+   * - ac, mid code
      - 47
-     - 1.80
-     - 85
-     - measured, commit d839538
-   * - cmrr, two AC points (cmrr, cmrr_stretch)
+     - 0.288
+     - 13.5
+     - measured, Section 2
+   * - ac_codes, 16 sweeps
+     - 7
+     - 1.995
+     - 14.0
+     - measured, Section 2
+   * - cmrr
+     - 280
+     - 0.354
+     - 99.1
+     - measured, Section 2
+   * - supply
+     - 47
+     - 0.507
+     - 23.8
+     - measured, Section 2
+   * - shutdown
+     - 7
+     - 0.333
+     - 2.3
+     - measured, Section 2
+   * - startup
+     - 47
+     - 2.998
+     - 140.9
+     - measured, Section 2
+   * - psrr
      - 40
-     - 0.33
-     - 13
-     - measured, commit d839538
-   * - supply, three operating points (supply_current and its corner row)
-     - 47
-     - 0.48
-     - 23
-     - measured, commit d839538
-   * - fault m5_quarter (ac, the gain_mid row in the tt samples)
-     - 40
-     - 1.80
-     - 72
-     - measured per run, commit d839538
-   * - fault z_open (a GDS build and lvs of the conveyor)
+     - 0.373
+     - 14.9
+     - measured, Section 2
+   * - spec check, all benches
+     - 496
+     -
+     - 314
+     - sum of the rows above
+   * - drc, lvs and pex of 13 cells
      - 1
-     - see basis
-     - 15
-     - estimated from the drc and lvs times of ``make signoff``
-   * - resistor, two operating points (resistor_ra, on the extracted active_res)
-     - 7
-     - 0.1
+     - 15 s, 15 s and 20 s wall
+     - 100
+     - measured, whole run
+   * - faults check, six faults
      - 1
-     - estimated from the RA sweep's 0.09 s
-   * - shutdown, two operating points (shutdown_current, 27 C)
-     - 7
-     - 0.57
-     - 4
-     - measured, commit 9199089
-   * - startup, three 120 µs transients (startup_time and its corner row)
-     - 47
-     - 4.42
-     - 208
-     - measured, commit 9199089
-   * - psrr, two AC points (own stretch row psrr)
-     - 40
-     - 0.68
-     - 27
-     - measured, commit 9199089
-   * - faults startup_removed and startup_removed_corners (startup, never settling)
-     - 47
-     - 3.1
-     - 146
-     - 124 s for the 40 runs of the first in ``make signoff`` on commit 9199089
-   * - clean runs of the faulted rows (gain_mid, startup_time, startup_time_corners)
-     - 87
-     - 1.80 and 4.42
-     - 279
-     - counted from the seconds above
-   * - drc, lvs, pex and faults of 11 cells (``make signoff``)
-     - 1
-     - see basis
-     - 82
-     - measured, 41 s wall on two cores
+     - 46 s wall
+     - 92
+     - measured, whole run
+   * - total
+     -
+     -
+     - 506
+     -
 
-3. Benches that are planned
-===========================
+Within the faults check, m5_quarter simulates 7 × 0.206 s = 1.4 core-seconds
+and startup_removed 7 × 1.800 s = 12.6 core-seconds. A build of
+``make gds netlists`` took 2.2 s on one core (2.19 s, 2.09 s, 2.24 s,
+``taskset -c 6 make gds netlists`` after removing build/gds and build/cells,
+commit 5f251f2).
 
-The table gives the planned benches and faults. None of them can be measured
-before it exists, so every figure of seconds is an estimate. The
-codes bench uses the review's measured 12.7 s to 37.8 s a run (CCIA design
-review, case R7), taken at 25 s. The others are scaled from the loop bench's
-0.30 s for an operating point, a DC step and an AC point on six devices, to an
-extracted amplifier of about 50 devices and some hundreds of parasitics.
+The count agrees with the measured runs. The table gives the whole and
+partial sign-off runs that were measured.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 10 12 10 16
+   :widths: 12 40 16 16 16
 
-   * - bench or fault
-     - rows
+   * - commit
+     - command
+     - wall
+     - core-s (user and sys)
+     - spec check
+   * - 5f251f2
+     - ``time taskset -c 6,7 signoff run signoff/ccia.toml -v``
+     - 3 min 56 s
+     - 388
+     - 181 s
+   * - 5f251f2
+     - ``time taskset -c 6,7 signoff run signoff/ccia.toml --only spec``
+     - 2 min 50 s
+     - 315
+     - 170 s
+   * - 2abe84a
+     - ``signoff run signoff/ccia.toml`` on 8 cores, not pinned
+     - 1 min 23 s
+     - not recorded
+     - 54 s
+
+The spec check alone used 315 core-seconds against the 314 counted above. The
+whole run on two cores used 388 core-seconds, 8% of the budget.
+
+4. Estimate after extraction of the amplifier
+=============================================
+
+The cell ccia is not drawn yet (plan:cell:ccia), so the cost of its benches
+on the extraction can only be estimated. The estimate scales each schematic
+run by the conveyor's measured slowdown of 1.99. The check column holds the
+same decks with the ccia schematic's cccii and active_res replaced by the
+extracted subcircuits of the conveyor and resistor decks, with bias_gen and
+the amplifier's own wiring left as schematic. These were timed as in
+Section 2 (``taskset -c 6 ngspice -b run.sp``, three runs, commit 5f251f2).
+
+The table gives both for each amplifier bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 14 14 14 14
+
+   * - bench
+     - runs
+     - schematic, s
+     - scaled by 1.99, s
+     - scaled, core-s
+     - check deck, s (three runs)
+     - check deck, core-s
+   * - ac
+     - 47
+     - 0.288
+     - 0.57
+     - 26.9
+     - 0.570 (0.756, 0.519, 0.435)
+     - 26.8
+   * - ac_codes
+     - 7
+     - 1.995
+     - 3.97
+     - 27.8
+     - 6.663 (7.228, 6.485, 6.276)
+     - 46.6
+   * - cmrr
+     - 280
+     - 0.354
+     - 0.70
+     - 197.2
+     - 0.859 (1.023, 0.752, 0.802)
+     - 240.6
+   * - supply
+     - 47
+     - 0.507
+     - 1.01
+     - 47.4
+     - 1.432 (1.668, 1.124, 1.505)
+     - 67.3
+   * - shutdown
+     - 7
+     - 0.333
+     - 0.66
+     - 4.6
+     - 0.787 (0.769, 0.606, 0.988)
+     - 5.5
+   * - startup
+     - 47
+     - 2.998
+     - 5.97
+     - 280.4
+     - 12.863 (14.202, 10.860, 13.527)
+     - 604.6
+   * - psrr
+     - 40
+     - 0.373
+     - 0.74
+     - 29.7
+     - 1.004 (1.135, 0.815, 1.063)
+     - 40.2
+   * - total
+     - 475
+     -
+     -
+     - 614
+     -
+     - 1,032
+
+The check decks run 2.0 to 4.3 times as long as the schematic, more than the
+scaled 1.99 wherever analysis time dominates. The startup transient slows by
+4.3 and ac_codes by 3.3. The scaled figures are therefore a lower estimate,
+and the check decks still leave out the parasitics of bias_gen and of the
+amplifier's wiring.
+
+Two items stay open. The cost of ac_codes on the extracted ccia is only an
+estimate, 3.97 s a run scaled and 6.66 s on the check deck, until ccia is
+drawn. The codes bench, which sets the code through the register for
+gain_monotonic and gain_span, is not built yet (plan:cell:gain_reg,
+ccia:spec:gain_monotonic). Its figure is the design review's 12.7 s to 37.8 s
+a run on the schematic, measured with two ngspice threads a run (Potwell CCIA
+design review table, case R7), taken here at 25 s.
+
+5. Total
+========
+
+The table gives the estimate of a whole sign-off run once ccia is drawn and
+the planned benches exist, with every schematic run scaled by 1.99.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 14 12 28
+
+   * - run
      - runs
      - s per run, one core
      - core-s
      - basis
-   * - codes (register through d_cosim)
-     - gain_monotonic, gain_span
+   * - conveyor, resistor, reference
+     - 21
+     - 0.345, 0.170, 0.585
+     - 7.7
+     - measured, reference scaled
+   * - amplifier benches of Section 4
+     - 475
+     - see Section 4
+     - 614
+     - scaled
+   * - codes (gain_monotonic, gain_span and their mismatch rows)
      - 47
-     - 25
-     - 1,175
-     - review's figure
+     - 49.8
+     - 2,338
+     - 25 s scaled
    * - noise, thd
-     - noise, thd
      - 14
-     - 1 and 5
-     - 42
-     - estimated
-   * - clean run of gain_monotonic for the fault code_reversed
-     - gain_monotonic
-     - 47
-     - 25
-     - 1,175
-     - review's figure
-   * - fault code_reversed (codes)
-     - gain_monotonic
-     - 47
-     - 25
-     - 1,175
-     - review's figure
+     - 2.0 and 10
+     - 84
+     - estimated at 1 s and 5 s on the schematic from the ac and startup runs, scaled
+   * - faults check as now, its two spec faults scaled
+     - 1
+     - see Section 3
+     - 106
+     - measured, scaled
+   * - fault code_reversed (gain_monotonic at the seven corners)
+     - 7
+     - 49.8
+     - 348
+     - 25 s scaled
+   * - drc, lvs and pex of 15 cells
+     - 1
+     -
+     - 310
+     - 100 core-s scaled by area, about 39,000 µm² against the 12,600 µm² of the whole run in Section 3
+   * - total
+     -
+     -
+     - 3,810
+     -
 
-4. Total
-========
+The estimate comes to about 3,810 core-seconds, or 32 minutes on two cores,
+under the 40-minute budget. The codes bench and its fault take 70% of it. The
+area of ccia is the estimate of Potwell CCIA block layouts, Section 5.
 
-The benches and faults of Section 2 count about 970 core-seconds. The planned
-ones of Section 3 add about 3,570, so a whole sign-off run comes to about
-4,540 core-seconds, or 38 minutes on two cores, under the 40-minute budget
-but close to it. The codes bench, its fault and the fault's clean run take
-78% of it. At the review's upper 37.8 s a codes run the total reaches about
-6,340 core-seconds (53 minutes), so the codes bench and its fault must be
-measured as soon as they exist, and the fault may have to run its row at tt
-alone, where it already fails.
+The estimate exceeds the budget on either of two counts. With the codes run
+at the review's upper 37.8 s it reaches about 5,180 core-seconds (43
+minutes). With the ratios of the check decks, 1,032 core-seconds for the
+amplifier benches and the startup bench's 4.3 for the codes bench and its
+fault, it reaches about 7,330 core-seconds (61 minutes). The codes bench and
+ac_codes must therefore be timed on the extracted ccia as soon as it exists.
 
-Outside the sign-off run, CI also runs ``make blocks`` (the block benches,
-and the ac and supply benches at the seven corners) and ``make
-cmrr-corners``, which runs the cmrr bench in 40 samples at each of the seven
-corners and the probe deck in the 40 tt samples, 320 runs of about 0.33 s,
-about 106 core-seconds, and ``make power``, which runs the shutdown and
-startup benches at the seven corners, the psrr bench and its step study in
-the 40 tt samples and four single runs, about 110 core-seconds by the
-seconds above. ``make extraction`` runs the conveyor and resistor benches
-at the seven corners on the schematic and on both extractions, 42 runs of
-well under a second.
+6. CI targets outside the sign-off run
+======================================
 
-5. Measured CI run
-==================
-
-The table gives the CI runs (``bash .ci/run`` on a clean clone, empty HOME),
-each pinned to cores 0 and 1.
+CI also runs the unit tests, the own checks and the studies. The table gives
+each target's time, measured with ``/usr/bin/time taskset -c 6,7 make
+TARGET`` on commit 5f251f2, one after the other after the whole sign-off run
+of Section 3.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 20 20
 
-   * - commit
-     - whole run
-     - ``make signoff``
-     - spec rows simulated
-   * - c87b657
-     - 1 min 27 s
-     - 22 s
-     - none
-   * - 9930792
-     - 2 min 21 s
-     - 39 s
-     - the block rows, 14 runs of the conveyor and reference benches
-   * - b2ce35d
-     - 6 min 26 s
-     - 3 min 28 s
-     - the block rows and the amplifier's ac, cmrr and supply rows (spec 93 s, faults 114 s)
-   * - 21cfa41
-     - 10 min 44 s
-     - 6 min 10 s
-     - adds shutdown, startup and psrr (spec 228 s, faults 141 s)
-   * - 85f70e9
-     - 11 min 35 s
-     - 6 min 44 s
-     - adds the drawn cccii and active_res and the resistor row (drc 28 s, lvs 17 s, pex 28 s, spec 242 s, faults 161 s)
+   * - target
+     - wall, s
+     - core-s (user and sys)
+   * - ``make test``
+     - 57.3
+     - 57.6
+   * - ``make fit``
+     - 2.3
+     - 4.1
+   * - ``make loop-sizing``
+     - 0.6
+     - 0.7
+   * - ``make sweeps``
+     - 1.1
+     - 1.8
+   * - ``make checks``
+     - 9.9
+     - 9.8
+   * - ``make loop-bench``
+     - 3.7
+     - 4.1
+   * - ``make loop-extraction``
+     - 5.7
+     - 6.1
+   * - ``make analysis``
+     - 5.6
+     - 6.6
+   * - ``make blocks``
+     - 20.6
+     - 28.5
+   * - ``make cmrr-corners``
+     - 14.3
+     - 25.0
+   * - ``make power``
+     - 35.0
+     - 59.4
+   * - ``make extraction``
+     - 10.7
+     - 13.6
+   * - total
+     - 166.7
+     - 217.2
 
-On commit f9961aa drc, lvs and pex take in two more cells, cccii and
-active_res, with R and C; in ``make signoff`` on this machine they took 11 s,
-5 s and 12 s for all thirteen cells, against 10 s, 4 s and 8 s for eleven on
-commit b6ea033. The fault z_open adds one GDS build and one lvs run.
-
-The second run also holds ``make blocks``, which makes 42 ngspice runs of
-the block benches outside the sign-off run; the third adds the amplifier's
-benches to it and ``make cmrr-corners``.
+With the whole sign-off run these targets take 6 min 43 s on two cores. The
+install steps of CI were not timed.
