@@ -6,7 +6,6 @@ import copy
 import json
 import os
 import pathlib
-import shutil
 import subprocess
 
 import klayout.db as db
@@ -32,10 +31,15 @@ layout.write(out)
 """
 
 
-def conveyor(change=lambda spec: None):
-    spec = copy.deepcopy(CELLS["cccii"])
+def changed(name, change):
+    """A copy of a cell's spec with a change made to it."""
+    spec = copy.deepcopy(CELLS[name])
     change(spec)
     return spec
+
+
+def conveyor(change=lambda spec: None):
+    return changed("cccii", change)
 
 
 def group(spec, name):
@@ -102,14 +106,9 @@ def test_conveyor_draws_what_remains_of_a_pair():
     assert rows["z_top"][1] == [D, 0, 0, D] and rows["z_top"][2] == 10.0
 
 
-def draw_cell(tmp_path, spec, module):
+def draw_cell(tmp_path, spec, module, kit_klayout):
     """A block drawn by klayout from a spec file, read back."""
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        pytest.fail("klayout is not on the PATH, so the block cannot be built")
-    kit_folder = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    if not kit_folder.is_dir():
-        pytest.fail(f"no kit klayout folder at {kit_folder}: set PDK_ROOT")
+    klayout, kit_folder = kit_klayout
     script, out = tmp_path / "draw.py", tmp_path / f"{module}.gds"
     script.write_text(DRIVER)
     done = subprocess.run([klayout, "-zz", "-r", str(script), "-rd", f"root={ROOT}", "-rd", f"spec={spec}",
@@ -122,11 +121,11 @@ def draw_cell(tmp_path, spec, module):
     return layout
 
 
-def build_conveyor(tmp_path, change):
+def build_conveyor(tmp_path, change, kit_klayout):
     """The conveyor drawn by klayout from a changed spec, read back."""
     spec = tmp_path / "spec.json"
     spec.write_text(json.dumps(conveyor(change)))
-    return draw_cell(tmp_path, spec, "cccii")
+    return draw_cell(tmp_path, spec, "cccii", kit_klayout)
 
 
 def fingers(layout, name="cccii"):
@@ -140,13 +139,13 @@ def fingers(layout, name="cccii"):
     return {row: count for row, count in rows.items() if row.startswith(name + "_")}
 
 
-def test_conveyor_builds_without_a_lone_device(tmp_path):
-    assert fingers(build_conveyor(tmp_path, lone_removed)) == {
+def test_conveyor_builds_without_a_lone_device(tmp_path, kit_klayout):
+    assert fingers(build_conveyor(tmp_path, lone_removed, kit_klayout)) == {
         "cccii_MSNK": 8, "cccii_z_bottom": 6, "cccii_conveyor_n": 6, "cccii_conveyor_p": 18, "cccii_z_top": 6}
 
 
-def test_conveyor_builds_without_one_device_of_a_pair(tmp_path):
-    assert fingers(build_conveyor(tmp_path, pair_device_removed)) == {
+def test_conveyor_builds_without_one_device_of_a_pair(tmp_path, kit_klayout):
+    assert fingers(build_conveyor(tmp_path, pair_device_removed, kit_klayout)) == {
         "cccii_MSNK": 8, "cccii_z_bottom": 6, "cccii_conveyor_n": 6, "cccii_conveyor_p": 10, "cccii_z_top": 6,
         "cccii_MSRC": 4}
 
@@ -171,9 +170,7 @@ def test_grid_width_both_sides_of_the_grid():
 # ---------------------------------------------------------- bias generator --
 
 def generator(change=lambda spec: None):
-    spec = copy.deepcopy(CELLS["bias_gen"])
-    change(spec)
-    return spec
+    return changed("bias_gen", change)
 
 
 def device(spec, name):
@@ -260,10 +257,10 @@ def test_bias_generator_leaves_out_the_removed_start_up():
     assert "startup" not in names and "kick" not in names and "kick_n" in names
 
 
-def test_bias_generator_builds_without_its_start_up(tmp_path):
+def test_bias_generator_builds_without_its_start_up(tmp_path, kit_klayout):
     spec = tmp_path / "spec.json"
     spec.write_text(json.dumps(generator(startup_removed)))
-    layout = draw_cell(tmp_path, spec, "bias_gen")
+    layout = draw_cell(tmp_path, spec, "bias_gen", kit_klayout)
     counts = fingers(layout, "bias_gen")
     assert "bias_gen_startup" not in counts and "bias_gen_kick" not in counts
     assert counts["bias_gen_kick_n"] == 4 and counts["bias_gen_dac_1"] == counts["bias_gen_dac_2"] == 23

@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -431,13 +430,8 @@ def test_module_exits_1_on_a_missing_outer_ring(tmp_path):
 
 # -------------------------------------------------------------- real cells --
 
-def test_every_real_cell_passes_both_checks(tmp_path, capsys):
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        pytest.fail("klayout is not on the PATH, so the real cells cannot be built")
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    if not kit.is_dir():
-        pytest.fail(f"no kit klayout folder at {kit}: set PDK_ROOT")
+def test_every_real_cell_passes_both_checks(tmp_path, capsys, kit_klayout):
+    klayout, kit = kit_klayout
     out = tmp_path / "gds"
     done = subprocess.run([klayout, "-zz", "-r", "potwell/layout.py", "-rd", f"out={out}"], cwd=ROOT,
                           env={**os.environ, "KLAYOUT_PATH": str(kit)}, capture_output=True, text=True, timeout=300)

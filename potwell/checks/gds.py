@@ -35,6 +35,22 @@ def read(path, name, error=LayoutError):
     return layout, cell
 
 
+def flat(layout, top, layer):
+    """The shapes of one layer (a (layer, datatype) pair) over the whole hierarchy of top."""
+    index = layout.find_layer(*layer)
+    return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+
+def top_texts(layout, top, layer):
+    """The texts of one layer drawn in top itself, not in its subcells."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Texts()
+    shapes = top.begin_shapes_rec(index)
+    shapes.max_depth = 0
+    return db.Texts(shapes)
+
+
 def plural(count, word):
     return f"{count} {word}" + ("" if count == 1 else "s")
 

@@ -170,16 +170,10 @@ class Nets:
 
     def __init__(self, layout, top):
         def region(key):
-            index = layout.find_layer(*LAYERS[key])
-            return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+            return gds.flat(layout, top, LAYERS[key])
 
         def texts(key):
-            index = layout.find_layer(*LABELS[key])
-            if index is None:
-                return db.Texts()
-            shapes = top.begin_shapes_rec(index)
-            shapes.max_depth = 0
-            return db.Texts(shapes)
+            return gds.top_texts(layout, top, LABELS[key])
 
         # conductors and joins, as in the centroid check
         well, poly = region("NWell"), region("GatPoly")
