@@ -27,6 +27,7 @@ MODULES = {
     "cccii":         "potwell.blocks.cccii",
     "active_res":    "potwell.blocks.active_res",
     "bias_gen":      "potwell.blocks.bias_gen",
+    "ccia":          "potwell.blocks.ccia",
 }
 
 
@@ -36,7 +37,11 @@ def write(name, cells, folder):
         raise SystemExit(f"layout: {name}: no generator draws a {generator} cell; set drawn = false until one does")
     layout = kit.new_layout()
     module = importlib.import_module(MODULES[generator])
-    top = module.build(layout, cells[name])
+    if getattr(module, "PLACES_BLOCKS", False):
+        # a cell of placed blocks reads their GDS, written earlier in this run or before
+        top = module.build(layout, cells[name], folder, cells)
+    else:
+        top = module.build(layout, cells[name])
     for other in list(layout.each_cell()):
         if other.is_top() and other.cell_index() != top.cell_index():
             raise RuntimeError(f"{name}: stray top cell {other.name}")
@@ -54,7 +59,9 @@ def selection(cells, wanted):
     if not wanted:
         notes = [f"layout: {name} is schematic only (drawn = false), so no GDS is written"
                  for name, cell in cells.items() if not cell["drawn"]]
-        return [name for name, cell in cells.items() if cell["drawn"]], notes
+        # cells that place other cells come after every cell they could place
+        drawn = [name for name, cell in cells.items() if cell["drawn"]]
+        return sorted(drawn, key=lambda name: bool(cells[name].get("instances"))), notes
     for name in wanted:
         if name not in cells:
             raise SystemExit(f"layout: no cell {name} in the sizing file")

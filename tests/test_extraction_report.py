@@ -4,7 +4,7 @@
 
 import pytest
 
-from potwell.analysis import extraction_report
+from potwell.analysis import cmrr_study, extraction_report
 
 StudyError = extraction_report.StudyError
 
@@ -39,3 +39,35 @@ def test_cause_names_c_or_r_in_either_order():
     # C makes just over half: C
     assert extraction_report.cause(10.0, 10.51, 11.0, 0.0) == "C"
     assert extraction_report.cause(0.01, 0.02, 0.03, 0.05) == "none"
+
+
+def corners_of(value):
+    return {corner: {name: value for names in extraction_report.BENCHES.values() for name in names}
+            for corner in extraction_report.CORNERS}
+
+
+def worst(schematic, extracted):
+    found = {}
+    for corner in extraction_report.CORNERS:
+        found[("schematic", corner)] = (3, schematic)
+        found[("layout", corner)] = (7, extracted)
+    return found
+
+
+@pytest.mark.parametrize("extracted, flagged", [(54.8, True), (55.0, False), (66.1, True), (65.9, False)])
+def test_cmrr_worst_sample_move_just_either_side_of_ten_percent(extracted, flagged):
+    found = {(bench, view): corners_of(1.0) for bench in extraction_report.BENCHES for view in ("schematic", "c", "rc")}
+    text, lines = extraction_report.report(found, worst(61.0 if extracted < 60 else 60.0, extracted))
+    assert bool([line for line in lines if line.startswith("cmrr worst sample")]) is flagged
+    assert "## cmrr, worst sample" in text
+
+
+def test_cmrr_values_are_read_by_netlist():
+    text = ("row,where,value,unit,netlist\n"
+            + "".join(f"cmrr,{corner} sample {n},{60 + n},dB,layout\n" for corner in ("tt", "ss_hot") for n in (1, 2))
+            + "".join(f"cmrr,{corner} sample {n},{90 + n},dB,schematic\n" for corner in ("tt", "ss_hot") for n in (1, 2)))
+    layout = cmrr_study.read_values(text, ["tt", "ss_hot"], 2, netlist="layout")
+    schematic = cmrr_study.read_values(text, ["tt", "ss_hot"], 2)
+    assert layout["tt"] == {1: 61.0, 2: 62.0} and schematic["ss_hot"] == {1: 91.0, 2: 92.0}
+    with pytest.raises(cmrr_study.StudyError, match="holds 0 samples"):
+        cmrr_study.read_values(text, ["tt", "ss_hot"], 2, netlist="extracted")

@@ -96,6 +96,29 @@ def test_inner_ring_missing_fails_though_the_outer_ring_stands(tmp_path, groups)
     assert result["case/inner"][0] == ["no closed ptap ring of its own"]
 
 
+def test_placed_block_is_left_to_its_own_layout(tmp_path):
+    # the sub-cell misses its ring, but as a placed block it is judged in its own GDS
+    cases.nested(tmp_path / "case.gds", "case", inner_ring=False)
+    spec = {"rings": ["ptap"], "groups": [], "devices": [], "instances": [{"name": "I1", "of": "inner"}]}
+    result = {where: problems for where, problems, _ in guard_ring.check_listed(tmp_path, "case", spec)}
+    assert result == {"case": []}
+
+
+def test_placed_block_of_another_name_is_still_taken(tmp_path):
+    cases.nested(tmp_path / "case.gds", "case", inner_ring=False)
+    spec = {"rings": ["ptap"], "groups": [], "devices": [], "instances": [{"name": "I1", "of": "other"}]}
+    result = {where: problems for where, problems, _ in guard_ring.check_listed(tmp_path, "case", spec)}
+    assert result["case/inner"] == ["no closed ptap ring of its own"]
+
+
+@pytest.mark.parametrize("name, kit", [("ptap1", True), ("ptap1$24", True), ("ptap1$24$1", True),
+                                       ("nmosHV$3$12", True), ("ptap1x", False), ("ptap1$", False),
+                                       ("cccii_ptap1", False)])
+def test_kit_cells_copied_with_a_second_number_are_kit_cells(name, kit):
+    layout = cases.new_layout()
+    assert guard_ring.is_kit(layout.create_cell(name)) is kit
+
+
 def test_ring_drawn_in_a_sub_cell_does_not_count(tmp_path):
     result = run(tmp_path, cases.ring_in_subcell)
     assert result["case"][0] == ["no closed ptap ring of its own"]

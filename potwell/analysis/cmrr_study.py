@@ -74,14 +74,14 @@ def stale(inputs, root=common.ROOT):
     return changed
 
 
-def read_values(text, corners, samples, row=ROW):
-    """{corner: {sample: dB}} of the row's schematic runs in signoff's values.csv."""
+def read_values(text, corners, samples, row=ROW, netlist="schematic"):
+    """{corner: {sample: dB}} of the row's runs on one netlist (schematic or layout) in signoff's values.csv."""
     lines = text.splitlines()
     if not lines or lines[0].split(",")[:5] != ["row", "where", "value", "unit", "netlist"]:
         raise StudyError("values.csv has no header row,where,value,unit,netlist")
     found = {corner: {} for corner in corners}
     for record in csv.DictReader(lines):
-        if record.get("row") != row or record.get("netlist") != "schematic":
+        if record.get("row") != row or record.get("netlist") != netlist:
             continue
         match = SAMPLE.match(record.get("where") or "")
         if not match or match.group(1) not in found:

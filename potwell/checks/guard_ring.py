@@ -14,7 +14,7 @@ from potwell.checks.centroid import LABELS, STACK
 from potwell.checks.gds import plural
 from potwell.primitives.kit import LAYERS
 
-KIT_CELL = re.compile(r"(nmosHV|pmosHV|ptap1|ntap1|via_stack)(\$\d+)?")
+KIT_CELL = re.compile(r"(nmosHV|pmosHV|ptap1|ntap1|via_stack)(\$\d+)*")   # a copied variant takes a second $N
 REACH    = 1.0    # um, ring diffusion to the nearest contact under its strap
 DISC     = 180    # sides of the disc that grows the contacts; error r * 1.5e-4
 SUPPLY   = sizing.BODY["pmos"]   # net of an n-well that holds no declared device
@@ -35,8 +35,12 @@ def is_kit(cell):
     return KIT_CELL.fullmatch(cell.name) is not None
 
 
-def project_cells(layout, top):
-    """The top cell and every project cell below it, top first."""
+def project_cells(layout, top, placed=()):
+    """The top cell and every project cell below it, top first.
+
+    A cell named in placed is a listed block that the top places; it is
+    judged in its own layout, so neither it nor anything below it is taken.
+    """
     found, queue = [], [top]
     while queue:
         cell = queue.pop(0)
@@ -45,7 +49,7 @@ def project_cells(layout, top):
         found.append(cell)
         for index in sorted(cell.each_child_cell()):
             child = layout.cell(index)
-            if not is_kit(child):
+            if not is_kit(child) and child.name not in placed:
                 queue.append(child)
     return found
 
@@ -376,7 +380,8 @@ def check_listed(folder, name, spec):
     groups = {group["name"]: group["rings"] for group in spec.get("groups", [])}
     bodies = Bodies(layout, top, spec)
     results = []
-    for cell in project_cells(layout, top):
+    placed = {instance["of"] for instance in spec.get("instances", [])}
+    for cell in project_cells(layout, top, placed):
         if cell.cell_index() == top.cell_index():
             where, declared = name, spec["rings"]
         else:

@@ -105,18 +105,29 @@ def place(cell, child, x, y, mirror=False):
 
 # -------------------------------------------------------------------- vias --
 
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+
 def via(cell, lower, x, y, width=TRACK, height=TRACK):
-    """Via1 (lower Metal1) or Via2 (lower Metal2) centred at (x, y), with landing pads."""
-    cut = {"Metal1": "Via1", "Metal2": "Via2"}[lower]
-    upper = {"Metal1": "Metal2", "Metal2": "Metal3"}[lower]
+    """Via1 to Via4 (lower Metal1 to Metal4) centred at (x, y), with landing pads."""
+    if lower not in METALS[:-1]:
+        raise ValueError(f"no via above {lower}")
+    level = METALS.index(lower) + 1
+    cut, upper = f"Via{level}", METALS[level]
     half = VIA / 2
     box(cell, cut, x - half, y - half, x + half, y + half)
     pad_x = max(width, VIA + 2 * VIA_END) / 2
     pad_y = max(height, VIA + 2 * VIA_END) / 2
     box(cell, lower, x - pad_x, y - pad_y, x + pad_x, y + pad_y)
-    # Metal3 pads stand upright, long enough for M3.d (0.144 um2)
-    upper_y = max(pad_y, 0.3) if upper == "Metal3" else pad_y
+    # pads above Metal2 stand upright, long enough for Mn.d (0.144 um2)
+    upper_y = max(pad_y, 0.3) if level >= 2 else pad_y
     box(cell, upper, x - pad_x, y - upper_y, x + pad_x, y + upper_y)
+
+
+def stack(cell, lower, upper, x, y):
+    """Vias from one metal up to another at (x, y)."""
+    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+        via(cell, metal, x, y)
 
 
 # ----------------------------------------------------------------- fingers --
