@@ -8,7 +8,7 @@ The layouts are drawn on a primitive library of the project's own.
 
 ## 1. Set-up
 
-On a fresh machine with the EDA tools (KLayout, ngspice, Magic, Netgen) and
+On a fresh machine with the EDA tools (KLayout, ngspice, Magic, Netgen, xschem) and
 the IHP SG13G2 kit under `$PDK_ROOT`, two commands install the rest:
 
     apt-get install -y make rsync patch
@@ -36,7 +36,7 @@ The table lists the make targets.
 | `make cmrr-corners` | after `make signoff`: reads the worst cmrr samples that its `report.json` names (tt, and the worst of all seven corners), runs the probe deck once at each, and holds each to the K1 - K2 hand form (`build/cmrr/report.md`); the 40 samples at every corner are judged by `make signoff` |
 | `make power` | runs the shutdown and startup benches at every corner and the psrr bench in the 40 samples, and holds each to a second simulation or a hand estimate (`build/power/report.md`) |
 | `make supply-range` | runs the shutdown and startup benches at 3.0 V and 3.6 V at tt, ss_cold and ff_hot, outside CI (`build/power/range.md`) |
-| `make extraction` | runs the conveyor and resistor benches on the schematics and on the drawn blocks extracted with C alone and with R and C (`build/extraction/report.md`) |
+| `make extraction` | after `make signoff`: runs the conveyor, resistor and reference benches on the schematics and on the drawn blocks extracted with C alone and with R and C, and the amplifier's ac, supply, shutdown and startup benches per corner on the schematic and extracted, with the worst cmrr sample of each corner from the two (`build/extraction/report.md`) |
 
 The project needs the machine's sign-off command `signoff`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
@@ -52,11 +52,12 @@ The table lists the folders.
 | `potwell/sizing.toml` | device sizes, matched groups with their terminal nets, lone devices of the blocks, and each cell's own guard rings |
 | `potwell/primitives` | one generator per primitive (`cc_pair.py`, `mirror.py`, `triode_pair.py`, `binary_mirror.py`, `guard_ring.py`) |
 | `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
-| `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, `bias_gen.py`, the stack of rows that the conveyor and the bias generator share, `stack.py`, and `cccii_loop.py` for the loop bench) |
+| `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, `bias_gen.py`, the amplifier `ccia.py`, which places the drawn blocks and wires them, the stack of rows that the conveyor and the bias generator share, `stack.py`, and `cccii_loop.py` for the loop bench) |
 | `potwell/views` | the netlist writer and its templates |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners, the one ngspice runner (`ngspice.py`) and the studies' shared readers and report writer (`common.py`) |
-| `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; the amplifier `ccia` (built of instances of the blocks) is schematic only until it is drawn |
+| `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; the amplifier `ccia` is built of instances of the blocks |
 | `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac (the mid code), ac_codes (gain and bandwidth at each of the 16 codes), cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
+| `symbols` | the amplifier's xschem symbol (`ccia.sym`) and a testbench that uses it (`ccia_tb.sch`), which `tests/test_symbol.py` netlists with xschem, holds to the port order and runs at one operating point at tt |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
 | `doc` | design review table, hand analysis, loop bench, blocks, block layouts, amplifier, layout checks, faults on drawn cells and run budget (reStructuredText) |
 | `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for the sign-off's fault patches |
