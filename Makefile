@@ -130,7 +130,9 @@ supply-range:
 	$(PYTHON) -m potwell.analysis.power_report --supply-range --out build/power
 
 # The drawn blocks' bench figures on the schematic, extracted with C alone
-# and with R and C
+# and with R and C, and the amplifier's rows per corner on the schematic and
+# extracted; the extracted CMRR samples are read from the run of make
+# signoff, so make signoff must run first
 extraction: gds
 	$(PYTHON) -m potwell.analysis.extraction_report --out build/extraction
 

@@ -46,6 +46,8 @@ XDUT  vdd 0 inp inn outp outn ref vc pd c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 
+.option method=gear
+
 .control
 set num_threads=1
 set numdgt=7
@@ -61,7 +63,9 @@ end
 
 * For each code: the final value is the operating point with PD = 0; the
 * transient starts from the PD = 1 operating point, releases PD at 1 us and
-* stops at a fixed 120 us with steps of at most 0.1 us. The settling time is
+* stops at a fixed 120 us with steps of at most 1 us. Gear integration holds
+* the settled tail at that step, where the trapezoidal rule rings on the
+* extracted netlist and reads a late exit from the band. The settling time is
 * the last time the differential output lies outside 1% of its final value,
 * less the release; a run that never enters the band reads 119 us, the time
 * simulated after the release.
@@ -75,7 +79,7 @@ foreach step 0 8 15
 
   alterparam vstart = $&vpd
   reset
-  tran 0.1u 120u 0 0.1u
+  tran 0.1u 120u 0 1u
   let vd      = v(outp) - v(outn)
   let outside = abs(vd - $final_v) gt 0.01 * abs($final_v)
   let t_last  = vecmax(time * outside)

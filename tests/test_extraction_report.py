@@ -71,3 +71,10 @@ def test_cmrr_values_are_read_by_netlist():
     assert layout["tt"] == {1: 61.0, 2: 62.0} and schematic["ss_hot"] == {1: 91.0, 2: 92.0}
     with pytest.raises(cmrr_study.StudyError, match="holds 0 samples"):
         cmrr_study.read_values(text, ["tt", "ss_hot"], 2, netlist="extracted")
+
+
+def test_signoff_run_must_hold_the_bench(tmp_path):
+    (tmp_path / "spec" / "ac").mkdir(parents=True)
+    assert extraction_report.signoff_run("ac", run=tmp_path) == extraction_report.ROOT / tmp_path
+    with pytest.raises(StudyError, match="no startup runs"):
+        extraction_report.signoff_run("startup", run=tmp_path)

@@ -1,6 +1,5 @@
 # ---------------------------------------------------------------------------
-# extraction_report.py   the drawn blocks' bench figures on the schematic,
-#                        extracted with C alone and with R and C
+# extraction_report.py   drawn cells' figures, schematic against extraction
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -29,7 +28,12 @@ LIMIT  = 0.10                       # a move beyond 10% is explained
 # the cmrr row's worst sample per corner: the schematic in a run of its own,
 # the extraction in the run of make signoff
 CMRR_ROW = "cmrr"
-SIGNOFF  = pathlib.Path("build") / "signoff" / "ccia" / "spec" / "values.csv"
+SIGNOFF_RUN = pathlib.Path("build") / "signoff" / "ccia"
+SIGNOFF  = SIGNOFF_RUN / "spec" / "values.csv"
+
+# the amplifier's benches with R and C are read from the run of make signoff,
+# which holds each corner's run of them, rather than simulated again
+FROM_SIGNOFF = ("ac", "supply", "shutdown", "startup")
 
 PARASITICS = re.compile(r"^parasitics\s*=.*$", re.M)
 
@@ -66,7 +70,10 @@ def run(out):
     for bench, names in BENCHES.items():
         for view, config, schematic in (("schematic", CONFIG, True), ("c", C_CONFIG, False),
                                         ("rc", CONFIG, False)):
-            folder = simulate(bench, out / f"{bench}_{view}", config, schematic)
+            if view == "rc" and bench in FROM_SIGNOFF:
+                folder = signoff_run(bench)
+            else:
+                folder = simulate(bench, out / f"{bench}_{view}", config, schematic)
             found[(bench, view)] = common.corners_of(folder, bench, list(names), suffix=SUFFIX.get(bench, ""))
     return found
 
@@ -91,6 +98,13 @@ def cmrr_worst(out, signoff_values=SIGNOFF):
     return worst
 
 
+def signoff_run(bench, run=SIGNOFF_RUN):
+    """The folder of make signoff's run, which must hold the bench's corner runs."""
+    if not (ROOT / run / "spec" / bench).is_dir():
+        raise StudyError(f"no {bench} runs in {run}: run make signoff first, whose runs are the R and C figures")
+    return ROOT / run
+
+
 def simulate(bench, out, config, schematic):
     return signoff_sim.simulate(bench, out, samples=0 if schematic else None, config=config, schematic=schematic)
 
@@ -100,7 +114,8 @@ def report(found, cmrr=None):
              "Made by python -m potwell.analysis.extraction_report (make extraction): signoff sim of the block "
              "benches (conveyor, resistor, reference) and the amplifier's benches (ac, supply, shutdown at 27 C, "
              "startup) on the schematics (--schematic), on the netlists extracted with C alone (the "
-             "configuration without its parasitics line) and with R and C (signoff/ccia.toml). A move is the "
+             "configuration without its parasitics line) and with R and C (signoff/ccia.toml); the amplifier's "
+             "R and C figures are those of the run of make signoff. A move is the "
              "R and C figure over the schematic's; the cause is C where C alone makes half the move or more, "
              "else R.", ""]
     flagged = []
