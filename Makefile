@@ -13,10 +13,11 @@ STUDY_VDD = 3.0 3.6
 
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
-.PHONY: all gds netlists cells test checks check-centroid check-rings check-rules signoff loop-bench \
-        fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range extraction loop-extraction clean
+.PHONY: all gds netlists cells rtl lef test checks check-centroid check-rings check-rules signoff loop-bench \
+        fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range extraction loop-extraction \
+        codes-check clean
 
-all: gds netlists
+all: gds netlists rtl
 
 # ----------------------------------------------------------------- layouts --
 
@@ -44,6 +45,30 @@ build/cells/.stamp: $(SOURCES)
 cells: netlists
 	cp build/cells/*.spice cells/
 
+# -------------------------------------------------------------- register --
+
+# The gain register as a shared object for d_cosim, built by Verilator
+# through ngspice's vlnggen. vlnggen writes into its working folder and quits
+# with status 0 when Verilator or the compiler fails, so the target tests for
+# the shared object itself.
+rtl: build/rtl/gain_reg.so
+
+build/rtl/gain_reg.so: rtl/gain_reg.v
+	rm -rf build/rtl
+	mkdir -p build/rtl
+	cd build/rtl && ngspice -b vlnggen ../../rtl/gain_reg.v > vlnggen.log 2>&1
+	test -f $@ || { tail -n 20 build/rtl/vlnggen.log; echo "rtl: vlnggen built no $@, see build/rtl/vlnggen.log" >&2; exit 1; }
+
+# --------------------------------------------------------------------- lef --
+
+# The committed lef/ccia.lef is held to this build by [[rebuilt]].
+build/lef/ccia.lef: build/gds/.stamp
+	$(PYTHON) -m potwell.views.lef --gds build/gds/ccia.gds --cell ccia --out $@
+
+lef: build/lef/ccia.lef
+	mkdir -p lef
+	cp build/lef/ccia.lef lef/ccia.lef
+
 # ------------------------------------------------------------------- tests --
 
 test:
@@ -66,7 +91,9 @@ check-rules: gds
 
 # ---------------------------------------------------------------- sign-off --
 
-signoff: gds netlists
+# The codes bench loads the register's shared object, so it is built
+# first, and the rebuilt LEF is held to the committed one.
+signoff: gds netlists rtl build/lef/ccia.lef
 	signoff run signoff/ccia.toml
 
 # The extracted loop at every corner, and at ss_cold across the supply range
@@ -118,6 +145,11 @@ blocks:
 # for each, so make signoff must run first
 cmrr-corners:
 	$(PYTHON) -m potwell.analysis.cmrr_study --run build/signoff/ccia --out build/cmrr
+
+# The gain per code written through the register against the per-code AC
+# deck at 1 kHz, at tt
+codes-check: rtl
+	$(PYTHON) -m potwell.analysis.codes_check --out build/codes
 
 # Shutdown, start-up and PSRR of the amplifier beside their second
 # simulations and hand estimates

@@ -37,6 +37,11 @@ XDUT  vdd 0 inp inn outp outn ref vc 0 c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 
+* Direct iteration failed at every operating point of the extracted
+* amplifier at tt, and its attempt cost as much as the gmin stepping that
+* followed, so each operating point starts with gmin stepping.
+.option noopiter
+
 .control
 set num_threads=1
 set numdgt=7
@@ -47,7 +52,7 @@ if code < 0 | code > 15
 end
 
 * the mid code alone; every code has its own deck (ac_codes.sp)
-ac dec 20 100 100meg
+ac dec 10 100 100meg
 let gain   = abs(v(outp) - v(outn))
 let gain_0 = gain[0]
 let edge   = gain_0 / sqrt(2)

@@ -37,6 +37,11 @@ XDUT  vdd 0 inp inn outp outn ref vc 0 c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 
+* Direct iteration failed at every operating point of the extracted
+* amplifier at tt, and its attempt cost as much as the gmin stepping that
+* followed, so each operating point starts with gmin stepping.
+.option noopiter
+
 .control
 set num_threads=1
 set numdgt=7
@@ -52,7 +57,7 @@ set bw_least = 1e9
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $step
   reset
-  ac dec 20 100 100meg
+  ac dec 10 100 100meg
   let gain   = abs(v(outp) - v(outn))
   let gain_0 = gain[0]
   let edge   = gain_0 / sqrt(2)

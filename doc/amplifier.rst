@@ -155,8 +155,10 @@ PSRR row (Section 7.4).
 
 The table gives every row of the specification and the project's two
 amplifier stretch rows with the worst corner or sample and the range, from
-``make signoff`` on commit 2abe84a. Each binding row that is measured is met
-on the schematic, and stands in the pending list until ccia is drawn.
+``make signoff`` on commit 2abe84a, but for gain_monotonic and gain_span,
+which come from the first run with the codes bench (Section 6). Each binding
+row is met on the schematic, and stands in the pending list until ccia is
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -222,16 +224,26 @@ on the schematic, and stands in the pending list until ccia is drawn.
      - 40 samples
      - 71.8 dB (sample 27)
      - 71.8 dB to 114.0 dB
-   * - gain_monotonic, gain_monotonic_mismatch
+   * - gain_monotonic
      - at least 0.01 dB
-     - seven corners, 40 tt samples
-     - not measured
-     - the codes bench and the register are not built
-   * - gain_span, gain_span_mismatch
+     - seven corners
+     - 0.341 dB (ff_cold)
+     - 0.341 dB to 0.383 dB (ss_hot), codes bench run (Section 6)
+   * - gain_monotonic_mismatch
+     - at least 0.01 dB
+     - 40 tt samples
+     - 0.347 dB (sample 15)
+     - 0.347 dB to 0.381 dB (sample 25), codes bench run (Section 6)
+   * - gain_span
      - at least 8 dB
-     - seven corners, 40 tt samples
-     - not measured
-     - the codes bench and the register are not built
+     - seven corners
+     - 17.85 dB (ff_cold)
+     - 17.85 dB to 19.90 dB (ss_hot), codes bench run (Section 6)
+   * - gain_span_mismatch
+     - at least 8 dB
+     - 40 tt samples
+     - 18.56 dB (sample 35)
+     - 18.56 dB to 19.96 dB (sample 4), codes bench run (Section 6)
    * - supply_current
      - at most 60 µA
      - seven corners
@@ -383,6 +395,9 @@ currents and node voltages, and refuses a code outside 0 to 15
    * - benches/ac_codes.sp
      - as ac.sp, stepped over the 16 codes with alterparam
      - gain_db_codeN and bw_khz_codeN at every code, and bw_least_khz, the least bandwidth over the codes
+   * - benches/codes.sp
+     - the register rtl/gain_reg.v through d_cosim, with analog-to-digital bridges on its clock, reset, enable and data and digital-to-analog bridges to 3.3 V levels on CODE0 to CODE3 and PD; a wake-up write and then each code 0 to 15 written in turn, and a 10 mV differential DC step 3 µs after each write, read 2 µs later, in one 86.05 µs transient with steps of at most 100 ns
+     - gain_db_codeN, the output step over the input step at every code, step_min_db, the least step between adjacent codes, and span_db, code 15 less code 0
    * - benches/cmrr.sp
      - 1 V AC on both inputs in phase, then 0.5 V on each in opposition, at 1 kHz and code 8
      - cmrr_1k_db, the differential output per volt of differential input over that per volt of common mode
@@ -531,9 +546,50 @@ seven corners.
 
 Every step is positive, and the smallest lies between codes 14 and 15 at
 every corner. The bandwidth rises with the code, from 1239 kHz at code 0 to
-1399 kHz at code 15 at tt. The rows gain_monotonic and gain_span are judged
-through the register on the codes bench, which is not built yet, so these
-figures hold no binding row (ccia:spec:gain_monotonic, ccia:spec:gain_span).
+1399 kHz at code 15 at tt.
+
+The rows gain_monotonic and gain_span are judged on the codes bench, which
+writes each code through the register (Section 4). The table gives its
+figures at the seven corners, from ``signoff run signoff/ccia.toml -j 2`` on
+the tree that adds the bench (parent commit b9a3afe).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - smallest step (dB)
+     - span (dB)
+   * - tt
+     - 0.366
+     - 19.16
+   * - ss_hot
+     - 0.383
+     - 19.90
+   * - ss_cold
+     - 0.359
+     - 18.78
+   * - ff_hot
+     - 0.367
+     - 19.28
+   * - ff_cold
+     - 0.341
+     - 17.85
+   * - sf
+     - 0.370
+     - 19.35
+   * - fs
+     - 0.361
+     - 18.94
+
+In the 40 tt samples the smallest step reads 0.347 dB (sample 15) to
+0.381 dB, and the span 18.56 dB (sample 35) to 19.96 dB. The gain of each
+code lies 0.007 dB to 0.022 dB above the ac_codes figure at 1 kHz at tt, the
+gap growing with the code, against the 0.2 dB that ``make codes-check``
+allows (``make codes-check`` on the same tree). With either settling time of
+a slot lengthened from 3 µs or 2 µs to 20 µs (``signoff sim
+signoff/ccia.toml codes --schematic --samples 0 --at tcode=20e-6``, and
+likewise tinput), each figure of the bench moved by less than 0.001 dB at
+every corner.
 
 7. Power-down, start-up and supply rejection
 ============================================
@@ -729,8 +785,9 @@ in plan:study:supply_range.
 
 Every fault entry of signoff/ccia.toml is applied to a copy of the sources
 and built from its patch, and signoff judges the named check on the copy.
-The table gives the two entries aimed at the amplifier's rows and the strap
-cut of the conveyor, from ``make signoff`` on commit 2abe84a.
+The table gives the entries aimed at the amplifier's rows and the strap cut
+of the conveyor, from ``make signoff`` on commit 2abe84a, and code_reversed
+from the first run with the codes bench (Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -748,6 +805,10 @@ cut of the conveyor, from ``make signoff`` on commit 2abe84a.
      - tests/faults/startup_removed.patch removes MS and MK, the two devices that start the reference, from the sizing file
      - ``make cells gds``
      - spec:startup_time on the schematic, 119 µs at each of the seven corners
+   * - code_reversed
+     - tests/faults/code_reversed.patch makes the register load its code bits in reversed order
+     - ``make rtl``
+     - spec:gain_monotonic on the schematic, -13.98 dB (ss_hot) to -12.38 dB at the seven corners
    * - z_open
      - tests/faults/z_open.patch cuts the Z strap of the drawn conveyor
      - ``make gds``

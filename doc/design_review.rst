@@ -261,4 +261,4 @@ covers it now. A part that is not built names its row in signoff/pending.
      - medium
      - The budget left out the codes bench. At 13 s to 38 s a codes run the schematic total is 1,560 to 2,910 core-seconds. With the slowdown of R and C extraction at 3 and a 25 s codes run the whole CI reaches 62 minutes, over the 60-minute limit.
      - The codes bench is timed when it first runs and counted. The R and C slowdown is measured on the drawn conveyor now. The ac bench sweeps only the mid code in sign-off.
-     - The sign-off ac bench sweeps the mid code alone, and gain and bandwidth per code run in their own deck benches/ac_codes.sp, held at the seven corners by the stretch row bandwidth_codes (Potwell CCIA amplifier at schematic level, Section 3.1). The budget of a whole run is measured in Potwell CCIA run budget. The codes bench is not built yet, so its time is still open (plan:cell:gain_reg, ccia:spec:gain_monotonic).
+     - The sign-off ac bench sweeps the mid code alone, and gain and bandwidth per code run in their own deck benches/ac_codes.sp, held at the seven corners by the stretch row bandwidth_codes (Potwell CCIA amplifier at schematic level, Section 3.1). The budget of a whole run is measured in Potwell CCIA run budget. The codes bench takes 1.65 s a run on the schematic on one core, about 120 core-seconds with its fault, so a whole run counts about 1,130 core-seconds (Potwell CCIA run budget, Sections 2 and 4). The slowdown of the drawn ccia's extraction remains open (plan:cell:ccia).

@@ -18,8 +18,8 @@ CASES = pathlib.Path(__file__).parent / "cases" / "sizing"
 DATA  = tomllib.loads(sizing.SIZING.read_text())
 BLOCK = tomllib.loads((CASES / "block.toml").read_text())
 
-# schematic-only cells: the bias generator, the amplifier and the block case
-UNDRAWN = {"ccia", "block"}
+# schematic-only cells: the block case
+UNDRAWN = {"block"}
 
 
 def edited(change):
@@ -384,7 +384,10 @@ def undrawn_sizing(tmp_path):
 def test_layout_leaves_out_undrawn_cells():
     cells = sizing.check(with_block())
     names, notes = layout.selection(cells, [])
-    assert "block" not in names and names == [name for name in cells if name not in UNDRAWN]
+    drawn = [name for name in cells if name not in UNDRAWN]
+    # a cell of placed blocks comes after every cell it could place
+    assert "block" not in names and names == sorted(drawn, key=lambda name: bool(cells[name].get("instances")))
+    assert names[-1] == "ccia"
     assert notes == [f"layout: {name} is schematic only (drawn = false), so no GDS is written"
                      for name in cells if name in UNDRAWN]
 

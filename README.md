@@ -8,7 +8,8 @@ The layouts are drawn on a primitive library of the project's own.
 
 ## 1. Set-up
 
-On a fresh machine with the EDA tools (KLayout, ngspice, Magic, Netgen, xschem) and
+On a fresh machine with the EDA tools (KLayout, ngspice with its `vlnggen`
+script, Magic, Netgen, xschem, Icarus Verilog, Verilator) and
 the IHP SG13G2 kit under `$PDK_ROOT`, two commands install the rest:
 
     apt-get install -y make rsync patch
@@ -22,9 +23,12 @@ The table lists the make targets.
 
 | target | what it does |
 |---|---|
-| `make signoff` | builds every layout (`build/gds`) and netlist (`build/cells`) from source and runs `signoff run signoff/ccia.toml` |
-| `make test` | runs the unit tests, among them one that renders every document under `doc/` with docutils and fails on any error or warning |
+| `make signoff` | builds every layout (`build/gds`), netlist (`build/cells`), the register's shared object (`build/rtl`) and the amplifier's LEF (`build/lef`) from source and runs `signoff run signoff/ccia.toml` |
+| `make test` | runs the unit tests, among them one that renders every document under `doc/` with docutils and fails on any error or warning, and the register's testbench under Icarus Verilog |
 | `make cells` | writes the generated schematics into `cells/` |
+| `make lef` | writes the amplifier's LEF abstract from `build/gds/ccia.gds` into `lef/ccia.lef` |
+| `make rtl` | builds the gain register `rtl/gain_reg.v` with Verilator through ngspice's `vlnggen` into `build/rtl/gain_reg.so`, which the codes bench loads through d_cosim |
+| `make codes-check` | runs the codes bench (gain per code written through the register) and the ac_codes bench at tt, and holds each code's gain within 0.2 dB of the AC figure at 1 kHz (`build/codes/report.md`) |
 | `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at every corner, and at ss_cold at 3.0 V and 3.6 V |
 | `make loop-extraction` | runs the loop bench on `cccii_loop` extracted with C only and with R and C |
 | `make checks` | runs the own centroid, guard-ring and rule checks (LU.b, wide-metal spacing) on every cell |
@@ -53,14 +57,16 @@ The table lists the folders.
 | `potwell/primitives` | one generator per primitive (`cc_pair.py`, `mirror.py`, `triode_pair.py`, `binary_mirror.py`, `guard_ring.py`) |
 | `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
 | `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, `bias_gen.py`, the amplifier `ccia.py`, which places the drawn blocks and wires them, the stack of rows that the conveyor and the bias generator share, `stack.py`, and `cccii_loop.py` for the loop bench) |
-| `potwell/views` | the netlist writer and its templates |
+| `potwell/views` | the netlist writer and its templates, and the LEF writer (`lef.py`) |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners, the one ngspice runner (`ngspice.py`) and the studies' shared readers and report writer (`common.py`) |
+| `rtl` | the gain register `gain_reg.v` (CODE[3:0] and PD, active-low reset to PD = 1 and code 8) |
 | `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; the amplifier `ccia` is built of instances of the blocks |
-| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac (the mid code), ac_codes (gain and bandwidth at each of the 16 codes), cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
+| `lef` | the amplifier's LEF abstract, written from its layout by `make lef` |
+| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac (the mid code), ac_codes (gain and bandwidth at each of the 16 codes), codes (the 16 codes written through the register, gain_monotonic and gain_span), cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
 | `symbols` | the amplifier's xschem symbol (`ccia.sym`) and a testbench that uses it (`ccia_tb.sch`), which `tests/test_symbol.py` netlists with xschem, holds to the port order and runs at one operating point at tt |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
 | `doc` | design review table, hand analysis, loop bench, blocks, block layouts, amplifier, layout checks, faults on drawn cells and run budget (reStructuredText) |
-| `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for the sign-off's fault patches |
+| `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for the sign-off's fault patches, `rtl/` for the register's Icarus testbench |
 
 The plan names scipy, numpy, pytest, jinja2, spicelib and klayout from PyPI,
 and each is served there. spicelib is not installed, because the project
