@@ -15,7 +15,7 @@ SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/vi
 
 .PHONY: all gds netlists cells rtl lef test checks check-centroid check-rings check-rules signoff loop-bench \
         fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range extraction loop-extraction \
-        codes-check clean
+        codes-check rows clean
 
 all: gds netlists rtl
 
@@ -145,6 +145,11 @@ blocks:
 # for each, so make signoff must run first
 cmrr-corners:
 	$(PYTHON) -m potwell.analysis.cmrr_study --run build/signoff/ccia --out build/cmrr
+
+# Each row's worst figure, its corner or sample and its range, read from the
+# run of make signoff, as a table for the documents
+rows:
+	$(PYTHON) -m potwell.analysis.rows_table --out build/rows/table.rst
 
 # The gain per code written through the register against the per-code AC
 # deck at 1 kHz, at tt

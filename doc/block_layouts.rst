@@ -318,3 +318,63 @@ figures, so C alone moves none of them. After extraction signoff judges
 reference_iref at 0.722 µA (ss_hot) to 1.109 µA (ff_cold) and
 reference_iss_mid at 1.347 µA (ss_hot) to 2.074 µA (ff_cold), each within
 its row.
+
+7. Amplifier
+============
+
+7.1 Generator
+-------------
+
+potwell/blocks/ccia.py draws the amplifier from the four drawn blocks. It
+reads each block's GDS from build/gds, with the block's box and the label of
+each port, before anything is drawn, so a block that is resized is placed
+and wired again without edits. A block cell missing from build/gds, a label
+that lies on no metal, a port that the block does not label and a block
+port that the amplifier's instance leaves unwired each fail with a message
+naming it before the amplifier is written.
+
+The bias generator stands at the lower edge with its port edge facing the
+pins. The two conveyors sit 2 µm above its ring, mirrored about the
+vertical axis (C2 is C1 mirrored), so their port columns face each other,
+and the triode pair is turned upright on the axis between them, 1.5 µm from
+each conveyor's ring. The blocks use Metal1 to Metal3 alone, so the
+amplifier wires over them. Each net that more than one block carries runs
+on a Metal5 track of its own, at the height of its first pad (else its
+first label), and a port whose strap the track does not cross rises to it
+on Metal4 from the strap's nearer end. The generator refuses two nets whose
+tracks or risers come closer than 0.7 µm centre to centre. VSS joins the
+blocks' rings to each other and to the amplifier's own ptap ring, 1.5 µm
+outside the blocks, with 0.8 µm Metal1 bridges.
+
+The table gives the blocks' places in the amplifier's frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - block
+     - place (µm)
+     - orientation
+   * - B
+     - bias_gen
+     - -6.29 to 142.28 by -1.81 to 186.51
+     - as drawn
+   * - C1
+     - cccii
+     - 1.27 to 61.04 by 188.51 to 283.53
+     - as drawn
+   * - C2
+     - cccii
+     - 74.96 to 134.73 by 188.51 to 283.53
+     - mirrored about the vertical axis
+   * - R
+     - active_res
+     - 62.54 to 73.46 by 188.51 to 242.42
+     - turned by 90 degrees
+
+Each pin of the amplifier is labelled in the top cell on a port of the
+first block that carries it, in the order B, R, C1, C2, so OUTP, OUTN and VC
+sit on the triode pair's pads, INP and INN on the conveyors' Y ports, and REF,
+PD, CODE0 to CODE3 and VDD on the
+bias generator's. VDD is labelled on Metal2, VSS on Metal1 of the own ring
+and the other pins on Metal3. The amplifier is 153.19 µm by 289.96 µm.

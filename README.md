@@ -28,6 +28,7 @@ The table lists the make targets.
 | `make cells` | writes the generated schematics into `cells/` |
 | `make lef` | writes the amplifier's LEF abstract from `build/gds/ccia.gds` into `lef/ccia.lef` |
 | `make rtl` | builds the gain register `rtl/gain_reg.v` with Verilator through ngspice's `vlnggen` into `build/rtl/gain_reg.so`, which the codes bench loads through d_cosim |
+| `make rows` | after `make signoff`: writes each row's worst figure with its corner or sample and its range, from the run's `values.csv`, as a table for the documents (`build/rows/table.rst`) |
 | `make codes-check` | runs the codes bench (gain per code written through the register) and the ac_codes bench at tt, and holds each code's gain within 0.2 dB of the AC figure at 1 kHz (`build/codes/report.md`) |
 | `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at every corner, and at ss_cold at 3.0 V and 3.6 V |
 | `make loop-extraction` | runs the loop bench on `cccii_loop` extracted with C only and with R and C |
