@@ -15,7 +15,7 @@ SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/vi
 
 .PHONY: all gds netlists cells rtl lef test checks check-centroid check-rings check-rules signoff loop-bench \
         fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range extraction loop-extraction \
-        codes-check rows clean
+        codes-check rows model model-check clean
 
 all: gds netlists rtl
 
@@ -141,10 +141,11 @@ blocks:
 	$(PYTHON) -m potwell.analysis.blocks_report --out build/blocks
 
 # The K1 - K2 hand form at the worst cmrr sample of tt and of all corners,
-# taken from the run of make signoff (build/signoff/ccia); one probe deck run
-# for each, so make signoff must run first
+# taken from the schematic cmrr run of make extraction
+# (build/extraction/cmrr_schematic); one probe deck run for each, so make
+# extraction must run first
 cmrr-corners:
-	$(PYTHON) -m potwell.analysis.cmrr_study --run build/signoff/ccia --out build/cmrr
+	$(PYTHON) -m potwell.analysis.cmrr_study --run build/extraction/cmrr_schematic --out build/cmrr
 
 # Each row's worst figure, its corner or sample and its range, read from the
 # run of make signoff, as a table for the documents
@@ -172,6 +173,19 @@ supply-range:
 # signoff, so make signoff must run first
 extraction: gds
 	$(PYTHON) -m potwell.analysis.extraction_report --out build/extraction
+
+# ------------------------------------------------------------------- model --
+
+model: build/models/ccia.osdi
+
+build/models/ccia.osdi: models/ccia.va
+	mkdir -p build/models
+	openvaf models/ccia.va -o $@
+
+# The model's figures at tt beside the extracted amplifier's in the run of
+# make signoff, so make signoff must run first (build/model/report.md)
+model-check: model
+	$(PYTHON) -m potwell.analysis.model_check --osdi build/models/ccia.osdi --run build/signoff/ccia --out build/model
 
 clean:
 	rm -rf build

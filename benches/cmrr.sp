@@ -60,10 +60,11 @@ let acm_lin = abs(v(outp) - v(outn))
 print acm_lin
 set acm = "$&acm_lin"
 
-* differential: 0.5 V on each input in opposition, 1 V between them
-alterparam amp = 0.5
-alterparam phase = 180
-reset
+* differential: 0.5 V on each input in opposition, 1 V between them; the
+* sources are altered in place, so the circuit is not read again
+alter vip acmag = 0.5
+alter vin acmag = 0.5
+alter vin acphase = 180
 ac lin 1 1k 1k
 let adm_lin = abs(v(outp) - v(outn))
 print adm_lin

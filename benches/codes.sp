@@ -166,11 +166,12 @@ AOUT  [c3_d c2_d c1_d c0_d pd_d] [c3 c2 c1 c0 pd] dac_3v3
 * followed, so each operating point starts with gmin stepping.
 .option noopiter
 
-* Gear integration at a largest step of 1 us, with the charge tolerance of
-* the step control at 1e-12 C: the figures are read where the output has
-* settled, and at tt the gain of each code moved by 0.07 dB at most against
-* the trapezoidal rule at steps of 100 ns, 10 ns edges and ngspice's
-* default tolerance, in half the time.
+* Gear integration at a largest step of 200 ns, with the charge tolerance
+* of the step control at 1e-12 C. On the extracted amplifier at tt the gain
+* of each code moved by 0.04 dB at most against the trapezoidal rule at
+* steps of 100 ns, 10 ns edges and ngspice's default tolerance, in 56% of
+* the time. At steps of 1 us the gains came to depend on the order of
+* writing by up to 0.01 dB at code 0.
 .option method=gear chgtol=1e-12
 
 .control
@@ -205,7 +206,7 @@ end
 fclose $register
 unset silent_fileio
 
-tran 100n $&tstop 0 1u
+tran 100n $&tstop 0 200n
 let vd = v(outp) - v(outn)
 
 * Slot j reads the output before and after its input step, which is up in

@@ -39,10 +39,10 @@ XDUT  vdd 0 inp inn outp outn ref vc pd c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 
-* Direct iteration failed at every operating point of the extracted
-* amplifier at tt, and its attempt cost as much as the gmin stepping that
-* followed, so each operating point starts with gmin stepping.
-.option noopiter
+* The powered-down amplifier's operating point is found by direct
+* iteration. Started with gmin stepping, as the amplifier's other benches
+* do, it fell back at ss_cold and ss_hot to a transient whose end read
+* 0.38 uA of leakage, against 1.8 pA by direct iteration.
 
 .control
 set num_threads=1

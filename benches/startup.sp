@@ -46,10 +46,8 @@ XDUT  vdd 0 inp inn outp outn ref vc pd c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 
-* Direct iteration failed at every operating point of the extracted
-* amplifier at tt, and its attempt cost as much as the gmin stepping that
-* followed, so each operating point starts with gmin stepping.
-.option noopiter
+* The powered-down operating point is left to direct iteration first, as in
+* the shutdown bench, where starting with gmin stepping read a false leakage.
 .option method=gear
 
 .control

@@ -396,7 +396,7 @@ currents and node voltages, and refuses a code outside 0 to 15
      - as ac.sp, stepped over the 16 codes with alterparam
      - gain_db_codeN and bw_khz_codeN at every code, and bw_least_khz, the least bandwidth over the codes
    * - benches/codes.sp
-     - the register rtl/gain_reg.v through d_cosim, with analog-to-digital bridges on its clock, reset, enable and data and digital-to-analog bridges to 3.3 V levels on CODE0 to CODE3 and PD; a wake-up write and then each code 0 to 15 written in turn, and a 10 mV differential DC step 3 µs after each write, read 2 µs later, in one 86.05 µs transient with steps of at most 100 ns
+     - the register rtl/gain_reg.v through d_cosim, with analog-to-digital bridges on its clock, reset, enable and data and digital-to-analog bridges to 3.3 V levels on CODE0 to CODE3 and PD; a wake-up write and then each code 0 to 15 written in turn, and a 10 mV differential DC step 3 µs after each write, read 2 µs later, in one 86.1 µs transient with Gear integration and steps of at most 200 ns
      - gain_db_codeN, the output step over the input step at every code, step_min_db, the least step between adjacent codes, and span_db, code 15 less code 0
    * - benches/cmrr.sp
      - 1 V AC on both inputs in phase, then 0.5 V on each in opposition, at 1 kHz and code 8

@@ -125,8 +125,15 @@ def test_block_that_labels_no_port_fails(drawn, tmp_path):
     for block in ("cccii", "bias_gen"):
         shutil.copy(drawn / f"{block}.gds", tmp_path)
     fake_block(tmp_path, "active_res", [("OUTP", 1.0), ("OUTN", 3.0)])
-    with pytest.raises(ValueError, match="active_res labels no port REF, VC, VSS"):
+    with pytest.raises(ValueError, match="active_res labels no port REF, VC$"):
         build(tmp_path)
+
+
+def test_block_without_a_vss_label_is_still_read(tmp_path):
+    fake_block(tmp_path, "active_res", [("OUTP", 1.0), ("OUTN", 3.0), ("REF", 5.0), ("VC", 7.0)])
+    layout = kit.new_layout()
+    cell, box, labels = ccia.read_block(layout, tmp_path, "active_res", CELLS["active_res"]["ports"])
+    assert sorted(labels) == ["OUTN", "OUTP", "REF", "VC"]
 
 
 def test_label_on_no_metal_fails(drawn, tmp_path):
@@ -154,15 +161,42 @@ def test_crossing_ends_just_either_side_of_the_space(offset, meets):
     assert ccia.crossing(second, first, ccia.TRACK_SPACE) is meets
 
 
-def test_route_refuses_two_tracks_too_close():
+def pad(instance, net, x, y):
+    return ccia.Port(instance, net, "Metal3", x, y, db.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
+
+
+def metal5_tracks(cell):
+    layer = cell.layout().find_layer(*kit.LAYERS["Metal5"])
+    boxes = [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layer)).merged().each()]
+    return sorted(round(box.center().y * cell.layout().dbu, 3) for box in boxes if box.width() > 1000)
+
+
+def test_a_track_that_meets_another_moves_clear_of_it():
     layout = kit.new_layout()
     cell = layout.create_cell("t")
-    box = db.DBox(0, 0, 0.3, 0.3)
-    nets = {"A": [ccia.Port("C1", "A", "Metal3", 0.0, 10.0, box.moved(db.DVector(0, 10))),
-                  ccia.Port("C2", "A", "Metal3", 20.0, 10.0, box.moved(db.DVector(20, 10)))],
-            "B": [ccia.Port("C1", "B", "Metal3", 5.0, 10.5, box.moved(db.DVector(5, 10.5))),
-                  ccia.Port("C2", "B", "Metal3", 15.0, 10.5, box.moved(db.DVector(15, 10.5)))]}
-    with pytest.raises(ValueError, match="Metal5 tracks of A and B come closer than 0.7"):
+    nets = {"A": [pad("C1", "A", 0.0, 10.0), pad("C2", "A", 20.0, 10.0)],
+            "B": [pad("C1", "B", 5.0, 10.5), pad("C2", "B", 15.0, 10.5)]}
+    ccia.route(cell, nets)
+    assert metal5_tracks(cell) == [10.0, 11.2]
+
+
+def test_free_track_takes_the_nearer_side_and_gives_up_after_its_steps():
+    tracks = [(10.0, 0.0, 20.0, "A")]
+    assert ccia.free_track("B", 10.3, 5.0, 15.0, tracks) == pytest.approx(11.0)
+    assert ccia.free_track("B", 9.7, 5.0, 15.0, tracks) == pytest.approx(9.0)
+    assert ccia.free_track("B", 30.0, 5.0, 15.0, tracks) == 30.0
+    crowded = [(10.0 + 0.7 * step, 0.0, 20.0, "A") for step in range(-25, 26)]
+    with pytest.raises(ValueError, match="no free Metal5 track for B"):
+        ccia.free_track("B", 10.0, 5.0, 15.0, crowded)
+
+
+def test_route_refuses_two_risers_too_close():
+    layout = kit.new_layout()
+    cell = layout.create_cell("t")
+    strap = ccia.Port("C1", "B", "Metal3", 0.3, 15.0, db.DBox(0.15, 0.0, 0.45, 20.0))
+    nets = {"A": [pad("C1", "A", 0.0, 10.0), pad("C2", "A", 20.0, 10.0)],
+            "B": [pad("R", "B", 10.0, 10.2), strap]}
+    with pytest.raises(ValueError, match="Metal4 risers of A and B come closer than 0.7"):
         ccia.route(cell, nets)
 
 

@@ -2,7 +2,6 @@
 # test_cmrr_study.py   run readers, worst sample, the K hand form and its check
 # ---------------------------------------------------------------------------
 
-import json
 import math
 import pathlib
 import re
@@ -12,8 +11,6 @@ import pytest
 from potwell.analysis import cmrr_study, common
 
 CASES  = pathlib.Path(__file__).parent / "cases" / "cmrr"
-REPORT = CASES / "report_written_for_test.json"
-DECK   = "* cmrr deck written for test_cmrr_study.py\n"
 
 
 def values_text():
@@ -36,77 +33,43 @@ def ideal(**changes):
     return figures
 
 
-def run_folder(root, report=None, values=None):
-    """A project root holding the deck, and a run folder of the cases with report.json or values.csv replaced."""
-    (root / "benches").mkdir()
-    (root / "benches" / "cmrr.sp").write_text(DECK)
+def run_folder(root, values=None):
+    """A signoff sim run folder of the cmrr bench holding the values case or values replaced."""
     run = root / "run"
     (run / "spec").mkdir(parents=True)
-    (run / "report.json").write_text(REPORT.read_text() if report is None else report)
     (run / "spec" / "values.csv").write_text(values_text() if values is None else values)
     return run
 
 
-def read(run, root):
-    return cmrr_study.read_run(run, ["tt"], 40, root)
-
-
-def changed(**items):
-    """The report case with its cmrr/schematic item text or its inputs replaced."""
-    report = json.loads(REPORT.read_text())
-    if "text" in items:
-        report["checks"]["spec"]["items"][1]["text"] = items["text"]
-    if "inputs" in items:
-        report["inputs"] = items["inputs"]
-    return json.dumps(report)
+def read(run):
+    return cmrr_study.read_run(run, ["tt"], 40)
 
 
 # --------------------------------------------------------------- the run --
 
 def test_the_run_gives_40_tt_samples_and_its_worst(tmp_path):
-    values, worst = read(run_folder(tmp_path), tmp_path)
+    values, worst = read(run_folder(tmp_path))
     assert len(values["tt"]) == 40
     assert worst == ("tt", 7)
     assert common.worst_sample(values["tt"]) == 7
     assert values["tt"][7] == pytest.approx(68.206522)
 
 
-def test_a_missing_report_fails(tmp_path):
-    run = run_folder(tmp_path)
-    (run / "report.json").unlink()
-    with pytest.raises(common.StudyError, match="report.json: run make signoff first"):
-        read(run, tmp_path)
+def test_a_missing_run_fails(tmp_path):
+    with pytest.raises(common.StudyError, match="values.csv: run make extraction first"):
+        read(tmp_path / "none")
 
 
-@pytest.mark.parametrize("text, message", [
-    ('{"checks": {"spec"', "report.json is garbled"),
-    ("[1, 2]", "no spec items or no inputs"),
-    ('{"checks": {"spec": {"items": []}}, "inputs": {}}', "no item cmrr/schematic"),
-])
-def test_a_garbled_report_or_one_without_the_row_fails(tmp_path, text, message):
-    with pytest.raises(common.StudyError, match=message):
-        read(run_folder(tmp_path, report=text), tmp_path)
-
-
-def test_a_report_item_without_samples_fails(tmp_path):
-    text = "68.20652 dB (at least 50) at tt; 7 values from 68.207 to 124.98"
-    with pytest.raises(common.StudyError, match="names no worst sample"):
-        read(run_folder(tmp_path, report=changed(text=text)), tmp_path)
-
-
-@pytest.mark.parametrize("text", [
-    "68.20652 dB (at least 50) at tt sample 7; 280 values from 68.207 to 124.98",
-    "69.12739 dB (at least 50) at tt sample 2; 40 values from 69.127 to 124.98",
-])
-def test_a_report_of_another_run_fails(tmp_path, text):
-    with pytest.raises(common.StudyError, match="not one run"):
-        read(run_folder(tmp_path, report=changed(text=text)), tmp_path)
-
-
-def test_a_report_of_another_deck_fails(tmp_path):
-    report = changed(inputs={"benches/cmrr.sp": "0" * 64})
-    with pytest.raises(common.StudyError, match="made from another benches/cmrr.sp"):
-        read(run_folder(tmp_path, report=report), tmp_path)
+def test_the_worst_over_two_corners_in_either_order(tmp_path):
+    rows = "row,where,value,unit,netlist\n"
+    for first, second in (("tt", "ss_hot"), ("ss_hot", "tt")):
+        text = rows + "".join(f"cmrr,{corner} sample {sample},{value},dB,schematic\n"
+                              for corner in (first, second) for sample, value in ((1, 80.0), (2, 90.0)))
+        text = text.replace("ss_hot sample 1,80.0", "ss_hot sample 1,70.0")
+        folder = tmp_path / f"{first}_{second}"
+        (folder / "spec").mkdir(parents=True)
+        (folder / "spec" / "values.csv").write_text(text)
+        assert cmrr_study.read_run(folder, ["tt", "ss_hot"], 2)[1] == ("ss_hot", 1)
 
 
 # ---------------------------------------------------------------- values --

@@ -70,3 +70,15 @@ def test_table_names_the_worst_and_the_range_and_lists_absent_rows():
 def test_missing_values_file_fails(tmp_path, capsys):
     assert rows_table.main(["--values", str(tmp_path / "none.csv"), "--out", str(tmp_path / "t.rst")]) == 1
     assert "run make signoff first" in capsys.readouterr().err
+
+
+def test_numbers_keep_four_digits_and_group_thousands():
+    assert rows_table.number(983.84, "kHz") == "983.8 kHz"
+    assert rows_table.number(44418.97, "um2") == "44,419 um2"
+    assert rows_table.number(0.9275) == "0.9275"
+
+
+def test_judged_names_fixed_conditions_and_cell_figures():
+    assert rows_table.judged_text({"at": {"temp": 27}}) == "seven corners, at temp = 27"
+    assert rows_table.judged_text({"figure": "ccia.area_um2"}) == "the drawn cell"
+    assert rows_table.judged_text({"samples": 40, "corners": ["tt", "ss_hot"]}) == "40 samples at each of 2 corners"

@@ -1,12 +1,9 @@
 # ---------------------------------------------------------------------------
-# cmrr_study.py   the K1 - K2 hand form at the worst cmrr samples of make
-#                 signoff's run
+# cmrr_study.py   the K1 - K2 hand form at the worst schematic cmrr samples
 # ---------------------------------------------------------------------------
 
 import argparse
 import csv
-import hashlib
-import json
 import math
 import pathlib
 import re
@@ -18,10 +15,9 @@ from potwell.analysis import common, ngspice, signoff_sim
 from potwell.analysis.common import CORNERS, StudyError
 
 ROW   = "cmrr"
-ITEM  = f"{ROW}/schematic"
 BENCH = "cmrr"
 PROBE = "cmrr_probe"
-RUN   = pathlib.Path("build") / "signoff" / "ccia"
+RUN   = pathlib.Path("build") / "extraction" / "cmrr_schematic"
 
 # The hand form and the simulation of one sample agree within 6 dB, a factor
 # of 2 in the common-mode gain.
@@ -34,45 +30,9 @@ DEVICES    = ("msrc", "msnk", "m1", "m2", "m5", "m6", "mzt1", "mzb1")
 PARAMETERS = ("gm", "gds", "gmb")
 CONVEYORS  = ("c1", "c2")
 SAMPLE     = re.compile(r"^(\w+) sample (\d+)$")
-WORST      = re.compile(r"^(\S+) .*? at (\w+) sample (\d+); (\d+) values\b")
 
 
-# ------------------------------------------------------------ signoff run --
-
-def _entry(data, key):
-    return data.get(key) if isinstance(data, dict) else None
-
-
-def read_report(data):
-    """The worst sample that report.json gives for the row's schematic item, and the run's inputs."""
-    try:
-        report = json.loads(data)
-    except ValueError as problem:
-        raise StudyError(f"report.json is garbled: {problem}") from None
-    items  = _entry(_entry(_entry(report, "checks"), "spec"), "items")
-    inputs = _entry(report, "inputs")
-    if not isinstance(items, list) or not isinstance(inputs, dict):
-        raise StudyError("report.json holds no spec items or no inputs, so it is no report of signoff run")
-    texts = [item.get("text") for item in items if isinstance(item, dict) and item.get("name") == ITEM]
-    if not texts:
-        raise StudyError(f"report.json holds no item {ITEM}, so the run judged no {ROW} samples on the schematic")
-    match = WORST.match(str(texts[0]))
-    if not match:
-        raise StudyError(f"report.json: item {ITEM} names no worst sample: {texts[0]!r}")
-    return {"value": ngspice.number(f"{ITEM} of report.json", match.group(1), StudyError), "corner": match.group(2),
-            "sample": int(match.group(3)), "count": int(match.group(4)), "inputs": inputs}
-
-
-def stale(inputs, root=common.ROOT):
-    """The cmrr deck and the schematics that the working tree holds other than the run read them."""
-    names = [f"benches/{BENCH}.sp"] + sorted(name for name in inputs if name.startswith("cells/"))
-    changed = []
-    for name in names:
-        path = pathlib.Path(root) / name
-        if not path.is_file() or inputs.get(name) != hashlib.sha256(path.read_bytes()).hexdigest():
-            changed.append(name)
-    return changed
-
+# ------------------------------------------------------------------- run --
 
 def read_values(text, corners, samples, row=ROW, netlist="schematic"):
     """{corner: {sample: dB}} of the row's runs on one netlist (schematic or layout) in signoff's values.csv."""
@@ -108,36 +68,14 @@ def read_values(text, corners, samples, row=ROW, netlist="schematic"):
     return found
 
 
-def worst_of_run(values, report):
-    """The report's worst sample, held to the least value of values.csv."""
-    count = sum(len(samples) for samples in values.values())
-    if count != report["count"]:
-        raise StudyError(f"report.json counts {report['count']} {ROW} values and values.csv {count}: not one run")
-    least = min(min(samples.values()) for samples in values.values())
-    named = values.get(report["corner"], {}).get(report["sample"])
-    if named is None or not math.isclose(named, least, rel_tol=1e-6) \
-            or not math.isclose(report["value"], least, rel_tol=1e-6):
-        raise StudyError(f"report.json names {report['corner']} sample {report['sample']} at {report['value']:g} dB "
-                         f"the worst and values.csv holds {least:g} dB the least: not one run")
-    return report["corner"], report["sample"]
-
-
-def read_run(folder, corners, samples, root=common.ROOT):
-    """The row's samples of a signoff run folder and its worst sample, from report.json and values.csv."""
-    folder = pathlib.Path(folder)
-    path   = folder / "report.json"
-    if not path.is_file():
-        raise StudyError(f"no {path}: run make signoff first")
-    report  = read_report(path.read_bytes())
-    changed = stale(report["inputs"], root)
-    if changed:
-        raise StudyError(f"{path} was made from another {', '.join(changed[:3])} than the working tree holds: "
-                         "run make signoff again")
-    table = folder / "spec" / "values.csv"
+def read_run(folder, corners, samples):
+    """The row's samples of a signoff sim run of the cmrr bench on the schematic, and the worst of them."""
+    table = pathlib.Path(folder) / "spec" / "values.csv"
     if not table.is_file():
-        raise StudyError(f"no {table} beside {path}")
+        raise StudyError(f"no {table}: run make extraction first, whose schematic cmrr run this reads")
     values = read_values(table.read_text(), corners, samples)
-    return values, worst_of_run(values, report)
+    least = min((value, corner, sample) for corner, found in values.items() for sample, value in found.items())
+    return values, (least[1], least[2])
 
 
 def probe_names():
@@ -248,9 +186,12 @@ def _sense(sign):
 
 def report(values, checks, floor, run, samples):
     lines = ["# CMRR hand form at the worst mismatch samples", "",
-             f"Made by python -m potwell.analysis.cmrr_study (make cmrr-corners) from the run of make signoff in "
-             f"{run}: the item {ITEM} of its report.json and the {ROW} row's {samples} samples at each corner in "
-             f"spec/values.csv. The {ROW} row holds every sample to {floor:g} dB, and make signoff judges it.", "",
+             f"Made by python -m potwell.analysis.cmrr_study (make cmrr-corners) from the signoff sim run of the "
+             f"{BENCH} bench on the schematic in {run} (make extraction), the {ROW} row's {samples} samples at each "
+             f"corner in its spec/values.csv. The probe deck takes the schematic's seeds, whose mismatch falls on "
+             f"other devices than the same seed's in the extracted netlist, so the hand form is held at the "
+             f"schematic's worst samples. The {ROW} row holds every sample to {floor:g} dB on the extracted "
+             f"netlist, and make signoff judges it.", "",
              f"| corner | worst sample | worst CMRR (dB) | greatest (dB) | samples under {floor:g} dB |",
              "|---|---|---|---|---|"]
     for corner, found in values.items():
@@ -275,7 +216,7 @@ def report(values, checks, floor, run, samples):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the K1 - K2 hand form at the worst cmrr samples of make signoff")
-    parser.add_argument("--run", default=str(RUN), help="folder of the make signoff run")
+    parser.add_argument("--run", default=str(RUN), help="folder of the schematic cmrr run of make extraction")
     parser.add_argument("--out", default="build/cmrr")
     args = parser.parse_args(argv)
 

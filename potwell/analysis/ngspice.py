@@ -66,8 +66,12 @@ def number(name, text, error=SimulationError):
 
 # --------------------------------------------------------------------- run --
 
-def run(text, folder, deck, kit, label, error=SimulationError, fresh=False):
-    """Writes a deck into its own folder, runs it in batch mode and returns stdout."""
+def run(text, folder, deck, kit, label, error=SimulationError, fresh=False, init=None):
+    """Writes a deck into its own folder, runs it in batch mode and returns stdout.
+
+    init, where given, is the text of the folder's .spiceinit in place of the
+    kit's, and kit may then be None.
+    """
     folder = pathlib.Path(folder)
     if fresh and folder.exists():
         shutil.rmtree(folder)
@@ -75,7 +79,10 @@ def run(text, folder, deck, kit, label, error=SimulationError, fresh=False):
     (folder / deck).write_text(text)
 
     # ngspice reads .spiceinit from its working folder, and the kit's only with PDK set
-    shutil.copyfile(kit / INIT, folder / ".spiceinit")
+    if init is None:
+        shutil.copyfile(kit / INIT, folder / ".spiceinit")
+    else:
+        (folder / ".spiceinit").write_text(init)
     environment = dict(os.environ, PDK=KIT)
     try:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,

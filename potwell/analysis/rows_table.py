@@ -71,21 +71,32 @@ def worst(row, entries):
     return min(entries, key=lambda entry: (margin(entry), entry[0]))
 
 
+def number(value, unit=""):
+    """A figure to four digits, with thousands grouped, and its unit where it has one."""
+    text = f"{value:,.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+    return f"{text} {unit}" if unit else text
+
+
 def limit_text(row, unit):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
-        return f"{low:g} {unit} to {high:g} {unit}"
-    return f"at least {low:g} {unit}" if low is not None else f"at most {high:g} {unit}"
+        return f"{number(low, unit)} to {number(high, unit)}"
+    return f"at least {number(low, unit)}" if low is not None else f"at most {number(high, unit)}"
 
 
 def judged_text(row):
     samples = row.get("samples")
     corners = row.get("corners")
+    if row.get("figure", "").endswith(("area_um2", "width_um", "height_um")):
+        return "the drawn cell"
     if samples and corners:
-        return f"{samples} samples at each of {len(corners)} corners"
-    if samples:
-        return f"{samples} tt samples"
-    return "seven corners" if not corners else ", ".join(corners)
+        where = f"{samples} samples at each of {len(corners)} corners"
+    elif samples:
+        where = f"{samples} tt samples"
+    else:
+        where = "seven corners" if not corners else ", ".join(corners)
+    fixed = ", ".join(f"{key} = {value}" for key, value in sorted(row.get("at", {}).items()))
+    return f"{where}, at {fixed}" if fixed else where
 
 
 def table(rows, values):
@@ -105,8 +116,8 @@ def table(rows, values):
         most = max(entries, key=lambda entry: (entry[1], entry[0]))
         label = name + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {label}", f"     - {limit_text(row, unit)}", f"     - {judged_text(row)}",
-                  f"     - {value:.4g} {unit} ({where}, {netlist})",
-                  f"     - {least[1]:.4g} {unit} ({least[0]}) to {most[1]:.4g} {unit} ({most[0]})"]
+                  f"     - {number(value, unit)} ({where}, {netlist})",
+                  f"     - {number(least[1], unit)} ({least[0]}) to {number(most[1], unit)} ({most[0]})"]
     return "\n".join(lines) + "\n", absent
 
 

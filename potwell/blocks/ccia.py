@@ -6,8 +6,9 @@
 # mirrored about the vertical axis, so their port columns face each other,
 # and the triode pair stands upright on the axis between them. The blocks
 # use Metal1 to Metal3 only, so the amplifier wires over them: each net runs
-# on a Metal5 track of its own, and a port whose strap the track does not
-# cross rises to it on Metal4 from the strap's nearer end. VSS joins the
+# on a Metal5 track of its own, moved clear of the tracks drawn before it,
+# and a port whose strap the track does not cross rises to it on Metal4
+# from the strap's nearer end. VSS joins the
 # blocks' rings to each other and to the amplifier's own ptap ring on
 # Metal1. Every size and port place is read from the drawn blocks, so a
 # block that changes is placed and wired again without edits here.
@@ -28,6 +29,7 @@ INSET    = 2.0    # a bridge's distance from a ring's corner
 END      = 0.3    # a riser leaves its strap this far inside the strap's end
 POINT    = 1.0    # a port whose shape is shorter than this is a pad, not a strap
 TRACK_SPACE = 0.7     # Metal5 tracks and Metal4 risers of two nets, centre to centre
+SHIFTS   = 20     # a track that meets another net's moves by TRACK_SPACE, at most this often each way
 LABELS   = ("Metal1", "Metal2", "Metal3")
 PLACES   = {"C1": "left", "C2": "right", "R": "axis", "B": "bottom"}
 PIN_FROM = ("B", "R", "C1", "C2")   # the instance whose port carries a pin's label, first found
@@ -80,7 +82,9 @@ def read_block(layout, folder, name, ports):
             # text_dpos is a vector, which a transformation would only turn
             place = db.DPoint(shape.text_dpos.x, shape.text_dpos.y)
             labels.setdefault(shape.text_string, (metal, place, under.bbox().to_dtype(source.dbu)))
-    missing = [port for port in ports if port not in labels]
+    # VSS reaches a block through its ring, which the bridges meet, so a
+    # block without a VSS label is still placed; the checks judge its ring
+    missing = [port for port in ports if port not in labels and port != "VSS"]
     if missing:
         raise ValueError(f"ccia: the block {name} labels no port {', '.join(missing)}")
 
@@ -140,22 +144,35 @@ def crossing(first, second, space):
     return abs(first[0] - second[0]) < space and first[1] < second[2] + space and second[1] < first[2] + space
 
 
+def free_track(net, y, left, right, tracks):
+    """The height nearest y at which a track from left to right meets no other net's track."""
+    for step in range(SHIFTS + 1):
+        for candidate in ((y,) if step == 0 else (y + step * TRACK_SPACE, y - step * TRACK_SPACE)):
+            span = (candidate, left - 0.3, right + 0.3)
+            if not any(crossing(span, track, TRACK_SPACE - 1e-6) for track in tracks):
+                return candidate
+    raise ValueError(f"ccia: no free Metal5 track for {net} within {SHIFTS} steps of {y:.2f} um")
+
+
 def route(cell, nets):
     """One Metal5 track a net and a Metal4 riser for each port its track misses."""
     tracks, risers = [], []
     for net, ports in nets.items():
-        y = track_of(ports)
+        left, right = min(port.x for port in ports), max(port.x for port in ports)
+        y = free_track(net, track_of(ports), left, right, tracks)
         for port in ports:
             if port.reaches(y):
                 kit.stack(cell, port.metal, "Metal5", port.x, y)
                 risers.append((port.x, y - 0.3, y + 0.3, net))
                 continue
-            start = port.high - END if y > port.high else port.low + END
+            if port.is_pad():
+                start = port.y
+            else:
+                start = port.high - END if y > port.high else port.low + END
             kit.stack(cell, port.metal, "Metal4", port.x, start)
             kit.box(cell, "Metal4", port.x - kit.TRACK / 2, min(start, y), port.x + kit.TRACK / 2, max(start, y))
             kit.via(cell, "Metal4", port.x, y)
             risers.append((port.x, min(start, y), max(start, y), net))
-        left, right = min(port.x for port in ports), max(port.x for port in ports)
         kit.box(cell, "Metal5", left - kit.TRACK / 2, y - kit.TRACK / 2, right + kit.TRACK / 2, y + kit.TRACK / 2)
         tracks.append((y, left - 0.3, right + 0.3, net))
 

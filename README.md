@@ -9,7 +9,7 @@ The layouts are drawn on a primitive library of the project's own.
 ## 1. Set-up
 
 On a fresh machine with the EDA tools (KLayout, ngspice with its `vlnggen`
-script, Magic, Netgen, xschem, Icarus Verilog, Verilator) and
+script, OpenVAF, Magic, Netgen, xschem, Icarus Verilog, Verilator) and
 the IHP SG13G2 kit under `$PDK_ROOT`, two commands install the rest:
 
     apt-get install -y make rsync patch
@@ -38,10 +38,12 @@ The table lists the make targets.
 | `make sweeps` | runs the Rx against ISS and RA against VC sweeps and holds the sizing forms within 30% |
 | `make analysis` | writes the loop's hand analysis beside the extracted loop at every corner (`build/analysis/report.md`) |
 | `make blocks` | runs the conveyor and reference block benches on the schematics per corner and supply, writes RA/RB and the gain per corner, and holds the amplifier's gain, supply current and input bias current at tt to their hand forms (`build/blocks/report.md`) |
-| `make cmrr-corners` | after `make signoff`: reads the worst cmrr samples that its `report.json` names (tt, and the worst of all seven corners), runs the probe deck once at each, and holds each to the K1 - K2 hand form (`build/cmrr/report.md`); the 40 samples at every corner are judged by `make signoff` |
+| `make cmrr-corners` | after `make extraction`: reads the worst cmrr samples of tt and of all seven corners from the schematic cmrr run of `make extraction` (`build/extraction/cmrr_schematic`), runs the probe deck once at each, and holds each to the K1 - K2 hand form (`build/cmrr/report.md`); the probe takes the schematic's seeds, whose mismatch falls on other devices than the extracted netlist's, and the 40 samples at every corner on the extracted netlist are judged by `make signoff` |
 | `make power` | runs the shutdown and startup benches at every corner and the psrr bench in the 40 samples, and holds each to a second simulation or a hand estimate (`build/power/report.md`) |
 | `make supply-range` | runs the shutdown and startup benches at 3.0 V and 3.6 V at tt, ss_cold and ff_hot, outside CI (`build/power/range.md`) |
 | `make extraction` | after `make signoff`: runs the conveyor, resistor and reference benches on the schematics and on the drawn blocks extracted with C alone and with R and C, and the amplifier's ac, supply, shutdown and startup benches per corner on the schematic and extracted, with the worst cmrr sample of each corner from the two (`build/extraction/report.md`) |
+| `make model` | compiles the Verilog-A model `models/ccia.va` with OpenVAF (`build/models/ccia.osdi`) |
+| `make model-check` | after `make signoff`: runs the ac_codes, ac, supply and cmrr benches at tt on the model and holds it to the same benches' runs on the extracted netlist in the run of make signoff: the gain per code within 0.3 dB, the mid code's bandwidth within 10%, the supply current within 5% and the CMRR at seed 1 within 3 dB (`build/model/report.md`) |
 
 The project needs the machine's sign-off command `signoff`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
@@ -65,6 +67,7 @@ The table lists the folders.
 | `lef` | the amplifier's LEF abstract, written from its layout by `make lef` |
 | `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac (the mid code), ac_codes (gain and bandwidth at each of the 16 codes), codes (the 16 codes written through the register, gain_monotonic and gain_span), cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
 | `symbols` | the amplifier's xschem symbol (`ccia.sym`) and a testbench that uses it (`ccia_tb.sch`), which `tests/test_symbol.py` netlists with xschem, holds to the port order and runs at one operating point at tt |
+| `models` | the Verilog-A model of the amplifier at tt (`ccia.va`), its defaults fitted to the extracted amplifier by `python -m potwell.analysis.model_check --fit` |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
 | `doc` | design review table, hand analysis, loop bench, blocks, block layouts, amplifier, layout checks, faults on drawn cells and run budget (reStructuredText) |
 | `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for the sign-off's fault patches, `rtl/` for the register's Icarus testbench |
