@@ -5,13 +5,14 @@ Potwell CCIA run budget
 This document counts the ngspice runs of a whole sign-off run
 (``make signoff``, which runs ``signoff run signoff/ccia.toml``) and the time
 they take on one core, against the budget of 40 minutes on two cores (4,800
-core-seconds). CI does not gate on time. It prints the minutes of its whole
-run, pinned to cores 0 and 1, as the last line before the pending list.
+core-seconds). CI does not gate on time. It prints the minutes of the
+sign-off run and of its whole run, pinned to cores 0 and 1.
 
-The counts and seconds below are those of commit 5f251f2, where 13 cells
-were drawn. From commit 161634c the bias generator is drawn too, so the
-reference bench's seven runs use its extracted netlist and drc, lvs and pex
-take 14 cells; its extracted run was not timed on one core yet.
+From commit 6ebdb3c the amplifier ccia is drawn, so every bench of the
+amplifier runs on its netlist extracted with R and C. The whole sign-off run
+of ``make signoff`` on commit 1a67301, pinned to cores 0 and 1, took 46 min
+57 s, over the budget by 17%. The budget stays open in signoff/pending
+(plan:budget:signoff_time).
 
 1. Counting
 ===========
@@ -19,20 +20,14 @@ take 14 cells; its extracted run was not timed on one core yet.
 The spec check runs a row's bench once for each of the row's corners and
 samples. Rows that share a bench share its runs. Each binding row holds at
 the seven corners without samples and again, as its ``*_mismatch`` row, in 40
-samples at tt, so the ac, supply and startup benches run 47 times each. The
-cmrr and cmrr_stretch rows take 40 samples at each of the seven corners, 280
-runs of the cmrr bench. The stretch row psrr takes 40 samples at tt.
-shutdown_current runs at 27 C at each corner. The block rows and the stretch
-row bandwidth_codes run at the seven corners.
+samples at tt, so the ac, supply, startup and codes benches run 47 times
+each. The cmrr and cmrr_stretch rows take 40 samples at each of the seven
+corners, 280 runs of the cmrr bench. The stretch row psrr takes 40 samples at
+tt. shutdown_current runs at 27 C at each corner. The block rows and the
+stretch row bandwidth_codes run at the seven corners.
 
-The conveyor (cccii) and the active resistor (active_res) are drawn, so their
-benches run on the netlists extracted with R and C. The reference bench runs
-on the schematic of bias_gen, and the amplifier's benches run on the schematic
-of ccia, until these cells are drawn (plan:cell:bias_gen, plan:cell:ccia).
-The library holds 13 drawn cells, the 11 cells of its list together with
-cccii and active_res.
-
-The table gives the runs of each bench in one spec check.
+The table gives the runs of each bench in one spec check. The spec check of
+``make signoff`` on commit 1a67301 wrote exactly these 543 run folders.
 
 .. list-table::
    :header-rows: 1
@@ -52,53 +47,49 @@ The table gives the runs of each bench in one spec check.
      - 7
    * - reference
      - reference_iref, reference_iss_mid
-     - bias_gen, schematic
+     - bias_gen, extracted
      - 7
    * - ac
      - gain_mid, bandwidth_mid and their mismatch rows
-     - ccia, schematic
+     - ccia, extracted
      - 47
    * - ac_codes
      - bandwidth_codes (stretch)
-     - ccia, schematic
+     - ccia, extracted
      - 7
+   * - codes
+     - gain_monotonic, gain_span and their mismatch rows
+     - ccia, extracted
+     - 47
    * - cmrr
      - cmrr, cmrr_stretch (stretch)
-     - ccia, schematic
+     - ccia, extracted
      - 280
    * - supply
      - supply_current and its mismatch row
-     - ccia, schematic
+     - ccia, extracted
      - 47
    * - shutdown
      - shutdown_current, at 27 C
-     - ccia, schematic
+     - ccia, extracted
      - 7
    * - startup
      - startup_time and its mismatch row
-     - ccia, schematic
+     - ccia, extracted
      - 47
    * - psrr
      - psrr (stretch)
-     - ccia, schematic
+     - ccia, extracted
      - 40
    * - total
      -
      -
-     - 496
+     - 543
 
-The spec check of ``signoff run signoff/ccia.toml --only spec`` on commit
-5f251f2 wrote exactly these 496 run folders.
-
-A fault costs the runs on its patched copy and its build. The faults check
-plants each fault in a copy of the project and runs the fault's build there.
-For a fault that names a spec row it then runs that row alone on the copy
-(``signoff run --only =spec --items=ROW -j 1``), one simulation at a time, at
-the row's corners and samples. The item must pass in the spec check of the
-same run, so the faults check adds no clean run of the row. The build
-``make cells gds`` writes every schematic and draws every layout.
-
-The table gives the cost of each fault.
+A fault costs its build and the runs on its patched copy. The faults check
+plants each fault in a copy of the project, runs the fault's build there and,
+for a fault that names a spec row, runs that row alone on the copy at the
+row's seven corners. The table gives the cost of each fault.
 
 .. list-table::
    :header-rows: 1
@@ -116,487 +107,227 @@ The table gives the cost of each fault.
      - spec:startup_time
      - ``make cells gds``
      - 7 runs of the startup bench, each to 120 µs
-   * - z_open
-     - lvs:cccii
+   * - code_reversed
+     - spec:gain_monotonic
+     - ``make rtl``
+     - 7 runs of the codes bench
+   * - z_cut_gain
+     - spec:gain_mid
      - ``make gds``
-     - lvs of the 13 cells
-   * - centroid_broken
-     - ``make check-centroid``
+     - 7 runs of the ac bench
+   * - z_cut_lvs, z_open
+     - lvs:ccia, lvs:cccii
      - ``make gds``
-     - the command, and once on a clean copy
-   * - ring_removed, ring_strap_cut
-     - ``make check-rings``
+     - LVS of the copy
+   * - centroid_broken, ring_removed, ring_strap_cut
+     - own checks
      - ``make gds``
-     - the command for each, and once on a clean copy
-
-The startup transient stops at a fixed 120 µs, so a run that never settles
-costs no more than one that does.
+     - the own check's command
 
 2. Seconds per run
 ==================
 
-Each deck was timed with ``taskset -c 6 ngspice -b run.sp`` in a folder that
-holds the deck, its cells file and the .spiceinit that signoff writes beside
-it (one thread). Every figure is the mean of three runs, taken in turn over
-the decks. The decks are those that signoff wrote on commit 5f251f2 after
-``make gds netlists``. The spec decks come from ``signoff run
-signoff/ccia.toml --only spec``. The schematic decks of the drawn blocks come
-from ``signoff sim signoff/ccia.toml conveyor --corner tt --schematic`` and
-the same command for the resistor bench. The fault decks come from the faults
-check of ``signoff run signoff/ccia.toml -v``. Other cores of the machine
-carried other work during the runs, so the three values of a deck spread by
-up to 41%.
+The extracted amplifier holds 7,273 resistors and 869 capacitors around its
+225 devices. 5,190 of the resistors join 322 pieces of VSS, 60 of which meet
+more than 50 others, and 1,110 more join 208 pieces of VDD. A Newton
+iteration costs about 10 ms on this netlist. With the VSS pieces merged into one node (a
+copy made for the measurement alone, not signed off) the startup bench's
+code 8 took 8.6 s in place of 37.6 s, so the dense VSS mesh sets most of the
+cost. The VSS bridges between the blocks' rings are not its cause: with only
+one bridge from each block to the bias generator and one to the own ring, the
+extraction still held 5,226 VSS resistors.
 
-The table gives the measured seconds of one run on one core.
+Each deck was timed with ``taskset -c N ngspice -b run.sp`` in a copy of its
+tt run folder of ``make signoff`` on commit 1a67301, with the kit's
+.spiceinit and one thread, one run each, while other cores carried other
+work. The decks of cmrr, shutdown and startup were changed in the copy as
+commit 0b71f32 changes them, and the codes deck's figure is that of its
+options in 0b71f32. The table gives each bench's seconds a run before and
+after the shortening of Section 3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 22 18 12 28
+   :widths: 16 16 16 52
 
    * - bench
-     - netlist
-     - corner
-     - mean s
-     - three runs, s
+     - first timed, s
+     - now, s
+     - what changed
    * - conveyor
-     - cccii, schematic
-     - tt
-     - 0.173
-     - 0.192, 0.168, 0.158
-   * - conveyor
-     - cccii, extracted with R and C
-     - tt
-     - 0.345
-     - 0.353, 0.348, 0.333
+     - 0.32
+     - 0.32
+     - nothing
    * - resistor
-     - active_res, schematic
-     - tt
-     - 0.165
-     - 0.167, 0.171, 0.157
-   * - resistor
-     - active_res, extracted with R and C
-     - tt
-     - 0.170
-     - 0.134, 0.186, 0.189
+     - 0.16
+     - 0.16
+     - nothing
    * - reference
-     - bias_gen, schematic
-     - tt
-     - 0.294
-     - 0.293, 0.304, 0.285
-   * - ac (mid code)
-     - ccia, schematic
-     - tt
-     - 0.288
-     - 0.285, 0.284, 0.294
-   * - ac (mid code)
-     - ccia, schematic
-     - tt sample 1
-     - 0.235
-     - 0.209, 0.304, 0.191
-   * - ac_codes (16 sweeps)
-     - ccia, schematic
-     - tt
-     - 1.995
-     - 1.717, 1.950, 2.318
+     - 1.91
+     - 1.91
+     - nothing
+   * - ac
+     - 3.79
+     - 2.01
+     - gmin stepping first, 10 points a decade
+   * - ac_codes
+     - 60.48
+     - 32.15
+     - gmin stepping first, 10 points a decade
+   * - codes
+     - 74.18
+     - 37.78
+     - gmin stepping first, Gear at steps of at most 200 ns with a charge tolerance of 1e-12 C, edges of 100 ns
    * - cmrr
-     - ccia, schematic
-     - tt sample 1
-     - 0.354
-     - 0.313, 0.384, 0.365
+     - 6.56
+     - 2.28
+     - gmin stepping first, the differential drive altered in place without reading the circuit again
    * - supply
-     - ccia, schematic
-     - tt
-     - 0.507
-     - 0.454, 0.622, 0.444
-   * - supply
-     - ccia, schematic
-     - tt sample 1
-     - 0.494
-     - 0.466, 0.595, 0.421
+     - 9.72
+     - 4.36
+     - gmin stepping first
    * - shutdown
-     - ccia, schematic
-     - tt, 27 C
-     - 0.333
-     - 0.302, 0.431, 0.265
+     - 6.12
+     - 6.12
+     - nothing
    * - startup
-     - ccia, schematic
-     - tt
-     - 2.998
-     - 2.814, 3.529, 2.651
-   * - startup
-     - ccia, schematic
-     - tt sample 1
-     - 2.702
-     - 3.105, 2.747, 2.256
+     - about 112
+     - 32.44
+     - Gear at steps of at most 1 µs; the first figure is three times the 37.6 s of code 8 alone
    * - psrr
-     - ccia, schematic
-     - tt sample 1
-     - 0.373
-     - 0.350, 0.457, 0.312
-   * - ac, fault m5_quarter
-     - ccia, schematic
-     - tt
-     - 0.206
-     - 0.191, 0.198, 0.229
-   * - startup, fault startup_removed
-     - ccia, schematic
-     - tt
-     - 1.800
-     - 1.787, 1.775, 1.838
+     - 9.10
+     - 4.19
+     - gmin stepping first
 
-Extraction with R and C slows the conveyor bench by 0.345 s / 0.173 s = 1.99
-and the resistor bench by 0.170 s / 0.165 s = 1.03. Both schematic runs take
-about as long as a deck of one resistor with the same model libraries and
-.spiceinit, 0.174 s (0.181 s, 0.172 s, 0.170 s), so the start of ngspice
-makes most of them. The analysis time that ngspice itself reports
-(``rusage all`` added to the conveyor deck, three runs) rises from 9.1 ms on
-the schematic to 87.8 ms on the extraction, a factor of 9.7. The ratio 1.99
-is therefore a ratio of whole runs, and it will be low for a bench that
-spends most of its run in analysis.
+The first figures were timed on the working trees of commits 6ebdb3c to
+1a67301 before the changes of Section 3, that of shutdown on 1a67301's deck
+as run, and that of startup from one code of the deck.
 
-3. Budget of the sign-off run
+3. Shortening
+=============
+
+Each change keeps the corners, samples and codes of every row and holds the
+figures that it moves within the accuracy given here. Each comparison is one
+run at tt on the extracted amplifier.
+
+- Direct iteration failed at every operating point of the powered-on
+  benches at tt, and gmin stepping followed. ``.option noopiter`` starts with
+  gmin stepping, which gives the same operating point (cmrr 123.21 dB
+  either way, supply 16.115 µA) in about half the time. The shutdown and
+  startup benches keep direct iteration: started with gmin stepping, the
+  powered-down operating point fell back at ss_cold and ss_hot to a
+  transient whose end read 0.38 µA of leakage, against 1.76 pA by direct
+  iteration at ss_cold.
+- The ac sweeps take 10 points a decade in place of 20. In the ac_codes
+  bench the bandwidth at code 8 moved from 1338.7 kHz to 1341.5 kHz, and
+  the least over the codes from 1191.9 kHz to 1192.8 kHz.
+- The startup bench integrates with Gear's method at steps of at most 1 µs
+  in place of the trapezoidal rule at 0.1 µs. Against a run at 0.02 µs
+  (1.324 µs trapezoidal, 1.327 µs Gear, code 8), Gear at 1 µs read
+  1.125 µs and the trapezoidal rule at 0.1 µs read 1.621 µs, because the
+  trapezoidal rule left the output 0.8% low 2.6 µs after the release.
+  Either error is under 0.5 µs against the 100 µs row. The trapezoidal rule
+  at 1 µs rang and read 21.6 µs.
+- The codes bench integrates with Gear's method at steps of at most 200 ns,
+  with a charge tolerance of 1e-12 C, and its sources and code bridges have
+  edges of 100 ns. The gain of each code moved by 0.04 dB at most against
+  the trapezoidal rule at 100 ns with 10 ns edges, and the least step from
+  0.3631 dB to 0.3629 dB. At steps of 1 µs the gains came to depend on the
+  order of writing, by 0.003 dB to 0.02 dB at code 0 on the schematic,
+  which the codes bench's test refuses above 0.001 dB, so the step stays at
+  200 ns.
+- The cmrr bench alters the input sources' AC values in place for the
+  differential drive, so ngspice does not read the circuit again; the
+  figures are unchanged (77.80 dB at tt sample 1).
+
+Some changes were tried and left out, each on the same runs. KLU in place of
+ngspice's sparse solver took 33.9 s for the cmrr bench against 6.2 s and
+failed to find the startup bench's operating point by gmin or source
+stepping. Backward Euler (Gear of order 1) made the codes bench slower
+(44.5 s) and the startup bench too (13.4 s for code 8 against 9.2 s). A
+larger transient tolerance (trtol = 30) changed nothing, and a charge
+tolerance of 1e-11 C saved a further 10% at 0.01 dB more error. Edges of
+200 ns without the charge tolerance left the codes bench at 1,635 time
+points and 69.7 s, and edges of 500 ns with the events of a slot further
+apart took 36.9 s against 35.1 s at 100 ns (both at steps of 1 µs).
+
+4. Budget of the sign-off run
 =============================
 
-The table gives the runs and core-seconds of a whole sign-off run as it now
-stands. The seconds of a bench are the larger of its tt and tt sample 1
-figures in Section 2 where both were measured. The drawn checks and the faults check are taken from
-the check times that ``time taskset -c 6,7 signoff run signoff/ccia.toml -v``
-printed on commit 5f251f2, which are wall times on two cores and are doubled
-to give core-seconds, an upper bound.
+The table gives the runs and core-seconds of a whole sign-off run with the
+seconds of Section 2.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 16 12 28
+   :widths: 30 10 16 14
 
    * - run
      - runs
      - s per run, one core
      - core-s
-     - basis
-   * - conveyor, extracted cccii
-     - 7
-     - 0.345
-     - 2.4
-     - measured, Section 2
-   * - resistor, extracted active_res
-     - 7
-     - 0.170
-     - 1.2
-     - measured, Section 2
-   * - reference, schematic bias_gen
-     - 7
-     - 0.294
-     - 2.1
-     - measured, Section 2
-   * - ac, mid code
-     - 47
-     - 0.288
-     - 13.5
-     - measured, Section 2
-   * - ac_codes, 16 sweeps
-     - 7
-     - 1.995
-     - 14.0
-     - measured, Section 2
-   * - cmrr
-     - 280
-     - 0.354
-     - 99.1
-     - measured, Section 2
-   * - supply
-     - 47
-     - 0.507
-     - 23.8
-     - measured, Section 2
-   * - shutdown
-     - 7
-     - 0.333
-     - 2.3
-     - measured, Section 2
-   * - startup
-     - 47
-     - 2.998
-     - 140.9
-     - measured, Section 2
-   * - psrr
-     - 40
-     - 0.373
-     - 14.9
-     - measured, Section 2
-   * - spec check, all benches
-     - 496
-     -
-     - 314
-     - sum of the rows above
-   * - drc, lvs and pex of 13 cells
-     - 1
-     - 15 s, 15 s and 20 s wall
-     - 100
-     - measured, whole run
-   * - faults check, six faults
-     - 1
-     - 46 s wall
-     - 92
-     - measured, whole run
-   * - total
-     -
-     -
-     - 506
-     -
-
-Within the faults check, m5_quarter simulates 7 × 0.206 s = 1.4 core-seconds
-and startup_removed 7 × 1.800 s = 12.6 core-seconds. A build of
-``make gds netlists`` took 2.2 s on one core (2.19 s, 2.09 s, 2.24 s,
-``taskset -c 6 make gds netlists`` after removing build/gds and build/cells,
-commit 5f251f2).
-
-The count agrees with the measured runs. The table gives the whole and
-partial sign-off runs that were measured.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 40 16 16 16
-
-   * - commit
-     - command
-     - wall
-     - core-s (user and sys)
-     - spec check
-   * - 5f251f2
-     - ``time taskset -c 6,7 signoff run signoff/ccia.toml -v``
-     - 3 min 56 s
-     - 388
-     - 181 s
-   * - 5f251f2
-     - ``time taskset -c 6,7 signoff run signoff/ccia.toml --only spec``
-     - 2 min 50 s
-     - 315
-     - 170 s
-   * - 2abe84a
-     - ``signoff run signoff/ccia.toml`` on 8 cores, not pinned
-     - 1 min 23 s
-     - not recorded
-     - 54 s
-
-The spec check alone used 315 core-seconds against the 314 counted above. The
-whole run on two cores used 388 core-seconds, 8% of the budget.
-
-4. Estimate after extraction of the amplifier
-=============================================
-
-The cell ccia is not drawn yet (plan:cell:ccia), so the cost of its benches
-on the extraction can only be estimated. The estimate scales each schematic
-run by the conveyor's measured slowdown of 1.99. The check column holds the
-same decks with the ccia schematic's cccii and active_res replaced by the
-extracted subcircuits of the conveyor and resistor decks, with bias_gen and
-the amplifier's own wiring left as schematic. These were timed as in
-Section 2 (``taskset -c 6 ngspice -b run.sp``, three runs, commit 5f251f2).
-
-The table gives both for each amplifier bench.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 8 14 14 14 14 14
-
-   * - bench
-     - runs
-     - schematic, s
-     - scaled by 1.99, s
-     - scaled, core-s
-     - check deck, s (three runs)
-     - check deck, core-s
-   * - ac
-     - 47
-     - 0.288
-     - 0.57
-     - 26.9
-     - 0.570 (0.756, 0.519, 0.435)
-     - 26.8
-   * - ac_codes
-     - 7
-     - 1.995
-     - 3.97
-     - 27.8
-     - 6.663 (7.228, 6.485, 6.276)
-     - 46.6
-   * - cmrr
-     - 280
-     - 0.354
-     - 0.70
-     - 197.2
-     - 0.859 (1.023, 0.752, 0.802)
-     - 240.6
-   * - supply
-     - 47
-     - 0.507
-     - 1.01
-     - 47.4
-     - 1.432 (1.668, 1.124, 1.505)
-     - 67.3
-   * - shutdown
-     - 7
-     - 0.333
-     - 0.66
-     - 4.6
-     - 0.787 (0.769, 0.606, 0.988)
-     - 5.5
-   * - startup
-     - 47
-     - 2.998
-     - 5.97
-     - 280.4
-     - 12.863 (14.202, 10.860, 13.527)
-     - 604.6
-   * - psrr
-     - 40
-     - 0.373
-     - 0.74
-     - 29.7
-     - 1.004 (1.135, 0.815, 1.063)
-     - 40.2
-   * - total
-     - 475
-     -
-     -
-     - 614
-     -
-     - 1,032
-
-The check decks run 2.0 to 4.3 times as long as the schematic, more than the
-scaled 1.99 wherever analysis time dominates. The startup transient slows by
-4.3 and ac_codes by 3.3. The scaled figures are therefore a lower estimate,
-and the check decks still leave out the parasitics of bias_gen and of the
-amplifier's wiring.
-
-Two items stay open. The cost of ac_codes on the extracted ccia is only an
-estimate, 3.97 s a run scaled and 6.66 s on the check deck, until ccia is
-drawn. The codes bench, which sets the code through the register for
-gain_monotonic and gain_span, is not built yet (plan:cell:gain_reg,
-ccia:spec:gain_monotonic). Its figure is the design review's 12.7 s to 37.8 s
-a run on the schematic, measured with two ngspice threads a run (Potwell CCIA
-design review table, case R7), taken here at 25 s.
-
-5. Total
-========
-
-The table gives the estimate of a whole sign-off run once ccia is drawn and
-the planned benches exist, with every schematic run scaled by 1.99.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 10 14 12 28
-
-   * - run
-     - runs
-     - s per run, one core
-     - core-s
-     - basis
    * - conveyor, resistor, reference
      - 21
-     - 0.345, 0.170, 0.585
-     - 7.7
-     - measured, reference scaled
-   * - amplifier benches of Section 4
-     - 475
-     - see Section 4
-     - 614
-     - scaled
-   * - codes (gain_monotonic, gain_span and their mismatch rows)
+     - 0.32, 0.16, 1.91
+     - 17
+   * - ac
      - 47
-     - 49.8
-     - 2,338
-     - 25 s scaled
-   * - noise, thd
-     - 14
-     - 2.0 and 10
-     - 84
-     - estimated at 1 s and 5 s on the schematic from the ac and startup runs, scaled
-   * - faults check as now, its two spec faults scaled
-     - 1
-     - see Section 3
-     - 106
-     - measured, scaled
-   * - fault code_reversed (gain_monotonic at the seven corners)
+     - 2.01
+     - 94
+   * - ac_codes
      - 7
-     - 49.8
-     - 348
-     - 25 s scaled
-   * - drc, lvs and pex of 15 cells
-     - 1
+     - 32.15
+     - 225
+   * - codes
+     - 47
+     - 37.78
+     - 1,776
+   * - cmrr
+     - 280
+     - 2.28
+     - 638
+   * - supply
+     - 47
+     - 4.36
+     - 205
+   * - shutdown
+     - 7
+     - 6.12
+     - 43
+   * - startup
+     - 47
+     - 32.44
+     - 1,525
+   * - psrr
+     - 40
+     - 4.19
+     - 168
+   * - faults with spec rows: m5_quarter, z_cut_gain (ac), startup_removed, code_reversed
+     - 28
+     - 2.01, 2.01, 32.44, 37.78
+     - 520
+   * - total of the runs
      -
-     - 310
-     - 100 core-s scaled by area, about 39,000 µm² against the 12,600 µm² of the whole run in Section 3
-   * - total
      -
-     -
-     - 3,810
-     -
+     - 5,210
 
-The estimate comes to about 3,810 core-seconds, or 32 minutes on two cores,
-under the 40-minute budget. The codes bench and its fault take 70% of it. The
-area of ccia is the estimate of Potwell CCIA block layouts, Section 5.
+The runs count 5,210 core-seconds, 43 minutes on two cores, before the
+builds, extractions and LVS runs of the faults and the drc, lvs and pex
+checks. In ``make signoff`` on commit 1a67301 the spec check took 2,390 s,
+the faults check 422 s and drc, lvs and pex 110 s, 46 min 57 s in all. The
+codes and startup benches take 63% of the runs' time, 73% with their
+faults.
 
-The estimate exceeds the budget on either of two counts. With the codes run
-at the review's upper 37.8 s it reaches about 5,180 core-seconds (43
-minutes). With the ratios of the check decks, 1,032 core-seconds for the
-amplifier benches and the startup bench's 4.3 for the codes bench and its
-fault, it reaches about 7,330 core-seconds (61 minutes). The codes bench and
-ac_codes must therefore be timed on the extracted ccia as soon as it exists.
-
-6. CI targets outside the sign-off run
+5. CI targets outside the sign-off run
 ======================================
 
-CI also runs the unit tests, the own checks and the studies. The table gives
-each target's time, measured with ``/usr/bin/time taskset -c 6,7 make
-TARGET`` on commit 5f251f2, one after the other after the whole sign-off run
-of Section 3.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - target
-     - wall, s
-     - core-s (user and sys)
-   * - ``make test``
-     - 57.3
-     - 57.6
-   * - ``make fit``
-     - 2.3
-     - 4.1
-   * - ``make loop-sizing``
-     - 0.6
-     - 0.7
-   * - ``make sweeps``
-     - 1.1
-     - 1.8
-   * - ``make checks``
-     - 9.9
-     - 9.8
-   * - ``make loop-bench``
-     - 3.7
-     - 4.1
-   * - ``make loop-extraction``
-     - 5.7
-     - 6.1
-   * - ``make analysis``
-     - 5.6
-     - 6.6
-   * - ``make blocks``
-     - 20.6
-     - 28.5
-   * - ``make cmrr-corners``
-     - 14.3
-     - 25.0
-   * - ``make power``
-     - 35.0
-     - 59.4
-   * - ``make extraction``
-     - 10.7
-     - 13.6
-   * - total
-     - 166.7
-     - 217.2
-
-With the whole sign-off run these targets take 6 min 43 s on two cores. The
-install steps of CI were not timed.
+CI also runs the unit tests, the own checks and the studies: ``make test``,
+``make fit``, ``make loop-sizing``, ``make sweeps``, ``make checks``, ``make
+loop-bench``, ``make loop-extraction``, ``make analysis``, ``make blocks``,
+``make power``, ``make extraction``, ``make cmrr-corners``, ``make
+codes-check``, ``make rows`` and ``make model-check``. On commit 5f251f2
+these took 2 min 47 s. ``make extraction`` now also runs the amplifier's
+ac, supply, shutdown and startup benches at the seven corners on the
+schematic and extracted with C alone, and the cmrr bench in its 280 samples
+on the schematic; its amplifier figures with R and C are read from the run
+of ``make signoff``. ``make test`` took 1 min 20 s on two cores on the working
+tree after commit 1d9c6f6. The other targets were not timed
+one by one on the drawn amplifier.

@@ -14,6 +14,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KEEP = ("potwell", "benches", "cells", "signoff", "Makefile", "pyproject.toml")
 
 
+@pytest.fixture(autouse=True, scope="module")
+def register():
+    """The register's shared object, which the codes bench loads; a failed build fails the tests."""
+    done = subprocess.run(["make", "rtl"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        pytest.fail(f"make rtl failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+
 def codes_at_tt(root, *at):
     """signoff sim of the codes bench at tt on the schematics; its output and the run's log."""
     command = ["signoff", "sim", "signoff/ccia.toml", "codes", "--schematic", "--samples", "0", "--corner", "tt"]
