@@ -3,12 +3,14 @@ Potwell CCIA block layouts
 ==============================
 
 This document describes the layouts of the conveyor (cccii), the active
-resistor (active_res) and the bias generator (bias_gen), their sign-off, and
-their bench figures on the schematic and after extraction. The figures of
+resistor (active_res), the bias generator (bias_gen) and the amplifier that
+places them (ccia), their sign-off, and their bench figures on the schematic
+and after extraction. The figures of
 the conveyor and the resistor are from runs on commit f9961aa, and those of
 the bias generator from runs on the working tree that became the commit
 which draws it (Section 6): ``make signoff``, ``make checks`` and ``make
-extraction``.
+extraction``. The amplifier's figures are from the runs that Section 7
+names.
 
 1. Generators
 =============
@@ -56,7 +58,9 @@ The guard-ring fault ring_removed now patches the conveyor's generator: it
 leaves out the conveyor's own ring and the own check fails on cccii. The
 fault z_open leaves out the conveyor's Z strap, so the two Z mirrors' outputs
 no longer meet; signoff catches it on lvs:cccii (12 nets in the layout, 11 in
-the schematic). Its catch on spec:gain_mid waits for the amplifier's layout.
+the schematic). It is no gain fault, because the Z pin still carries one
+mirror's current; the amplifier's gain fault cuts one conveyor's Z wire to
+OUTP in the amplifier generator (Potwell CCIA design review, case U1).
 
 3. Drawn fingers in the schematic
 =================================
@@ -378,3 +382,61 @@ sit on the triode pair's pads, INP and INN on the conveyors' Y ports, and REF,
 PD, CODE0 to CODE3 and VDD on the
 bias generator's. VDD is labelled on Metal2, VSS on Metal1 of the own ring
 and the other pins on Metal3. The amplifier is 153.19 µm by 289.96 µm.
+
+7.2 Sign-off and own checks
+---------------------------
+
+ccia is listed with parasitics = "rc" and its layout. In ``make signoff`` on
+commit 1a67301 it passes drc, lvs and pex with the other fourteen cells (15
+of 15 each), and its LEF, written from the layout by potwell/views/lef.py,
+passes the lef check (13 pins, 153.19 µm by 289.96 µm, no metal outside a
+PIN or OBS). ``make checks`` on the working tree after commit 1a67301
+passes on ccia: it holds its
+own closed ptap ring around all 225 gates, each placed block is judged in its
+own GDS, the largest distance from N+ to a substrate tie is 5.22 µm against
+20 µm (LU.b), and the wide-metal rules hold on Metal1 to Metal5. The amplifier
+declares no matched group of its own, because its pairs lie inside the blocks.
+
+The extracted amplifier holds 7,273 resistors and 869 capacitors. 5,190 of
+the resistors join the pieces of VSS, which makes each run several times
+slower than on the schematic (Potwell CCIA run budget, Section 2).
+
+7.3 Schematic against extraction
+--------------------------------
+
+``make extraction`` tables the amplifier's rows per corner on the schematic,
+extracted with C alone and with R and C. The figures below are from ``make
+extraction`` on the working tree after commit 1d9c6f6, whose R and C
+figures are those of ``make signoff`` on commit 1a67301. The mid-code gain
+falls by 0.19% to 0.34% and the supply current by 0.13% to 0.33%, both
+through R. The bandwidth falls by 2.5% at every corner, through C (1376.9
+kHz to 1341.5 kHz at tt, 1009.8 kHz to 983.8 kHz at ss_hot). The worst CMRR
+sample reads 66.2 dB to 68.3 dB after extraction against 70.5 dB to 72.1 dB
+on the schematic, 5% to 7% lower; the worst extracted sample is sample 26 at
+every corner, while the schematic's is sample 27 or 9, because the flat
+extracted netlist draws each seed's mismatch over other devices.
+
+The start-up time moves by 7% to 40%, from 4.54 µs to 6.07 µs at tt (code
+0, the slowest of the three) and from 5.89 µs to 8.26 µs at ss_cold. At tt
+and code 0 the
+PB rail of the ISS sources settles within 1 mV 3.45 µs after the release on
+the schematic, 3.71 µs with C alone and 4.72 µs with R and C, and the
+output follows it by about 1.4 µs. PB runs from the bias generator's pmos
+diode on its Metal5 track and risers to the gates of both conveyors' ISS
+sources. That R adds more than C alone points at the wire's resistance in
+series with their gate capacitance, which at code 0 the smallest ISS
+charges; no run here splits the move by piece of wire. The
+figure stays under a tenth of the startup_time row's 100 µs.
+
+In that run the shutdown current read 0.379 µA at ss_hot and ss_cold after
+extraction against 0.94 pA on the schematic. The operating point had then
+started with gmin stepping, which failed there and fell back to a
+transient. From commit 0b71f32 the shutdown bench starts with direct
+iteration, which reads 1.76 pA at ss_cold on the same extracted netlist.
+
+7.4 Area
+--------
+
+signoff gives ccia.area_um2 = 44,419 (153.19 µm by 289.96 µm), within the
+50,000 µm² of the stretch row area and 1% over the estimate of Section 5.
+The four blocks take 39,926 µm² of it.

@@ -18,7 +18,7 @@ A cell with a layout is judged on its layout. Each specification row whose
 cell is drawn runs on the netlist that signoff extracts with R and C from
 ``build/gds/CELL.gds``. The drawn cell's schematic under ``cells/`` is then
 the reference of LVS, and it is simulated only inside a cell that is not
-drawn yet. A cell with ``layout = ""`` (ccia today) is judged on its
+drawn yet. A cell with ``layout = ""`` (ccia until commit 6ebdb3c) is judged on its
 schematic, which holds the schematics of its subcells. The conveyor, the
 active resistor and the bias generator are drawn, so the rows
 conveyor_ix_ratio, conveyor_iz_ratio, conveyor_rx, conveyor_x_offset,
@@ -172,7 +172,7 @@ against 0.037 mV clean).
 ------------------------------------
 
 The spec group failed in both copies, in copy A as well, on the amplifier's
-schematic rows. ccia is not drawn, so gain_mid runs on its schematic, which
+schematic rows. ccia was not drawn then, so gain_mid ran on its schematic, which
 holds the patched conveyor from ``cells/``. It read 23.88 dB to 24.83 dB at
 the seven corners in both copies against 17 dB to 23 dB (19.73 dB to
 20.52 dB clean). This is the catch of the fault m5_quarter.
