@@ -15,7 +15,7 @@ SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/vi
 
 .PHONY: all gds netlists cells rtl lef test checks check-centroid check-rings check-rules signoff loop-bench \
         fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range extraction loop-extraction \
-        codes-check rows model model-check clean
+        codes-check rows model model-check datasheet clean
 
 all: gds netlists rtl
 
@@ -186,6 +186,13 @@ build/models/ccia.osdi: models/ccia.va
 # make signoff, so make signoff must run first (build/model/report.md)
 model-check: model
 	$(PYTHON) -m potwell.analysis.model_check --osdi build/models/ccia.osdi --run build/signoff/ccia --out build/model
+
+# --------------------------------------------------------------- datasheet --
+
+# The datasheet's plots and its HTML, drawn from the run of make signoff, so
+# make signoff must run first (build/datasheet/datasheet.html)
+datasheet:
+	$(PYTHON) -m potwell.views.datasheet --run build/signoff/ccia --out build/datasheet
 
 clean:
 	rm -rf build

@@ -44,6 +44,7 @@ The table lists the make targets.
 | `make extraction` | after `make signoff`: runs the conveyor, resistor and reference benches on the schematics and on the drawn blocks extracted with C alone and with R and C, and the amplifier's ac, supply, shutdown and startup benches per corner on the schematic and extracted, with the worst cmrr sample of each corner from the two (`build/extraction/report.md`) |
 | `make model` | compiles the Verilog-A model `models/ccia.va` with OpenVAF (`build/models/ccia.osdi`) |
 | `make model-check` | after `make signoff`: runs the ac_codes, ac, supply and cmrr benches at tt on the model and holds it to the same benches' runs on the extracted netlist in the run of make signoff: the gain per code within 0.3 dB, the mid code's bandwidth within 10%, the supply current within 5% and the CMRR at seed 1 within 3 dB (`build/model/report.md`) |
+| `make datasheet` | after `make signoff`: draws the gain and bandwidth per code at tt, the gain against frequency per code as single-pole curves and the histogram of the CMRR samples from the run as SVG, and renders `doc/datasheet.rst` with them to `build/datasheet/datasheet.html`; the plots are not committed |
 
 The project needs the machine's sign-off command `signoff`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
@@ -60,7 +61,7 @@ The table lists the folders.
 | `potwell/primitives` | one generator per primitive (`cc_pair.py`, `mirror.py`, `triode_pair.py`, `binary_mirror.py`, `guard_ring.py`) |
 | `potwell/checks` | the own layout checks (`centroid.py`, `guard_ring.py`, `rules.py`) |
 | `potwell/blocks` | block generators (`cccii.py`, `active_res.py`, `bias_gen.py`, the amplifier `ccia.py`, which places the drawn blocks and wires them, the stack of rows that the conveyor and the bias generator share, `stack.py`, and `cccii_loop.py` for the loop bench) |
-| `potwell/views` | the netlist writer and its templates, and the LEF writer (`lef.py`) |
+| `potwell/views` | the netlist writer and its templates, the LEF writer (`lef.py`) and the datasheet's plots and HTML (`datasheet.py`) |
 | `potwell/analysis` | the device fit, the paper's equations, the loop sizing, the sweeps, the benches' runners, the one ngspice runner (`ngspice.py`) and the studies' shared readers and report writer (`common.py`) |
 | `rtl` | the gain register `gain_reg.v` (CODE[3:0] and PD, active-low reset to PD = 1 and code 8) |
 | `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; the amplifier `ccia` is built of instances of the blocks |
@@ -69,7 +70,17 @@ The table lists the folders.
 | `symbols` | the amplifier's xschem symbol (`ccia.sym`) and a testbench that uses it (`ccia_tb.sch`), which `tests/test_symbol.py` netlists with xschem, holds to the port order and runs at one operating point at tt |
 | `models` | the Verilog-A model of the amplifier at tt (`ccia.va`), its defaults fitted to the extracted amplifier by `python -m potwell.analysis.model_check --fit` |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
-| `doc` | design review table, hand analysis, loop bench, blocks, block layouts, amplifier, layout checks, faults on drawn cells and run budget (reStructuredText) |
+| `doc` | the documents in reStructuredText, listed below |
+| `doc/datasheet.rst` | the amplifier's datasheet: pins, operating conditions, electrical characteristics after extraction, application notes and views |
+| `doc/amplifier.rst` | the amplifier's design, pins, benches and figures per row and corner |
+| `doc/design_review.rst` | the design review table |
+| `doc/hand_analysis.rst` | the loop's hand analysis |
+| `doc/loop_bench.rst` | the conveyor loop measured on extraction |
+| `doc/blocks.rst` | the blocks at schematic level |
+| `doc/block_layouts.rst` | the block layouts and the amplifier's layout |
+| `doc/layout_checks.rst` | the primitive library and the own layout checks |
+| `doc/faults.rst` | the faults on drawn cells |
+| `doc/budget.rst` | the run budget |
 | `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for the sign-off's fault patches, `rtl/` for the register's Icarus testbench |
 
 The plan names scipy, numpy, pytest, jinja2, spicelib and klayout from PyPI,
