@@ -39,10 +39,12 @@ XDUT  vdd 0 inp inn outp outn ref vc pd c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 
-* The powered-down amplifier's operating point is found by direct
-* iteration. Started with gmin stepping, as the amplifier's other benches
-* do, it fell back at ss_cold and ss_hot to a transient whose end read
-* 0.38 uA of leakage, against 1.8 pA by direct iteration.
+* The powered-down amplifier holds some nodes by leakage alone. 1e15 Ohm
+* from every node to ground lets its operating point converge without
+* ngspice's transient fallback, which at ss_cold and ss_hot read 0.38 uA to
+* 15 uA of leakage. At ss_cold the shunts read 6.1 pA, against 1.8 pA in a
+* run where direct iteration converged without them.
+.option rshunt=1e15
 
 .control
 set num_threads=1

@@ -46,8 +46,11 @@ XDUT  vdd 0 inp inn outp outn ref vc pd c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 
-* The powered-down operating point is left to direct iteration first, as in
-* the shutdown bench, where starting with gmin stepping read a false leakage.
+* The powered-down start holds some nodes by leakage alone; 1e15 Ohm from
+* every node to ground lets its operating point converge without ngspice's
+* transient fallback, which it took at ss_cold and ff_cold, as the shutdown
+* bench does.
+.option rshunt=1e15
 .option method=gear
 
 .control
