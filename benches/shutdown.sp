@@ -39,12 +39,13 @@ XDUT  vdd 0 inp inn outp outn ref vc pd c0 c1 c2 c3 ccia
 
 * ----------------------------------------------------------------- control --
 
-* The powered-down amplifier holds some nodes by leakage alone. 1e15 Ohm
-* from every node to ground lets its operating point converge without
-* ngspice's transient fallback, which at ss_cold and ss_hot read 0.38 uA to
-* 15 uA of leakage. At ss_cold the shunts read 6.1 pA, against 1.8 pA in a
-* run where direct iteration converged without them.
-.option rshunt=1e15
+* The powered-down amplifier holds some nodes by leakage alone, and its
+* operating point fell back to ngspice's transient, which read 0.38 uA to
+* 15 uA of leakage at ss_cold, ss_hot or sf. 1e15 Ohm from every node to
+* ground and up to 1000 direct iterations let it converge at every corner;
+* at ss_cold that reads 6.0 pA, against 1.8 pA in a run where direct
+* iteration converged without the shunts.
+.option rshunt=1e15 itl1=1000
 
 .control
 set num_threads=1

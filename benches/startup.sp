@@ -47,10 +47,10 @@ XDUT  vdd 0 inp inn outp outn ref vc pd c0 c1 c2 c3 ccia
 * ----------------------------------------------------------------- control --
 
 * The powered-down start holds some nodes by leakage alone; 1e15 Ohm from
-* every node to ground lets its operating point converge without ngspice's
-* transient fallback, which it took at ss_cold and ff_cold, as the shutdown
-* bench does.
-.option rshunt=1e15
+* every node to ground and up to 1000 direct iterations let its operating
+* point converge without ngspice's transient fallback, which it took at
+* ss_cold and ff_cold, as in the shutdown bench.
+.option rshunt=1e15 itl1=1000
 .option method=gear
 
 .control

@@ -154,7 +154,163 @@ PSRR row (Section 7.4).
 3.2 Figures of the rows
 -----------------------
 
-ROWS_TABLE_PLACEHOLDER
+The table gives every row of the specification and the project's own rows
+with the figure nearest its limit, its corner or sample, and the least and
+greatest, on the amplifier extracted with R and C, from ``make signoff`` on
+commit 1a67301. The table is written by ``make rows``
+(potwell/analysis/rows_table.py) from that run's values. Every binding row
+is met, and so is the stretch row area. The stretch row cmrr_stretch
+misses, and noise and thd have no bench yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20 20 20
+
+   * - row
+     - limit
+     - judged
+     - worst
+     - least to greatest
+   * - gain_mid
+     - 17 dB to 23 dB
+     - seven corners
+     - 20.47 dB (ff_hot, layout)
+     - 19.68 dB (ss_cold) to 20.47 dB (ff_hot)
+   * - gain_mid_mismatch
+     - 17 dB to 23 dB
+     - 40 tt samples
+     - 21 dB (tt sample 28, layout)
+     - 19.04 dB (tt sample 5) to 21 dB (tt sample 28)
+   * - bandwidth_mid
+     - at least 500 kHz
+     - seven corners
+     - 983.8 kHz (ss_hot, layout)
+     - 983.8 kHz (ss_hot) to 1975 kHz (ff_cold)
+   * - bandwidth_mid_mismatch
+     - at least 500 kHz
+     - 40 tt samples
+     - 1302 kHz (tt sample 30, layout)
+     - 1302 kHz (tt sample 30) to 1369 kHz (tt sample 4)
+   * - cmrr
+     - at least 50 dB
+     - 40 samples at each of 7 corners
+     - 66.17 dB (ss_cold sample 26, layout)
+     - 66.17 dB (ss_cold sample 26) to 130.5 dB (sf sample 3)
+   * - gain_monotonic
+     - at least 0.01 dB
+     - seven corners
+     - 0.3498 dB (ff_cold, layout)
+     - 0.3498 dB (ff_cold) to 0.3837 dB (ss_hot)
+   * - gain_monotonic_mismatch
+     - at least 0.01 dB
+     - 40 tt samples
+     - 0.3404 dB (tt sample 16, layout)
+     - 0.3404 dB (tt sample 16) to 0.3913 dB (tt sample 25)
+   * - gain_span
+     - at least 8 dB
+     - seven corners
+     - 17.78 dB (ff_cold, layout)
+     - 17.78 dB (ff_cold) to 19.65 dB (ss_hot)
+   * - gain_span_mismatch
+     - at least 8 dB
+     - 40 tt samples
+     - 18.46 dB (tt sample 4, layout)
+     - 18.46 dB (tt sample 4) to 19.69 dB (tt sample 25)
+   * - supply_current
+     - at most 60 uA
+     - seven corners
+     - 33.73 uA (ff_cold, layout)
+     - 21.76 uA (ss_hot) to 33.73 uA (ff_cold)
+   * - supply_current_mismatch
+     - at most 60 uA
+     - 40 tt samples
+     - 28.73 uA (tt sample 28, layout)
+     - 22.19 uA (tt sample 5) to 28.73 uA (tt sample 28)
+   * - shutdown_current
+     - at most 1 uA
+     - seven corners, at temp = 27
+     - 0.3788 uA (ss_cold temp=27, layout)
+     - 4.131e-06 uA (fs temp=27) to 0.3788 uA (ss_hot temp=27)
+   * - startup_time
+     - at most 100 us
+     - seven corners
+     - 8.258 us (ss_cold, layout)
+     - 3.519 us (ff_hot) to 8.258 us (ss_cold)
+   * - startup_time_mismatch
+     - at most 100 us
+     - 40 tt samples
+     - 5.919 us (tt sample 37, layout)
+     - 4.589 us (tt sample 9) to 5.919 us (tt sample 37)
+   * - cmrr_stretch (stretch)
+     - at least 80 dB
+     - 40 samples at each of 7 corners
+     - 66.17 dB (ss_cold sample 26, layout)
+     - 66.17 dB (ss_cold sample 26) to 130.5 dB (sf sample 3)
+   * - area (stretch)
+     - at most 50,000 um2
+     - the drawn cell
+     - 44,419 um2 (the bounding box of ccia, layout)
+     - 44,419 um2 (the bounding box of ccia) to 44,419 um2 (the bounding box of ccia)
+   * - conveyor_ix_ratio
+     - 0.9 to 1.1
+     - seven corners
+     - 0.9275 (ss_cold, layout)
+     - 0.9275 (ss_cold) to 1.028 (ff_hot)
+   * - conveyor_iz_ratio
+     - 0.9 to 1.1
+     - seven corners
+     - 1.033 (ff_cold, layout)
+     - 1.025 (ss_hot) to 1.033 (ff_cold)
+   * - conveyor_rx
+     - 6.8 kOhm to 17 kOhm
+     - seven corners
+     - 9.02 kOhm (ff_cold, layout)
+     - 9.02 kOhm (ff_cold) to 12.34 kOhm (ss_hot)
+   * - conveyor_x_offset
+     - -2 mV to 2 mV
+     - seven corners
+     - 0.5165 mV (ff_hot, layout)
+     - -0.4005 mV (ss_cold) to 0.5165 mV (ff_hot)
+   * - conveyor_bandwidth
+     - at least 2.5 MHz
+     - seven corners
+     - 19.47 MHz (ss_hot, layout)
+     - 19.47 MHz (ss_hot) to 25.23 MHz (ff_cold)
+   * - reference_iref
+     - 0.5 uA to 1.6 uA
+     - seven corners
+     - 0.7222 uA (ss_hot, layout)
+     - 0.7222 uA (ss_hot) to 1.109 uA (ff_cold)
+   * - reference_iss_mid
+     - 0.9 uA to 3 uA
+     - seven corners
+     - 1.347 uA (ss_hot, layout)
+     - 1.347 uA (ss_hot) to 2.074 uA (ff_cold)
+   * - bandwidth_codes (stretch)
+     - at least 500 kHz
+     - seven corners
+     - 872.3 kHz (ss_hot, layout)
+     - 872.3 kHz (ss_hot) to 1770 kHz (ff_cold)
+   * - psrr (stretch)
+     - at least 40 dB
+     - 40 tt samples
+     - 40.05 dB (tt sample 26, layout)
+     - 40.05 dB (tt sample 26) to 80.57 dB (tt sample 30)
+   * - resistor_ra
+     - 55 kOhm to 178 kOhm
+     - seven corners
+     - 158.8 kOhm (ss_hot, layout)
+     - 79.19 kOhm (ff_cold) to 158.8 kOhm (ss_hot)
+
+Two figures of that run came from operating points that fell back to
+ngspice's transient, at ss_hot and ss_cold for the shutdown row and at
+ss_cold and ff_cold for the startup row. The shutdown and startup benches
+now give every node 1e15 Ω to ground and allow up to 1000 direct
+iterations; on a later extraction they converged at every corner, and the
+shutdown current read 6.0 pA to 39.3 pA (Potwell CCIA run budget,
+Section 3). The codes bench of that run took steps of up to 1 µs and now
+takes 200 ns, at which its gain per code lies within 0.04 dB of a run with
+the trapezoidal rule at 100 ns at tt (same section).
 
 3.3 Figures per corner
 ----------------------

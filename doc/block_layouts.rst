@@ -431,8 +431,13 @@ figure stays under a tenth of the startup_time row's 100 µs.
 In that run the shutdown current read 0.379 µA at ss_hot and ss_cold after
 extraction against 0.94 pA on the schematic. The operating point had then
 started with gmin stepping, which failed there and fell back to a
-transient. From commit 0b71f32 the shutdown bench starts with direct
-iteration, which reads 1.76 pA at ss_cold on the same extracted netlist.
+transient. Direct iteration read 1.76 pA at ss_cold on the same extracted
+netlist, but on a later extraction of the same layout it fell back too and
+read 15 µA, because the powered-down amplifier holds some nodes by leakage
+alone. The shutdown and startup benches now give every node 1e15 Ω to
+ground and allow up to 1000 direct iterations, and the shutdown bench reads
+6.0 pA (ss) to 39.3 pA (ff) at 27 C on that extraction (Potwell CCIA run
+budget, Section 3).
 
 7.4 Area
 --------

@@ -216,7 +216,16 @@ run at tt on the extracted amplifier.
   startup benches keep direct iteration: started with gmin stepping, the
   powered-down operating point fell back at ss_cold and ss_hot to a
   transient whose end read 0.38 µA of leakage, against 1.76 pA by direct
-  iteration at ss_cold.
+  iteration at ss_cold. A later extraction of the same layout, whose pieces
+  of REF were numbered otherwise, fell back by direct iteration too and read
+  15 µA, because the powered-down amplifier holds some nodes by leakage
+  alone. With every node given 1e15 Ω to ground (``.option rshunt``, commit
+  d7bb169) the ss corners converged and sf fell back instead (1.67 µA). Both
+  benches now add up to 1000 direct iterations (``itl1``). On the extracted
+  netlist of that run the shutdown bench then converged at all seven corners
+  without the fallback, 6.0 pA (ss_cold, ss_hot) to 39.3 pA (ff_cold,
+  ff_hot), and the startup bench at tt, sf, ss_cold and ff_cold, 4.15 µs
+  to 6.37 µs.
 - The ac sweeps take 10 points a decade in place of 20. In the ac_codes
   bench the bandwidth at code 8 moved from 1338.7 kHz to 1341.5 kHz, and
   the least over the codes from 1191.9 kHz to 1192.8 kHz.

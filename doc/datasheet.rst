@@ -196,7 +196,7 @@ extracted netlist, from ``make signoff`` on commit 1a67301.
    * - shutdown_current
      - each process corner at 27 °C
      - at most 1 µA
-     - see note 1
+     - 39.3 pA (ff_cold, ff_hot), see note 1
      - met
    * - startup_time
      - seven corners
@@ -240,10 +240,12 @@ extracted netlist, from ``make signoff`` on commit 1a67301.
      - met
 
 Note 1. In that run the shutdown bench read 0.379 µA at ss_hot and ss_cold,
-because their operating point failed under gmin stepping and fell back to a
-transient. Commit 0b71f32 starts the bench with direct iteration, which reads
-1.76 pA at ss_cold on the same extracted netlist. The other corners read
-4.13 pA (fs) to 35.4 pA (ff_hot, ff_cold) in the run.
+because their operating point failed and fell back to ngspice's transient.
+The bench now gives every node 1e15 Ω to ground and allows up to 1000
+direct iterations. Run with ngspice on the extracted netlist of a later
+sign-off run (commit d7bb169), it converged at all seven corners and read
+6.0 pA (ss_cold, ss_hot) to 39.3 pA (ff_cold, ff_hot); the shunts add a few
+picoamperes to each figure.
 
 No bench for noise or THD is built yet, so their rows stand open. A review
 run on the schematic estimated the noise at about twice its row, because of

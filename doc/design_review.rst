@@ -170,7 +170,7 @@ parts are pending and stand in signoff/pending. The table below lists them.
    * - S1
      - In power-down the plan pulls the reference's pmos gate rail to VDD. The diode-connected pmos has its source and n-well at REF (1.65 V), so its p+ drain at 3.3 V forward-biases the junction to the n-well and current flows from VDD into REF. A shutdown figure that sums the VDD and REF currents with their signs can net this to zero.
      - In power-down the bias generator pulls the pmos gate rail to REF, not to VDD. The supply and shutdown benches add only the current drawn out of each source, so current returned into REF cannot cancel current drawn from VDD.
-     - Covered on the schematic. In power-down the switch MQG pulls the reference pair's gate rail PG to REF (Potwell CCIA amplifier, Section 7.1). The supply and shutdown benches add only the current drawn out of VDD and out of REF; the shutdown bench reads 1 pA to 100 pA at 27 C, and each block alone sums to the amplifier's figure at tt. After extraction it waits for the layout of ccia.
+     - Covered on the schematic. In power-down the switch MQG pulls the reference pair's gate rail PG to REF (Potwell CCIA amplifier, Section 7.1). The supply and shutdown benches add only the current drawn out of VDD and out of REF; the shutdown bench reads 1 pA to 100 pA at 27 C, and each block alone sums to the amplifier's figure at tt. After extraction the shutdown bench reads 6.0 pA (ss) to 39.3 pA (ff) at 27 C, with every node given 1e15 Ω to ground so that the powered-down operating point converges (Potwell CCIA run budget, Section 3).
    * - S2
      - CMRR runs with mismatch at tt only. Without mismatch the CMRR is solver residue, so the other six corners pass trivially, although the ISS sink is nearest to triode at ss_cold.
      - The study of Potwell CCIA architecture, Section 8.3, runs the cmrr bench with the 40 mismatch seeds at each of the other six corners, and every sample must reach 50 dB.
