@@ -14,7 +14,7 @@ STUDY_VDD = 3.0 3.6
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
 .PHONY: all gds netlists cells rtl lef test checks check-centroid check-rings check-rules signoff loop-bench \
-        fit loop-sizing sweeps analysis blocks cmrr-corners power supply-range extraction loop-extraction \
+        fit loop-sizing sweeps analysis blocks cmrr-corners power noise supply-range extraction loop-extraction \
         codes-check rows model model-check datasheet clean
 
 all: gds netlists rtl
@@ -161,6 +161,13 @@ codes-check: rtl
 # simulations and hand estimates
 power:
 	$(PYTHON) -m potwell.analysis.power_report --out build/power
+
+# The noise and thd benches at every corner on the schematic, each device's
+# noise at tt by matched group beside the hand sum, the triode pair's
+# 4kT/R, HD3 of the DC transfer beside the thd bench, and the input bias
+# current per corner
+noise:
+	$(PYTHON) -m potwell.analysis.noise_report --out build/noise
 
 # Shutdown and start-up at 3.0 V and 3.6 V at tt, ss_cold and ff_hot; a
 # study outside CI

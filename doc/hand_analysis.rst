@@ -25,7 +25,11 @@ it is generated. ``make fit`` fits the table again and compares it with the
 committed one.
 
 The table holds µCox, Vth0, the body factor (gamma, phi), the slope factor n at
-VSB = 0 V and at 1.65 V, and a triode µCox and Vth of its own for RA.
+VSB = 0 V and at 1.65 V, and a triode µCox and Vth of its own for RA. It also
+holds the gate-referred flicker noise Svg = (kf_a + kf_b q)/(W L f^ef) of the
+10/1 µm device, diode-connected at VSB = 0 V from 0.18 µA to 18 µA and read at
+10 Hz and 1 kHz, where q is the inversion charge (√(1 + 4 IC) − 1)/2. The hand
+sum of the noise table uses it (Potwell CCIA noise and distortion, Section 3).
 
 2. Forms
 ========

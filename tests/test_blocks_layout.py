@@ -253,8 +253,17 @@ def startup_removed(spec):
 
 
 def test_bias_generator_leaves_out_the_removed_start_up():
-    names = [entry[0]["name"] for entry in bias_gen.rows_of(generator(startup_removed))]
-    assert "startup" not in names and "kick" not in names and "kick_n" in names
+    rows = {entry[0]["name"]: entry[0] for entry in bias_gen.rows_of(generator(startup_removed))}
+    assert "kick" not in rows and "kick_n" in rows
+    # the cascode stays in the row of long fingers that it shared with MS
+    assert [device["name"] for device in rows["long_n"]["devices"]] == ["MNC"]
+
+
+def test_bias_generator_leaves_out_the_row_of_long_fingers_without_both():
+    def both_removed(spec):
+        spec["devices"] = [entry for entry in spec["devices"] if entry["name"] not in ("MS", "MNC")]
+    names = [entry[0]["name"] for entry in bias_gen.rows_of(generator(both_removed))]
+    assert "long_n" not in names and "MRB" in names
 
 
 def test_bias_generator_builds_without_its_start_up(tmp_path, kit_klayout):
@@ -262,7 +271,7 @@ def test_bias_generator_builds_without_its_start_up(tmp_path, kit_klayout):
     spec.write_text(json.dumps(generator(startup_removed)))
     layout = draw_cell(tmp_path, spec, "bias_gen", kit_klayout)
     counts = fingers(layout, "bias_gen")
-    assert "bias_gen_startup" not in counts and "bias_gen_kick" not in counts
+    assert counts["bias_gen_long_n"] == 7 and "bias_gen_kick" not in counts
     assert counts["bias_gen_kick_n"] == 4 and counts["bias_gen_dac_1"] == counts["bias_gen_dac_2"] == 23
 
 

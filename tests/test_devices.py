@@ -211,3 +211,83 @@ def test_main_fails_without_ngspice(tmp_path, monkeypatch, capsys):
     assert fit.main(["--out", str(tmp_path / "devices.toml"), "--work", str(tmp_path / "fit")]) == 1
     assert "ngspice not found" in capsys.readouterr().err
     assert not (tmp_path / "devices.toml").exists()
+
+
+# ------------------------------------------------------------------ flicker --
+
+NOISE_TEXT = """\
+ frequency           inoise_spectrum     onoise_spectrum     flicker            
+ 1.000000000000e+01  2.021995896356e-06  2.009150141586e-06  2.008577963745e-06 
+ 1.000000000000e+03  2.078214031084e-07  2.065011121934e-07  2.008577963222e-07 
+"""
+
+
+def test_parse_noise_refers_the_flicker_part_to_the_gate():
+    low, high = fit.parse_noise(NOISE_TEXT, "noise_0.txt")
+    assert low == pytest.approx((2.008577963745e-06 * 2.021995896356e-06 / 2.009150141586e-06) ** 2, rel=1e-9, abs=0)
+    assert high / low == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("flicker", "thermal"), "header"),
+    (lambda text: text.replace("2.065011121934e-07", "2.06501x121934e-07"), "line 3: cannot read"),
+    (lambda text: text.replace("2.008577963222e-07", "-2.008577963222e-07"), "not positive"),
+    (lambda text: text.replace("1.000000000000e+03", "1.000000000000e+04"), "frequencies"),
+    (lambda text: text.splitlines()[0], "frequencies"),
+    (lambda text: "", "empty"),
+])
+def test_parse_noise_fails_on_bad_output(change, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.parse_noise(change(NOISE_TEXT), "noise_0.txt")
+
+
+def synthetic_flicker(kf_a, kf_b, ef, n=1.25, u_cox=1e-4, temp=27):
+    densities = []
+    for current in fit.NOISE_CURRENTS:
+        q = equations.inversion_charge(equations.inversion_coefficient(current, n, u_cox * fit.W / fit.L, temp))
+        densities.append([(kf_a + kf_b * q) / (fit.W * fit.L * frequency ** ef)
+                          for frequency in (fit.NOISE_F_LOW, fit.NOISE_F_HIGH)])
+    return densities
+
+
+def test_fit_flicker_recovers_its_coefficients():
+    found = fit.fit_flicker(fit.NOISE_CURRENTS, synthetic_flicker(4e-10, 2e-10, 1.15), 1.25, 1e-4, 27)
+    assert found["kf_a"] == pytest.approx(4e-10, rel=1e-6, abs=0)
+    assert found["kf_b"] == pytest.approx(2e-10, rel=1e-6, abs=0)
+    assert found["ef"] == pytest.approx(1.15, rel=1e-9)
+    assert found["kf_err"] < 1e-6
+
+
+@pytest.mark.parametrize("ef", [0.49, 1.51])
+def test_fit_flicker_refuses_an_exponent_just_outside_flicker(ef):
+    with pytest.raises(fit.FitError, match="is not flicker noise"):
+        fit.fit_flicker(fit.NOISE_CURRENTS, synthetic_flicker(4e-10, 0.0, ef), 1.25, 1e-4, 27)
+
+
+def test_fit_flicker_refuses_two_currents():
+    with pytest.raises(fit.FitError, match="three currents"):
+        fit.fit_flicker(fit.NOISE_CURRENTS[:2], synthetic_flicker(4e-10, 0.0, 1.0)[:2], 1.25, 1e-4, 27)
+
+
+def test_fit_flicker_refuses_a_negative_coefficient_at_zero_charge():
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.fit_flicker(fit.NOISE_CURRENTS, synthetic_flicker(-1e-11, 2e-10, 1.0), 1.25, 1e-4, 27)
+
+
+def test_committed_table_holds_the_flicker_fit():
+    table = devices.load()
+    for corner in common.corners():
+        for device in devices.DEVICES:
+            entry = table[corner][device]
+            assert entry["kf_a"] > 0 and entry["kf_err"] < 0.1
+    assert table["tt"]["nmos"]["ef"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_flicker_deck_at_tt(tmp_path):
+    found = fit.simulate_noise("tt", "pmos", "mos_tt", 27, tmp_path / "run", fit.pdk_root(), (1.8e-6,))
+    (low, high), = found
+    # the kit's hv pmos has a flicker exponent of 1.152
+    assert math.log(low / high) / math.log(100) == pytest.approx(1.152, abs=0.01)
+    # about 2.3e-14 V2/Hz at 1 kHz for 10/1 um at 1.8 uA
+    assert 1e-14 < high < 1e-13
+    assert (tmp_path / "run" / "noise_0.txt").is_file()

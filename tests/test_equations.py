@@ -201,3 +201,70 @@ def test_missing_or_garbled_table_key_fails(change, call, message):
             equations.rx_sizing(table, "tt", 1.8e-6, 10, 20)
         else:
             equations.ra_sizing(table, "tt", 0.12, 3.3, 1.65)
+
+
+# ------------------------------------------------------------------- noise --
+
+KT4_27 = 4 * 1.380649e-23 * 300.15
+
+NOISE_ENTRY = {"u_cox": 1e-4, "kf_a": 4e-10, "kf_b": 2e-11, "ef": 1.0}
+
+
+def test_inversion_charge_at_two_points():
+    assert equations.inversion_charge(2.0) == pytest.approx(1.0)
+    assert equations.inversion_charge(0.75) == pytest.approx(0.5)
+
+
+def test_thermal_drain_tends_to_shot_noise_in_weak_inversion():
+    drain = 1e-12
+    assert equations.thermal_drain(drain, 1.3, 1e-3, 27) == pytest.approx(2 * 1.602176634e-19 * drain, rel=1e-4, abs=0)
+
+
+def test_thermal_drain_tends_to_two_thirds_in_strong_inversion():
+    drain, n, k = 1e-2, 1.2, 1e-4
+    gms = equations.gms_ekv(drain, n, k, 27)
+    assert equations.thermal_drain(drain, n, k, 27) == pytest.approx(KT4_27 * gms * 2 / 3, rel=0.02, abs=0)
+
+
+def test_thermal_resistor_at_one_point():
+    assert equations.thermal_resistor(100e3, 27) == pytest.approx(KT4_27 / 100e3, rel=1e-9, abs=0)
+
+
+def test_gm_is_gms_over_n():
+    assert equations.gm_ekv(1e-6, 1.25, 1e-3, 27) == pytest.approx(equations.gms_ekv(1e-6, 1.25, 1e-3, 27) / 1.25)
+
+
+def test_flicker_gate_at_one_point():
+    # IC = 2 gives q = 1, so Svg = (4e-10 + 2e-11) / (10 * 1 * 1000)
+    k = 1e-4 * 10
+    drain = 2 * equations.specific_current(1.2, k, 27)
+    value = equations.flicker_gate(NOISE_ENTRY, drain, 1.2, 10.0, 1.0, 27, 1e3)
+    assert value == pytest.approx(4.2e-10 / 1e4, rel=1e-9, abs=0)
+
+
+def test_flicker_band_with_unit_exponent_is_a_logarithm():
+    drain = 1e-6
+    at_one = equations.flicker_gate(NOISE_ENTRY, drain, 1.2, 10.0, 1.0, 27, 1.0)
+    assert equations.flicker_band(NOISE_ENTRY, drain, 1.2, 10.0, 1.0, 27, 0.5, 150.0) == \
+        pytest.approx(at_one * math.log(300.0), rel=1e-9, abs=0)
+
+
+def test_flicker_band_with_another_exponent_is_a_power_law():
+    entry = dict(NOISE_ENTRY, ef=1.2)
+    drain = 1e-6
+    at_one = equations.flicker_gate(entry, drain, 1.2, 10.0, 1.0, 27, 1.0)
+    expected = at_one * (150.0 ** -0.2 - 0.5 ** -0.2) / -0.2
+    found = equations.flicker_band(entry, drain, 1.2, 10.0, 1.0, 27, 0.5, 150.0)
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("low, high", [(150.0, 0.5), (10.0, 10.0), (0.0, 10.0)])
+def test_flicker_band_refuses_an_empty_band(low, high):
+    with pytest.raises(ValueError):
+        equations.flicker_band(NOISE_ENTRY, 1e-6, 1.2, 10.0, 1.0, 27, low, high)
+
+
+def test_flicker_gate_refuses_a_missing_coefficient():
+    entry = {key: value for key, value in NOISE_ENTRY.items() if key != "kf_b"}
+    with pytest.raises(ValueError, match="kf_b"):
+        equations.flicker_gate(entry, 1e-6, 1.2, 10.0, 1.0, 27, 1e3)

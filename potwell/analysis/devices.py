@@ -26,6 +26,10 @@ REFERENCE = {
     "vds_triode": (0.0, 0.5),
     "vgs_low":    (0.0, 3.3),
     "vgs_high":   (0.0, 3.3),
+    "noise_id_min": (1e-13, 1e-3),
+    "noise_id_max": (1e-13, 1e-3),
+    "noise_f_low":  (1e-3, 1e6),
+    "noise_f_high": (1e-3, 1e6),
 }
 
 FIGURES = {
@@ -50,7 +54,15 @@ TRIODE = {
     "ra_err_sat":   (0.0, 10.0),
 }
 
-KEYS = {"nmos": {**FIGURES, **TRIODE}, "pmos": FIGURES}
+# flicker noise referred to the gate, both types
+NOISE = {
+    "kf_a":   (1e-12, 1e-7),
+    "kf_b":   (-1e-7, 1e-7),
+    "ef":     (0.5, 1.5),
+    "kf_err": (0.0, 1.0),
+}
+
+KEYS = {"nmos": {**FIGURES, **TRIODE, **NOISE}, "pmos": {**FIGURES, **NOISE}}
 
 
 class DeviceTableError(ValueError):
@@ -89,7 +101,8 @@ def _check(data, spec):
     if "reference" not in data:
         raise DeviceTableError("missing [reference]")
     reference = _table(data["reference"], REFERENCE, "[reference]")
-    for low, high in (("id_min", "id_max"), ("gms_id_min", "gms_id_max"), ("vgs_low", "vgs_high")):
+    for low, high in (("id_min", "id_max"), ("gms_id_min", "gms_id_max"), ("vgs_low", "vgs_high"),
+                      ("noise_id_min", "noise_id_max"), ("noise_f_low", "noise_f_high")):
         if not reference[low] < reference[high]:
             raise DeviceTableError(f"[reference]: '{low}' must lie below '{high}'")
     table = {"reference": reference}

@@ -276,3 +276,59 @@ def region(coefficient):
     if coefficient > STRONG:
         return "strong"
     return "moderate"
+
+
+# ------------------------------------------------------------------- noise --
+
+def inversion_charge(coefficient):
+    """Normalised inversion charge q = (sqrt(1 + 4 IC) - 1)/2 at the source."""
+    coefficient = _positive("IC", coefficient, "ratio")
+    return (math.sqrt(1 + 4 * coefficient) - 1) / 2
+
+
+def gm_ekv(drain, n, k, temp):
+    """Gate transconductance gms/n in A/V, all-region."""
+    return gms_ekv(drain, n, k, temp) / _positive("n", n, "slope factor")
+
+
+def thermal_drain(drain, n, k, temp):
+    """Channel thermal noise 4 kT gms (1/2 + 2q/3)/(1 + q) in A2/Hz of a device in saturation.
+
+    The factor runs from 1/2 in weak inversion (2 q ID, shot noise) to 2/3 in
+    strong inversion.
+    """
+    charge = inversion_charge(inversion_coefficient(drain, n, k, temp))
+    kelvin = _number("temp", temp) + KELVIN
+    return 4 * BOLTZMANN * kelvin * gms_ekv(drain, n, k, temp) * (0.5 + 2 * charge / 3) / (1 + charge)
+
+
+def thermal_resistor(resistance, temp):
+    """4 kT/R in A2/Hz of a resistance in ohm."""
+    resistance = _positive("R", resistance, "ohm")
+    return 4 * BOLTZMANN * (_number("temp", temp) + KELVIN) / resistance
+
+
+def flicker_gate(params, drain, n, w, l, temp, frequency):
+    """Gate-referred flicker density (kf_a + kf_b q)/(W L f^ef) in V2/Hz, W and L in um.
+
+    params is one device entry of the fitted table (u_cox, kf_a, kf_b, ef);
+    q is taken at the device's own current, size and n.
+    """
+    w, l      = _positive("W", w, "um"), _positive("L", l, "um")
+    frequency = _positive("frequency", frequency, "Hz")
+    k         = parameter(params, "u_cox") * w / l
+    charge    = inversion_charge(inversion_coefficient(drain, n, k, temp))
+    ef        = parameter(params, "ef")
+    return (parameter(params, "kf_a") + parameter(params, "kf_b") * charge) / (w * l * frequency ** ef)
+
+
+def flicker_band(params, drain, n, w, l, temp, low, high):
+    """The gate-referred flicker density integrated from low to high Hz, in V2."""
+    low, high = _positive("low", low, "Hz"), _positive("high", high, "Hz")
+    if not high > low:
+        raise ValueError(f"the band {low:g} Hz to {high:g} Hz is empty")
+    at_one = flicker_gate(params, drain, n, w, l, temp, 1.0)
+    ef     = parameter(params, "ef")
+    if abs(ef - 1) < 1e-9:
+        return at_one * math.log(high / low)
+    return at_one * (high ** (1 - ef) - low ** (1 - ef)) / (1 - ef)

@@ -12,7 +12,7 @@ from potwell.analysis import common
 TIMEOUT = 600
 
 
-def run(bench, out, error, config=None, schematic=True, corner=None, samples=None, at=None):
+def run(bench, out, error, config=None, schematic=True, corner=None, samples=None, at=None, jobs=None):
     """One signoff sim run into the folder out.
 
     Returns its standard output, its exit code (0, or 1 for a missed row or
@@ -31,6 +31,8 @@ def run(bench, out, error, config=None, schematic=True, corner=None, samples=Non
         command += ["--samples", str(samples)]
     if at is not None:
         command += ["--at", at]
+    if jobs is not None:
+        command += ["-j", str(jobs)]
     shown  = " ".join(command)
     folder = pathlib.Path(out).resolve()
     try:
@@ -47,11 +49,12 @@ def run(bench, out, error, config=None, schematic=True, corner=None, samples=Non
     return done.stdout, done.returncode, shown, folder, last
 
 
-def simulate(bench, out, corner=None, samples=None, at=None, config=None, schematic=True, error=common.StudyError):
+def simulate(bench, out, corner=None, samples=None, at=None, config=None, schematic=True, error=common.StudyError,
+             jobs=None):
     """One signoff sim run, on the schematics unless schematic is false; the folder of its runs.
 
     Exit 1 is a missed row (the stretch row misses) or a failed run; a failed
     run leaves its sample out of values.csv and its figures out of its log,
     which the readers refuse.
     """
-    return run(bench, out, error, config, schematic, corner, samples, at)[3]
+    return run(bench, out, error, config, schematic, corner, samples, at, jobs)[3]

@@ -3,20 +3,21 @@
 # ---------------------------------------------------------------------------
 
 # Rows stacked from the bottom on the block's port columns: the code
-# switches, the power-down switches, the kick, the start-up device, MRB, the
-# reference's nmos mirror and pmos pair, the DAC folded into two rows, MPP
-# and the distribution mirror. The reference's pmos pair sits in an n-well of its own whose ntap
-# ring is tied to REF through a via stack on the ring's lower side. The
-# other pmos rows' wells are at VDD. NB and PB leave on the top edge, which
-# faces the conveyors, and CODE0 to CODE3, PD, REF and VDD on the bottom
-# edge, which faces the pins; VSS is the block's own ptap ring.
+# switches, the power-down switches, the kick, the long nmos fingers (the
+# start-up device and the distribution's cascode MNC), MRB, the reference's
+# nmos mirror and pmos pair, the DAC folded into two rows, MPP and the
+# distribution mirror. The reference's pmos pair sits in an n-well of its
+# own whose ntap ring is tied to REF through a via stack on the ring's lower
+# side. The other pmos rows' wells are at VDD. NB and PB leave on the top
+# edge, which faces the conveyors, and CODE0 to CODE3, PD, REF and VDD on the
+# bottom edge, which faces the pins; VSS is the block's own ptap ring.
 
 from potwell.blocks import stack
 from potwell.primitives import guard_ring, kit, row
 
 # the port columns, left to right
 COLUMNS = ("CODE0", "CODE1", "CODE2", "CODE3", "PD", "PDB", "SU", "KX", "KS", "REF", "PG", "SB", "NG", "PM",
-           "D0", "D1", "D2", "D3", "NB", "PB", "VDD")
+           "D0", "D1", "D2", "D3", "NB", "NC", "PB", "VDD")
 
 # rows from the bottom: lone devices in the order drawn, None for a matched
 # group in one row, or the rows a matched group is folded into
@@ -28,7 +29,7 @@ ROWS = {
     "kick_p":        ("MKU",),
     "kick_n":        ("MKD", "MKE"),
     "kick":          ("MK",),
-    "startup":       ("MS",),
+    "long_n":        ("MS", "MNC"),
     "MRB":           ("MRB",),
     "reference_n":   None,
     "reference_p":   None,

@@ -13,6 +13,10 @@ l_triode   = 5.0
 vds_triode = 0.005
 vgs_low    = 1.15
 vgs_high   = 1.65
+noise_id_min = 1.80e-07
+noise_id_max = 1.80e-05
+noise_f_low  = 10
+noise_f_high = 1000
 
 [tt.nmos]
 temp         = 27
@@ -30,6 +34,10 @@ gms_err      = 0.1035
 ra_err       = 0.0392
 ra_err_vth   = 0.2412
 ra_err_sat   = 0.2901
+kf_a         = 3.9663e-10
+kf_b         = 1.5249e-11
+ef           = 1.0000
+kf_err       = 0.0258
 
 [tt.pmos]
 temp    = 27
@@ -42,3 +50,7 @@ n_ref   = 1.2621
 id_err  = 0.1566
 vth_err = 0.00057
 gms_err = 0.0796
+kf_a    = 4.2346e-10
+kf_b    = 1.9490e-10
+ef      = 1.1520
+kf_err  = 0.0336

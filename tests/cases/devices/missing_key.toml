@@ -13,6 +13,10 @@ l_triode   = 5.0
 vds_triode = 0.005
 vgs_low    = 1.15
 vgs_high   = 1.65
+noise_id_min = 1.80e-07
+noise_id_max = 1.80e-05
+noise_f_low  = 10
+noise_f_high = 1000
 
 [tt.nmos]
 temp         = 27

@@ -33,13 +33,14 @@ The table lists the make targets.
 | `make loop-bench` | extracts `cccii_loop` and runs its Rx and IX/ISS bench at every corner, and at ss_cold at 3.0 V and 3.6 V |
 | `make loop-extraction` | runs the loop bench on `cccii_loop` extracted with C only and with R and C |
 | `make checks` | runs the own centroid, guard-ring and rule checks (LU.b, wide-metal spacing) on every cell |
-| `make fit` | fits the hv device table again and compares it with `potwell/analysis/devices.toml` |
+| `make fit` | fits the hv device table (EKV, triode and flicker noise) again and compares it with `potwell/analysis/devices.toml` |
 | `make loop-sizing` | fails when the sizing file does not hold the loop sizes that the hand analysis derives |
 | `make sweeps` | runs the Rx against ISS and RA against VC sweeps and holds the sizing forms within 30% |
 | `make analysis` | writes the loop's hand analysis beside the extracted loop at every corner (`build/analysis/report.md`) |
 | `make blocks` | runs the conveyor and reference block benches on the schematics per corner and supply, writes RA/RB and the gain per corner, and holds the amplifier's gain, supply current and input bias current at tt to their hand forms (`build/blocks/report.md`) |
 | `make cmrr-corners` | after `make extraction`: reads the worst cmrr samples of tt and of all seven corners from the schematic cmrr run of `make extraction` (`build/extraction/cmrr_schematic`), runs the probe deck once at each, and holds each to the K1 - K2 hand form (`build/cmrr/report.md`); the probe takes the schematic's seeds, whose mismatch falls on other devices than the extracted netlist's, and the 40 samples at every corner on the extracted netlist are judged by `make signoff` |
 | `make power` | runs the shutdown and startup benches at every corner and the psrr bench in the 40 samples, and holds each to a second simulation or a hand estimate (`build/power/report.md`) |
+| `make noise` | runs the noise and thd benches at every corner and the supply bench for the input bias current on the schematic, tables each device's noise at tt by matched group beside the hand sum (within 10% at 1 kHz and from 0.5 Hz to 150 Hz), and holds the triode pair's thermal noise to 4kT/R and HD3 of the DC transfer to the thd bench (`build/noise/report.md`) |
 | `make supply-range` | runs the shutdown and startup benches at 3.0 V and 3.6 V at tt, ss_cold and ff_hot, outside CI (`build/power/range.md`) |
 | `make extraction` | after `make signoff`: runs the conveyor, resistor and reference benches on the schematics and on the drawn blocks extracted with C alone and with R and C, and the amplifier's ac, supply, shutdown and startup benches per corner on the schematic and extracted, with the worst cmrr sample of each corner from the two (`build/extraction/report.md`) |
 | `make model` | compiles the Verilog-A model `models/ccia.va` with OpenVAF (`build/models/ccia.osdi`) |
@@ -66,7 +67,7 @@ The table lists the folders.
 | `rtl` | the gain register `gain_reg.v` (CODE[3:0] and PD, active-low reset to PD = 1 and code 8) |
 | `cells` | SPICE schematics, generated from the sizing file; each device carries its drawn fingers as `ng`; the amplifier `ccia` is built of instances of the blocks |
 | `lef` | the amplifier's LEF abstract, written from its layout by `make lef` |
-| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac (the mid code), ac_codes (gain and bandwidth at each of the 16 codes), codes (the 16 codes written through the register, gain_monotonic and gain_span), cmrr, supply, shutdown, startup and psrr benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
+| `benches` | ngspice decks: the loop and RA sweep decks of the hand analysis, the conveyor and reference block benches that signoff runs through the project's own rows, the amplifier's ac (the mid code), ac_codes (gain and bandwidth at each of the 16 codes), codes (the 16 codes written through the register, gain_monotonic and gain_span), cmrr, supply, shutdown, startup, psrr, noise and thd benches, and the study decks, some with device probes, that run with `signoff sim --schematic` alone |
 | `symbols` | the amplifier's xschem symbol (`ccia.sym`) and a testbench that uses it (`ccia_tb.sch`), which `tests/test_symbol.py` netlists with xschem, holds to the port order and runs at one operating point at tt |
 | `models` | the Verilog-A model of the amplifier at tt (`ccia.va`), its defaults fitted to the extracted amplifier by `python -m potwell.analysis.model_check --fit` |
 | `signoff` | the configuration, the copy of the locked specification, the pending list |
@@ -79,6 +80,7 @@ The table lists the folders.
 | `doc/blocks.rst` | the blocks at schematic level |
 | `doc/block_layouts.rst` | the block layouts and the amplifier's layout |
 | `doc/layout_checks.rst` | the primitive library and the own layout checks |
+| `doc/noise.rst` | the amplifier's noise and distortion, the device noise table and the noise sizing attempts |
 | `doc/faults.rst` | the faults on drawn cells |
 | `doc/budget.rst` | the run budget |
 | `tests` | unit tests; `cases/` for inputs the project writes, `fixtures/` for inputs from elsewhere (the plan's toy-run figures), `faults/` for the sign-off's fault patches, `rtl/` for the register's Icarus testbench |
