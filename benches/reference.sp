@@ -28,10 +28,15 @@ VC3   c3   0    dc {3.3 * bit3}
 XDUT  vdd 0 ref 0 c0 c1 c2 c3 nb pb bias_gen
 
 * one ISS sink and one ISS source of the conveyor's size, their drains held
-* at the loop's B and A levels through ammeters
-VSNK  bs   0    dc 0.39
+* through ammeters at the loop's B and A levels in the amplifier at tt on the
+* schematic (0.3957 V and VDD - 0.6573 V, signoff sim of a probe deck on the
+* schematic with the distribution's cascode MNC). The input bias current is
+* the source's current less the sink's, a few nA on 1.6 uA, and a few mV of
+* drain level are worth about 0.5 nA of it, so make blocks' hand form takes
+* the source less the sink at these levels.
+VSNK  bs   0    dc 0.396
 XSNK  bs   nb   0    0    sg13_hv_nmos w=30u l=4u ng=6
-VSRC  vdd  as   dc 0.65
+VSRC  vdd  as   dc 0.657
 XSRC  as   pb   vdd  vdd  sg13_hv_pmos w=10u l=4u ng=2
 
 * ----------------------------------------------------------------- control --

@@ -254,8 +254,11 @@ The ports are listed in the table.
 ---------------
 
 benches/reference.sp runs bias_gen alone with one ISS sink (30/4 µm, drain
-held at 0.39 V) and one ISS source (10/4 µm, drain held 0.65 V below VDD), the
-levels of the loop's nodes B and A at tt. Iref is half the current drawn out
+held at 0.396 V) and one ISS source (10/4 µm, drain held 0.657 V below VDD),
+the levels of the loop's nodes B and A in the amplifier at tt with the
+distribution's cascode MNC (until then 0.39 V and 0.65 V). The input bias
+current is the source's current less the sink's, a few nA on 1.6 µA, and a
+few mV of drain level move that difference by about 0.5 nA. Iref is half the current drawn out
 of REF. The bench prints ISS at codes 0, 8 and 15, the ISS source at code 8,
 Iref, the drop across RB and the diode node PG. A bench parameter code outside
 0 to 15 stops the run with a message. The rows of the project's own hold Iref

@@ -675,10 +675,13 @@ with ``--schematic`` for the schematic columns).
 
 The row ib holds 20 nA at the seven corners after extraction, with 2.5 nA to
 spare at ff_hot. ``make blocks`` holds ib at tt to the ISS source's current less
-the sink's from the reference bench. Since the two now differ by a few nA, that
-check takes ±10% or ±2 nA, whichever is larger, because the reference bench
-holds the copies' drains at fixed levels a few millivolts from the
-amplifier's. It reads 3.01 nA against 3.50 nA.
+the sink's from the reference bench, within 10%. Since the two now differ by a
+few nA on 1.6 µA, a few millivolts of drain level move the difference by about
+0.5 nA: with the bench's copies at the earlier levels (0.39 V and VDD - 0.65 V)
+the hand form read 3.50 nA against 3.01 nA on the supply bench (-14%). The
+reference bench now holds its copies' drains at the levels of nodes B and A in
+the amplifier at tt (0.3957 V and VDD - 0.6573 V, read by a probe deck on the
+schematic), and the check keeps its 10%.
 
 6. Distortion
 =============

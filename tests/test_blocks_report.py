@@ -173,27 +173,6 @@ def test_bias_hand_is_the_source_less_the_sink_in_either_order():
     assert blocks_report.bias_hand(dict(REFERENCE_TT, iss_source_8_ua=1.9)) == pytest.approx(100.0)
 
 
-def test_bias_check_holds_ten_percent_above_the_floor():
-    assert blocks_report.bias_check(109.9, 100.0)["passed"]
-    assert not blocks_report.bias_check(110.1, 100.0)["passed"]
-    assert not blocks_report.bias_check(89.9, 100.0)["passed"]
-
-
-def test_bias_check_holds_the_floor_under_twenty_na():
-    assert blocks_report.bias_check(2.99, 1.0)["passed"]
-    assert not blocks_report.bias_check(3.01, 1.0)["passed"]
-    assert blocks_report.bias_check(0.0, 1.99)["passed"]
-    assert not blocks_report.bias_check(0.0, 2.01)["passed"]
-    assert blocks_report.failures([blocks_report.bias_check(3.01, 1.0)]) == [
-        "input bias current at tt against ISS source less sink: +2.01 nA at tt, beyond 2.00 nA"]
-
-
-@pytest.mark.parametrize("simulated, hand", [(1.0, 0.0), (-1.0, 1.0), (float("nan"), 1.0)])
-def test_bias_check_refuses_what_cannot_be_compared(simulated, hand):
-    with pytest.raises(blocks_report.BlocksError, match="cannot be compared"):
-        blocks_report.bias_check(simulated, hand)
-
-
 def test_gain_check_fails_just_past_one_db_either_way():
     assert blocks_report.gain_check(20.99, 20.0)["passed"]
     assert not blocks_report.gain_check(21.01, 20.0)["passed"]

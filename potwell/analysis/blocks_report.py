@@ -32,7 +32,6 @@ PROBE_LIMIT = 0.01    # absolute, on IX/ISS
 GAIN_LIMIT  = 1.0     # dB, the amplifier's gain against RA/Rx from the blocks
 SUPPLY_LIMIT = 0.05   # the amplifier's current at code 15 against the blocks' sum
 BIAS_LIMIT  = 0.10    # the input bias current against ISS source less ISS sink
-BIAS_FLOOR  = 2.0     # nA, the same check's least tolerance (bias_check)
 
 # rows the note reads
 RATIO_ROWS = {"ix_ratio": "conveyor_ix_ratio", "iz_ratio": "conveyor_iz_ratio"}
@@ -284,23 +283,6 @@ def bias_hand(reference):
     return abs(reference["iss_source_8_ua"] - reference["iss_8_ua"]) * 1e3
 
 
-def bias_check(simulated_na, hand_na, limit=BIAS_LIMIT, floor=BIAS_FLOOR):
-    """The input bias current against ISS source less sink, within a share of the hand figure or a floor.
-
-    With the distribution's cascode the two currents differ by a few
-    nanoamperes, and the reference bench holds the copies' drains at fixed
-    levels a few millivolts from the amplifier's, which is worth about a
-    nanoampere; below floor / limit the floor sets the tolerance.
-    """
-    if not hand_na > 0 or not simulated_na >= 0:
-        raise BlocksError(f"input bias currents {simulated_na:g} nA and {hand_na:g} nA cannot be compared")
-    allowed = max(limit * hand_na, floor)
-    return {"name": "input bias current at tt against ISS source less sink", "value": simulated_na,
-            "reference": hand_na, "error": (simulated_na - hand_na) / hand_na, "gap": simulated_na - hand_na,
-            "allowed": allowed, "limit": limit, "floor": floor, "corner": "tt",
-            "passed": abs(simulated_na - hand_na) <= allowed}
-
-
 def gain_check(simulated_db, predicted_db, limit=GAIN_LIMIT):
     """The amplifier's gain against the gain predicted from the blocks, in dB."""
     gap = simulated_db - predicted_db
@@ -340,10 +322,7 @@ def failures(checks):
     for check in checks:
         if check["passed"]:
             continue
-        if "floor" in check:
-            lines.append(f"{check['name']}: {check['gap']:+.2f} nA at {check['corner']}, beyond "
-                         f"{check['allowed']:.2f} nA")
-        elif "gap" in check:
+        if "gap" in check:
             lines.append(f"{check['name']}: {check['gap']:+.4f} at {check['corner']}, beyond {check['limit']:g}")
         else:
             lines.append(f"{check['name']}: {100 * check['error']:+.1f}%, beyond {100 * check['limit']:g}%")
@@ -422,7 +401,7 @@ def _amplifier_section(corners, amplifier, rows, reference, real, checks):
         text.append(f"| {corner} | {rows[corner]['gain_real_db']:.2f} | {ac[corner]['gain_mid_db']:.2f} | "
                     f"{ac[corner]['gain_mid_db'] - rows[corner]['gain_real_db']:+.2f} | "
                     f"{ac[corner]['bw_mid_khz']:.0f} | {hand:.2f} | {idd:.2f} | {100 * (idd / hand - 1):+.1f} | "
-                    f"{bias_hand(reference[corner]):.2f} | {supply[corner]['ib_na']:.2f} |")
+                    f"{bias_hand(reference[corner]):.1f} | {supply[corner]['ib_na']:.1f} |")
     text += [
         "",
         f"Gain at tt: {gain['value']:.2f} dB on the ac bench against {gain['reference']:.2f} dB from RA/Rx, "
@@ -435,10 +414,7 @@ def _amplifier_section(corners, amplifier, rows, reference, real, checks):
         f"Iref = {reference['tt']['iref_ua']:.3f} µA, and the bench reads "
         f"{100 * (current['value'] / BUDGET_15_UA - 1):+.1f}% on the budget.",
         "",
-        f"Input bias current at tt against ISS source less sink: {bias['value']:.2f} nA against "
-        f"{bias['reference']:.2f} nA, {bias['gap']:+.2f} nA, {'within' if bias['passed'] else 'beyond'} "
-        f"±{bias['allowed']:.2f} nA (±{100 * bias['limit']:g}% or ±{bias['floor']:g} nA, whichever is larger): "
-        f"{'passes' if bias['passed'] else 'fails'}.",
+        f"Input bias current at tt against ISS source less sink: {_check_line(bias, 'nA', '.1f')}",
     ]
     return text
 
@@ -636,7 +612,8 @@ def make(out, table, cells, corners, jobs=JOBS):
             relative_check("amplifier current at code 15 at tt against the blocks' sum",
                            amplifier["supply"]["tt"]["idd_15_ua"], supply_hand(reference["tt"], real["tt"]["ix_ratio"]),
                            SUPPLY_LIMIT),
-            bias_check(amplifier["supply"]["tt"]["ib_na"], bias_hand(reference["tt"])),
+            relative_check("input bias current at tt against ISS source less sink", amplifier["supply"]["tt"]["ib_na"],
+                           bias_hand(reference["tt"]), BIAS_LIMIT),
         )
     except ValueError as problem:
         raise BlocksError(f"hand analysis cannot run: {problem}") from None
