@@ -8,6 +8,24 @@ import shutil
 
 import pytest
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# the sources a copy of the project needs to build its cells and run a bench
+KEEP = ("potwell", "benches", "cells", "signoff", "Makefile", "pyproject.toml")
+
+
+def project_copy(tmp_path, name):
+    """The project's sources in a folder of their own, with nothing built."""
+    copy = tmp_path / name
+    copy.mkdir()
+    for part in KEEP:
+        source = ROOT / part
+        if source.is_dir():
+            shutil.copytree(source, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(source, copy / part)
+    return copy
+
 
 @pytest.fixture
 def kit_klayout():

@@ -3,15 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import pathlib
-import shutil
 import subprocess
 
 import pytest
 
 from potwell.analysis import codes_check, common
 
+from conftest import project_copy
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-KEEP = ("potwell", "benches", "cells", "signoff", "Makefile", "pyproject.toml")
 
 
 @pytest.fixture(autouse=True, scope="module")
@@ -58,14 +58,7 @@ def test_codes_bench_refuses_a_bad_write_list(at, said):
 
 def test_codes_bench_without_the_register_names_its_make_target(tmp_path):
     # a copy of the sources with nothing built, so build/rtl/gain_reg.so is missing
-    copy = tmp_path / "project"
-    copy.mkdir()
-    for part in KEEP:
-        source = ROOT / part
-        if source.is_dir():
-            shutil.copytree(source, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, copy / part)
+    copy = project_copy(tmp_path, "project")
     result, log = codes_at_tt(copy)
     assert result.returncode != 0
     assert f"Error: codes: no shared object {copy}/build/rtl/gain_reg.so; make rtl builds it" in log

@@ -4,7 +4,6 @@
 
 import os
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -12,22 +11,10 @@ import pytest
 
 from potwell.analysis import common
 
+from conftest import project_copy
+
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-KEEP   = ("potwell", "benches", "cells", "signoff", "Makefile", "pyproject.toml")
-
-
-def project_copy(tmp_path, name):
-    """The project's sources in a folder of their own."""
-    copy = tmp_path / name
-    copy.mkdir()
-    for part in KEEP:
-        source = ROOT / part
-        if source.is_dir():
-            shutil.copytree(source, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, copy / part)
-    return copy
 
 
 def patched_copy(tmp_path, patch):
