@@ -8,10 +8,10 @@
 # use Metal1 to Metal3 only, so the amplifier wires over them: each net runs
 # on a Metal5 track of its own, moved clear of the tracks drawn before it,
 # and a port whose strap the track does not cross rises to it on Metal4
-# from the strap's nearer end. VSS joins the
-# blocks' rings to each other and to the amplifier's own ptap ring on
-# Metal1. Every size and port place is read from the drawn blocks, so a
-# block that changes is placed and wired again without edits here.
+# from the strap's nearer end. VSS joins the blocks' rings to each other and
+# to the amplifier's own ptap ring on Metal1. Every size and port place is
+# read from the drawn blocks, so a block that changes is placed and wired
+# again without edits here.
 
 import pathlib
 
