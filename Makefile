@@ -11,11 +11,14 @@ export PDK = ihp-sg13g2
 # supplies of the studies outside the binding 3.3 V
 STUDY_VDD = 3.0 3.6
 
+# cores of the 500-sample study, which runs two ngspice runs at a time
+MISMATCH_CORES ?= 0,1
+
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
 .PHONY: all gds netlists cells rtl lef test checks check-centroid check-rings check-rules signoff loop-bench \
         fit loop-sizing sweeps analysis blocks cmrr-corners power noise supply-range extraction loop-extraction \
-        codes-check rows model model-check datasheet clean
+        codes-check rows model model-check datasheet mismatch-500 clean
 
 all: gds netlists rtl
 
@@ -173,6 +176,12 @@ noise:
 # study outside CI
 supply-range:
 	$(PYTHON) -m potwell.analysis.power_report --supply-range --out build/power
+
+# The cmrr, ac and codes benches in 500 mismatch samples at tt on the
+# extracted amplifier, pinned to two cores; a study outside CI of about 2 h
+# (build/mismatch_500/report.md)
+mismatch-500: gds rtl
+	taskset -c $(MISMATCH_CORES) $(PYTHON) -m potwell.analysis.mismatch_500 --out build/mismatch_500
 
 # The drawn blocks' bench figures on the schematic, extracted with C alone
 # and with R and C, and the amplifier's rows per corner on the schematic and

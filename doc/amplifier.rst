@@ -6,9 +6,11 @@ This document describes the amplifier cell ccia, its pins, its benches and
 the figures of the specification's rows. The amplifier is drawn from
 commit 6ebdb3c (Potwell CCIA block layouts, Section 7), and every row is
 judged on its netlist extracted with R and C; Section 3.2 gives those
-figures. Sections 3.3 to 7 give figures on the schematic from the runs that
-they name, mostly ``make signoff`` (``signoff run signoff/ccia.toml`` after
-the build) on commit 2abe84a. Section 9 keeps the record of earlier runs.
+figures. Section 3.3 and Sections 4 to 7 give figures on the schematic from
+the runs that they name, mostly ``make signoff`` (``signoff run
+signoff/ccia.toml`` after the build) on commit 2abe84a. Section 3.4 gives
+the 500 mismatch samples on the extracted amplifier. Section 9 keeps the
+record of earlier runs.
 
 1. Design
 =========
@@ -382,6 +384,82 @@ the supply bench prints beside them.
 The gain spreads 0.80 dB over the corners. The bandwidth is least at ss_hot,
 where RA is greatest, and the least bandwidth over the codes lies at code 0
 at every corner.
+
+3.4 500 mismatch samples
+------------------------
+
+The rows with samples are judged in 40 fixed-seed samples. ``make
+mismatch-500`` runs the cmrr, ac and codes benches in 500 samples at tt on the
+amplifier extracted with R and C (``signoff sim signoff/ccia.toml cmrr ac
+codes --corner tt --samples 500 -j 2``), pinned to two cores, and holds each
+sample to the limits of every row with samples whose figure these benches
+print. Sample k takes seed k, so the first 40 samples are those of ``make
+signoff`` on the same netlist. The study is run outside CI and gates
+nothing, because the rows themselves are judged in their 40 samples.
+
+The table gives each row's worst sample, which is the one nearest its
+limit, with the mean and the standard deviation (divided by N - 1) of the
+figure over the 500 samples and the count of samples under the row's min
+and over its max. The rows cmrr and cmrr_stretch hold the same figure. The
+report (``build/mismatch_500/report.md``) lists every sample that misses a
+row with its figure, and gives the run count and the one-core seconds. The
+seconds of a run are the time from the write of its command file to the
+last write of its log, summed over the runs, which equals the one-core time
+because no two runs share a core. The table is not filled yet, because the
+500-sample run has not finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst sample
+     - mean
+     - standard deviation
+     - under the min
+     - over the max
+   * - gain_mid_mismatch
+     - 17 dB to 23 dB
+     -
+     -
+     -
+     -
+     -
+   * - bandwidth_mid_mismatch
+     - at least 500 kHz
+     -
+     -
+     -
+     -
+     - no max
+   * - cmrr
+     - at least 50 dB
+     -
+     -
+     -
+     -
+     - no max
+   * - gain_monotonic_mismatch
+     - at least 0.01 dB
+     -
+     -
+     -
+     -
+     - no max
+   * - gain_span_mismatch
+     - at least 8 dB
+     -
+     -
+     -
+     -
+     - no max
+   * - cmrr_stretch (stretch)
+     - at least 80 dB
+     -
+     -
+     -
+     -
+     - no max
 
 4. Benches
 ==========

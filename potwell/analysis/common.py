@@ -5,6 +5,7 @@
 import math
 import pathlib
 import re
+import subprocess
 import sys
 
 from potwell import tables
@@ -146,6 +147,20 @@ def worst_sample(figures, name=None, least=True, error=StudyError):
 
 
 # ------------------------------------------------------------------ report --
+
+def commit_of(root=ROOT):
+    """The short commit of the worktree, marked when files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              timeout=30)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    if head.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + (" with changes not yet committed" if dirty.stdout.strip() else "")
+
 
 def write_report(path, text, program, failures=(), echo=True, passed=None):
     """Writes a report and prints it, then each failure; the exit code."""

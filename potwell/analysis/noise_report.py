@@ -6,7 +6,6 @@ import argparse
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -482,20 +481,6 @@ def report(r, limit_nv, ib_max, commit):
     return "\n".join(text) + "\n"
 
 
-def commit_of(root=common.ROOT):
-    """The short commit of the worktree, marked when files differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                              timeout=30)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, timeout=30)
-    except (OSError, subprocess.TimeoutExpired):
-        return "unknown"
-    if head.returncode != 0:
-        return "unknown"
-    return head.stdout.strip() + (" with changes not yet committed" if dirty.stdout.strip() else "")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="noise, distortion and input bias current of the amplifier")
     parser.add_argument("--out", default="build/noise")
@@ -506,7 +491,7 @@ def main(argv=None):
         limit_nv = common.row_bound("noise", "max")
         ib_max   = common.row_bound("ib", "max", common.ROOT / common.CONFIG, what="the sign-off configuration")
         result   = run(args.out, sizing.load(), devices.load(), max(1, args.jobs))
-        text     = report(result, limit_nv, ib_max, commit_of())
+        text     = report(result, limit_nv, ib_max, common.commit_of())
     except (StudyError, sizing.SizingError, devices.DeviceTableError) as problem:
         print(f"noise_report: {problem}", file=sys.stderr)
         return 1

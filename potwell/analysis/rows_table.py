@@ -54,21 +54,21 @@ def read_rows(paths):
 
 # ----------------------------------------------------------------- figures --
 
+def margin(row, value):
+    """How far a figure lies inside the row's nearer limit; negative where it misses the row."""
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise StudyError(f"the row {row.get('name')} has neither min nor max")
+    found = [value - low] if low is not None else []
+    found += [high - value] if high is not None else []
+    return min(found)
+
+
 def worst(row, entries):
     """The entry nearest the row's limit: least for a min, greatest for a max, least margin for both."""
     if not entries:
         raise StudyError(f"the row {row.get('name')} has no figure in the run")
-    low, high = row.get("min"), row.get("max")
-    if low is None and high is None:
-        raise StudyError(f"the row {row.get('name')} has neither min nor max")
-
-    def margin(entry):
-        value = entry[1]
-        found = [value - low] if low is not None else []
-        found += [high - value] if high is not None else []
-        return min(found)
-
-    return min(entries, key=lambda entry: (margin(entry), entry[0]))
+    return min(entries, key=lambda entry: (margin(row, entry[1]), entry[0]))
 
 
 def number(value, unit=""):

@@ -12,8 +12,9 @@ from potwell.analysis import common
 TIMEOUT = 600
 
 
-def run(bench, out, error, config=None, schematic=True, corner=None, samples=None, at=None, jobs=None):
-    """One signoff sim run into the folder out.
+def run(bench, out, error, config=None, schematic=True, corner=None, samples=None, at=None, jobs=None,
+        timeout=TIMEOUT):
+    """One signoff sim run of a bench, or of a list of benches, into the folder out.
 
     Returns its standard output, its exit code (0, or 1 for a missed row or
     a failed run, which the caller tells apart), the command as shown, the
@@ -22,7 +23,8 @@ def run(bench, out, error, config=None, schematic=True, corner=None, samples=Non
     """
     if shutil.which("signoff") is None:
         raise error("signoff not found on PATH")
-    command = ["signoff", "sim", str(common.CONFIG if config is None else config), bench]
+    benches = [bench] if isinstance(bench, str) else list(bench)
+    command = ["signoff", "sim", str(common.CONFIG if config is None else config)] + benches
     if schematic:
         command.append("--schematic")
     if corner is not None:

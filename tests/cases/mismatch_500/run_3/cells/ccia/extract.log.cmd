@@ -1,0 +1,1 @@
+cd run_3/cells/ccia && magic -dnull -noconsole extract.tcl

@@ -1,0 +1,1 @@
+cd run_3/cells/ccia && netgen -batch lvs netgen.layout.spice netgen.schematic.spice

@@ -1,0 +1,1 @@
+cd run_3/spec/codes/tt && stdbuf -oL ngspice -b run_3/spec/codes/tt/run.sp
