@@ -17,7 +17,7 @@ MISMATCH_CORES ?= 0,1
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
 .PHONY: all gds netlists cells rtl lef test checks check-centroid check-rings check-rules signoff loop-bench \
-        fit loop-sizing sweeps analysis blocks cmrr-corners power noise supply-range extraction loop-extraction \
+        fit loop-sizing sweeps analysis blocks cmrr-corners power noise crossings extraction loop-extraction \
         codes-check rows model model-check datasheet mismatch-500 clean
 
 all: gds netlists rtl
@@ -172,10 +172,11 @@ power:
 noise:
 	$(PYTHON) -m potwell.analysis.noise_report --out build/noise
 
-# Shutdown and start-up at 3.0 V and 3.6 V at tt, ss_cold and ff_hot; a
-# study outside CI
-supply-range:
-	$(PYTHON) -m potwell.analysis.power_report --supply-range --out build/power
+# The amplifier's and blocks' benches at 3.0 V and 3.6 V at tt, ss_cold and
+# ff_hot on the extracted cells, cmrr in its rows' samples, and the mid
+# code's gain and bandwidth over VC; a study outside CI (build/crossings)
+crossings: gds rtl
+	$(PYTHON) -m potwell.analysis.crossings --out build/crossings
 
 # The cmrr, ac and codes benches in 500 mismatch samples at tt on the
 # extracted amplifier, pinned to two cores; a study outside CI of about 2 h

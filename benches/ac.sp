@@ -8,7 +8,12 @@ amplifier ac bench: differential gain and bandwidth at mid code
 .param vref = 1.65
 .param code = 8
 
+* triode pair's gate level; the rows hold at VC = VDD
+.param vc   = {vdd}
+
 .csparam code = {code}
+.csparam vc   = {vc}
+.csparam vdd  = {vdd}
 
 * gain code bits at 3.3 V levels
 .param bit0 = {code - 2 * floor(code / 2)}
@@ -20,7 +25,7 @@ amplifier ac bench: differential gain and bandwidth at mid code
 
 VDD   vdd  0    dc {vdd}
 VREF  ref  0    dc {vref}
-VVC   vc   0    dc {vdd}
+VVC   vc   0    dc {vc}
 VC0   c0   0    dc {3.3 * bit0}
 VC1   c1   0    dc {3.3 * bit1}
 VC2   c2   0    dc {3.3 * bit2}
@@ -48,6 +53,10 @@ set numdgt=7
 
 if code < 0 | code > 15
   echo "ac: the bench parameter code = $&code lies outside 0 to 15"
+  quit 1
+end
+if vc < 0 | vc gt vdd + 1e-3
+  echo "ac: the bench parameter vc = $&vc V lies outside 0 to VDD = $&vdd V"
   quit 1
 end
 

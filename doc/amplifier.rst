@@ -9,8 +9,9 @@ judged on its netlist extracted with R and C; Section 3.2 gives those
 figures. Section 3.3 and Sections 4 to 7 give figures on the schematic from
 the runs that they name, mostly ``make signoff`` (``signoff run
 signoff/ccia.toml`` after the build) on commit 2abe84a. Section 3.4 gives
-the 500 mismatch samples on the extracted amplifier. Section 9 keeps the
-record of earlier runs.
+the 500 mismatch samples on the extracted amplifier. Sections 8 and 9 give
+the crossings of supply, temperature and process and the gain over VC on the
+extracted amplifier. Section 11 keeps the record of earlier runs.
 
 1. Design
 =========
@@ -476,7 +477,7 @@ currents and node voltages, and refuses a code outside 0 to 15
      - drive and load
      - prints
    * - benches/ac.sp
-     - 0.5 V AC on each input in opposition about REF (1 V differential), VC at VDD, 1 pF from each output to VSS, the code by DC sources at 3.3 V levels, mid code (8) alone
+     - 0.5 V AC on each input in opposition about REF (1 V differential), VC at VDD unless the bench parameter vc sets it (Section 9), 1 pF from each output to VSS, the code by DC sources at 3.3 V levels, mid code (8) alone
      - gain_mid_db at 1 kHz and bw_mid_khz
    * - benches/ac_codes.sp
      - as ac.sp, stepped over the 16 codes with alterparam
@@ -736,7 +737,7 @@ reference runs KX stays at VSS, and no branch of the kick carries current.
 The start-up device MS (0.3/10 µm, from VDD through MSE into NG with its
 gate at PG) stays for a power-on with PD low, where the kick does not act.
 No bench covers that case yet, and at ss_cold MS alone did not start the
-reference within the 119 µs simulated (Section 9.3).
+reference within the 119 µs simulated (Section 11.3).
 
 The startup bench (benches/startup.sp) starts from the PD = 1 operating point
 with a fixed 10 mV differential input, releases PD at 1 µs and stops at
@@ -857,17 +858,598 @@ AC run (``make power`` on commit f9961aa).
 7.5 Supply range
 ----------------
 
-``make supply-range`` (outside CI) runs the shutdown and startup benches at
-3.0 V and 3.6 V at tt, ss_cold and ff_hot. On commit f9961aa it gives
-0.85 pA to 164 pA in shutdown and 12.2 µs at most to start up (ss_cold at
-3.0 V, code 0), so every case meets the shutdown_current and startup_time
-rows. The start-up is slowest at 3.0 V, where Iref and so the unit current
-are less than half of their 3.3 V values. ``make supply-range`` does not
-run the amplifier's ac, cmrr and supply benches, and the supply range stands
-in plan:study:supply_range.
+The shutdown and startup benches run at 3.0 V and 3.6 V at tt, ss_cold and
+ff_hot with the amplifier's other benches in ``make crossings``, which
+replaces ``make supply-range`` (Section 8). On the extracted amplifier the
+shutdown current reads 6.2 pA to 59.7 pA and the start-up takes 17.99 µs at
+most (ss_cold, 3.0 V, code 0).
 
-8. Faults
-=========
+8. Crossings of supply, temperature and process
+===============================================
+
+8.1 Runs
+--------
+
+The specification binds every row at 3.3 V and studies VDD from 3.0 V to
+3.6 V (Potwell CCIA architecture, Section 2). ``make crossings``
+(potwell/analysis/crossings.py, outside CI) runs the ac, codes, supply,
+startup, shutdown, reference and conveyor benches once and the cmrr bench in
+the 40 samples of its rows at tt, ss_cold and ff_hot, each at 3.0 V and
+3.6 V. Every bench runs on the extracted netlist of its cell, the conveyor
+and reference benches on the drawn cccii and bias_gen. The study reads each
+row's limits from signoff/ccia.limits.toml and signoff/ccia.toml and judges
+every figure against its row. The shutdown_current row runs at 27 C, as at
+3.3 V, and the cmrr rows are judged in their worst sample. The mismatch rows
+of the other benches hold the same limits as their rows without samples, so
+they are not repeated. A corner outside the specification's corners or a
+supply outside 3.0 V to 3.6 V stops the study before any run, with a message
+that names it.
+
+A miss of a binding row or of a row of the project's own fails the study
+unless a row plan:crossing:ROW_3v0_CORNER of signoff/pending keeps it, and
+such a pending row under which nothing misses fails too. A miss of a stretch
+row is listed and gates nothing. The report (build/crossings/report.md) also
+gives ISS, the codes bench's gain and the start-up time at the ends of the
+code, the check of the resistor and capacitor corners (Section 8.5) and the
+gain over VC (Section 9).
+
+On commit ed70c88 with this change, ``taskset -c 6,7 make crossings`` made
+300 ngspice runs in 2,454 one-core seconds, extraction included, and passed.
+Every figure of Sections 8 and 9 is from that run unless another command is
+named. An earlier run on the same tree gave the same figures to the printed
+digits but for the shutdown and startup rows, which moved by up to 0.6 µs
+(startup at tt and 3.0 V, 10.31 µs against 10.89 µs) and 0.01 pA. Both
+benches start from the powered-down operating point, and the cause of the
+move was not traced.
+
+8.2 Figures
+-----------
+
+The table gives each row at each crossing on the extracted cells. The cmrr
+rows give the worst of the 40 samples with its number in brackets, and a
+figure in bold misses its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 13 11 11 11 11 11 11
+
+   * - row
+     - limit
+     - tt, 3.0 V
+     - tt, 3.6 V
+     - ss_cold, 3.0 V
+     - ss_cold, 3.6 V
+     - ff_hot, 3.0 V
+     - ff_hot, 3.6 V
+   * - gain_mid
+     - 17 dB to 23 dB
+     - 20.26
+     - 19.78
+     - 19.80
+     - 19.15
+     - 20.57
+     - 20.14
+   * - bandwidth_mid
+     - at least 500 kHz
+     - 729.9
+     - 1927
+     - 638.2
+     - 2209
+     - 794.4
+     - 1791
+   * - cmrr
+     - at least 50 dB
+     - 67.66 (36)
+     - 76.41 (14)
+     - 64.98 (6)
+     - 68.65 (40)
+     - 69.74 (36)
+     - 78.02 (17)
+   * - gain_monotonic
+     - at least 0.01 dB
+     - 0.302
+     - 0.337
+     - 0.272
+     - 0.296
+     - 0.396
+     - 0.340
+   * - gain_span
+     - at least 8 dB
+     - 20.39
+     - 18.00
+     - 73.46
+     - 17.22
+     - 20.35
+     - 18.28
+   * - supply_current
+     - at most 60 µA
+     - 12.61
+     - 40.73
+     - 8.25
+     - 37.23
+     - 16.99
+     - 44.72
+   * - shutdown_current (pA)
+     - at most 1 µA
+     - 7.09
+     - 11.88
+     - 6.18
+     - 7.24
+     - 26.24
+     - 59.67
+   * - startup_time
+     - at most 100 µs
+     - 10.89
+     - 3.76
+     - 17.99
+     - 4.26
+     - 7.27
+     - 3.02
+   * - cmrr_stretch (stretch)
+     - at least 80 dB
+     - **67.66** (36)
+     - **76.41** (14)
+     - **64.98** (6)
+     - **68.65** (40)
+     - **69.74** (36)
+     - **78.02** (17)
+   * - conveyor_ix_ratio
+     - 0.9 to 1.1
+     - 0.916
+     - 1.051
+     - **0.847**
+     - 1.005
+     - 0.968
+     - 1.087
+   * - conveyor_iz_ratio
+     - 0.9 to 1.1
+     - 1.029
+     - 1.028
+     - 1.029
+     - 1.028
+     - 1.029
+     - 1.029
+   * - conveyor_rx
+     - 6.8 kΩ to 17 kΩ
+     - 10.93
+     - 10.55
+     - 9.71
+     - 9.35
+     - 12.04
+     - 11.66
+   * - conveyor_x_offset
+     - -2 mV to 2 mV
+     - -1.46
+     - 1.48
+     - **-2.04**
+     - 1.20
+     - -0.89
+     - 1.88
+   * - conveyor_bandwidth
+     - at least 2.5 MHz
+     - 21.72
+     - 22.25
+     - 24.32
+     - 24.96
+     - 19.58
+     - 20.03
+   * - reference_iref
+     - 0.5 µA to 1.6 µA
+     - **0.427**
+     - 1.377
+     - **0.284**
+     - 1.294
+     - 0.567
+     - 1.491
+   * - reference_iss_mid
+     - 0.9 µA to 3 µA
+     - **0.799**
+     - 2.576
+     - **0.532**
+     - 2.410
+     - 1.063
+     - 2.798
+   * - ib (stretch)
+     - at most 20 nA
+     - 4.31
+     - 11.02
+     - 0.80
+     - **24.93**
+     - 9.11
+     - **27.27**
+
+Every binding row is met at every crossing. The bandwidth is least at
+ss_cold and 3.0 V (638.2 kHz), where ISS at mid code is 0.53 µA. The supply
+current is greatest at ff_hot and 3.6 V (44.7 µA). A run of the supply bench
+at ff_cold and 3.6 V, outside the crossings, reads 55.0 µA against 60 µA
+(``signoff sim signoff/ccia.toml supply ac_codes --corner ff_cold --samples 0
+--at vdd=3.6`` on the same tree). Start-up is slowest at ss_cold and 3.0 V
+(17.99 µs at code 0), where Iref and so the DAC's unit current are 0.39 of
+their 3.3 V values. The least CMRR sample reads 64.98 dB (ss_cold, 3.0 V,
+sample 6) against 66.17 dB at 3.3 V (Section 3.2). The stretch row
+cmrr_stretch misses at every crossing, as it does at 3.3 V, and the stretch
+row ib misses at
+3.6 V at ss_cold and ff_hot, where ISS and so the difference between the
+ISS source and sink are greatest. Six figures of the project's own block
+rows miss at 3.0 V, and each is kept as a listed case (Section 8.3).
+
+The codes bench steps its input 3 µs after each write and reads it 2 µs
+later, which suits the 3.3 V corners (Section 6). At 3.0 V ISS settles more
+slowly after a write, because Iref is about half of its 3.3 V value. At
+ss_cold the slot of code 0, which the bench reads 8 µs to 10 µs after the
+wake-up write, also comes before the amplifier has started at code 0
+(17.99 µs), so the bench reads -49.88 dB at code 0 and a span of 73.46 dB.
+Both rows are met either way. The table gives the bench's figures at 3.0 V
+beside a run with the input stepped 20 µs after each write (``signoff sim
+signoff/ccia.toml codes --samples 0 --at vdd=3.0 --at tcode=2e-5`` with
+``--corner ss_cold`` and with ``--corner tt,ff_hot``, on the same tree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner at 3.0 V
+     - code 0 (dB)
+     - code 0, settled (dB)
+     - smallest step (dB)
+     - smallest step, settled (dB)
+     - span (dB)
+     - span, settled (dB)
+   * - tt
+     - 3.59
+     - 3.52
+     - 0.302
+     - 0.396
+     - 20.39
+     - 20.47
+   * - ss_cold
+     - -49.88
+     - 3.06
+     - 0.272
+     - 0.401
+     - 73.46
+     - 20.53
+   * - ff_hot
+     - 3.89
+     - 3.89
+     - 0.396
+     - 0.392
+     - 20.35
+     - 20.35
+
+8.3 Kept cases
+--------------
+
+The table lists the misses of the project's own rows, each kept as a row of
+signoff/pending with its figure and cause. No design change was made for
+them (Section 8.4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 14 34
+
+   * - pending row
+     - figure
+     - limit
+     - cause
+   * - plan:crossing:reference_iref_3v0_tt
+     - 0.427 µA
+     - at least 0.5 µA
+     - RB's gate overdrive, 0.45 V at 3.0 V against 0.75 V at 3.3 V
+   * - plan:crossing:reference_iref_3v0_ss_cold
+     - 0.284 µA
+     - at least 0.5 µA
+     - RB's gate overdrive, 0.33 V at 3.0 V against 0.64 V at 3.3 V
+   * - plan:crossing:reference_iss_mid_3v0_tt
+     - 0.799 µA
+     - at least 0.9 µA
+     - ISS at mid code follows Iref (1.87 Iref)
+   * - plan:crossing:reference_iss_mid_3v0_ss_cold
+     - 0.532 µA
+     - at least 0.9 µA
+     - ISS at mid code follows Iref (1.87 Iref)
+   * - plan:crossing:conveyor_ix_ratio_3v0_ss_cold
+     - 0.847
+     - at least 0.9
+     - the top Z diode leaves M2 0.51 V from drain to source against M1's 1.09 V
+   * - plan:crossing:conveyor_x_offset_3v0_ss_cold
+     - -2.04 mV
+     - at least -2 mV
+     - the X port carries M2's shortfall against M6, about 205 nA over Rx
+
+8.4 Causes and mends
+--------------------
+
+The study deck benches/crossings_probe.sp reads the operating points on the
+schematic (``signoff sim signoff/ccia.toml crossings_probe --schematic
+--corner tt,ss_cold,ff_hot --at vdd=3.0,3.3,3.6`` on the same tree). Its
+Iref at 3.0 V is 0.42694 µA at tt and 0.28418 µA at ss_cold, within 0.1% of
+the extracted figures above. bias_gen runs at code 15 with the testbench of
+the reference bench. One conveyor hangs on its rails, and a second sits on
+ideal rails at 1.8 µA, as in the conveyor bench.
+
+RB sets Iref as the drop across it, the ΔVGS of the pmos pair, over its
+resistance. Its gate sits at VDD and its source near REF, so its overdrive
+falls by 0.3 V from 3.3 V to 3.0 V while the drop moves by 5 mV. The table
+gives RB's operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - RB overdrive (V)
+     - RB drop (mV)
+     - RB (kΩ)
+     - Iref (µA)
+   * - tt
+     - 3.0
+     - 0.449
+     - 43.1
+     - 100.9
+     - 0.427
+   * - tt
+     - 3.3
+     - 0.752
+     - 48.4
+     - 55.5
+     - 0.871
+   * - tt
+     - 3.6
+     - 1.055
+     - 53.4
+     - 38.8
+     - 1.379
+   * - ss_cold
+     - 3.0
+     - 0.334
+     - 32.9
+     - 115.8
+     - 0.284
+   * - ss_cold
+     - 3.3
+     - 0.637
+     - 38.4
+     - 52.5
+     - 0.732
+   * - ss_cold
+     - 3.6
+     - 0.941
+     - 44.0
+     - 34.0
+     - 1.295
+   * - ff_hot
+     - 3.0
+     - 0.564
+     - 52.3
+     - 92.2
+     - 0.567
+   * - ff_hot
+     - 3.3
+     - 0.867
+     - 57.3
+     - 56.9
+     - 1.006
+   * - ff_hot
+     - 3.6
+     - 1.169
+     - 62.2
+     - 41.7
+     - 1.492
+
+RB's resistance rises nearly as its overdrive falls, so Iref at 3.0 V is
+about half of its 3.3 V value, and ISS at mid code follows. The gain holds at
+3.0 V (Section 8.2), because RA's overdrive at VC = VDD falls in the same
+way. A mend must lift Iref at ss_cold and 3.0 V by 1.76 times. A wider RB
+lifts Iref by that factor at every supply, and the gain with it, because Rx
+falls as ISS rises. The gain span over the codes gives about 0.8 dB of gain
+per dB of ISS (19.14 dB for 16 times ISS at tt, Section 6), so gain_mid at
+3.3 V would rise by about 3.9 dB to about 23.6 dB to 24.4 dB at the seven
+corners, against its 23 dB. A triode pair made wider in step holds the gain,
+but then the supply current at ff_cold and 3.3 V rises from 33.7 µA to about
+59 µA against the 60 µA of supply_current, and Iref at ff_cold reads about
+1.95 µA against the 1.6 µA of reference_iref. A gate level for RB that does
+not follow VDD keeps Iref, but RB then no longer tracks RA at VC = VDD, and
+the gain moves with VDD. Each mend therefore misses a row at 3.3 V or leaves
+supply_current under 1 µA of margin, so the reference cases are kept.
+These figures are estimates from the runs above, and no mend was simulated.
+
+The conveyor bench derives IX/ISS from the block's VDD current. M1 is
+diode-connected, so its drain sits a gate-source voltage above Y. M2's drain
+is the drain and gate of the top Z diode MZT1, which sits VSG(MZT1) below
+VDD, so M2 has VDD - VSG - REF from drain to source. Both devices lie well
+above their saturation voltage, and M2's current falls under M1's by its
+output conductance as its drain-source voltage falls under M1's. The table gives the conveyor on ideal
+rails at 1.8 µA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - VSG of MZT1 (V)
+     - M1 VDS (V)
+     - M2 VDS (V)
+     - M2 saturation voltage (V)
+     - M2 over M1 current
+     - IX/ISS
+   * - tt
+     - 3.0
+     - 0.723
+     - 0.997
+     - 0.627
+     - 0.117
+     - 0.920
+     - 0.917
+   * - tt
+     - 3.3
+     - 0.728
+     - 0.997
+     - 0.922
+     - 0.118
+     - 0.984
+     - 0.985
+   * - ss_cold
+     - 3.0
+     - 0.838
+     - 1.088
+     - 0.512
+     - 0.095
+     - 0.853
+     - 0.847
+   * - ss_cold
+     - 3.3
+     - 0.844
+     - 1.088
+     - 0.806
+     - 0.096
+     - 0.929
+     - 0.928
+   * - ss_cold
+     - 3.6
+     - 0.849
+     - 1.088
+     - 1.101
+     - 0.097
+     - 1.003
+     - 1.006
+   * - ff_hot
+     - 3.6
+     - 0.617
+     - 0.903
+     - 1.333
+     - 0.138
+     - 1.082
+     - 1.088
+
+At ss_cold M2 loses about 0.25 of ISS for each volt under M1's
+drain-source voltage. On the rails that the reference gives at code 15 at
+ss_cold and 3.0 V (ISS 0.945 µA, the most at that crossing) IX/ISS reads
+0.856, so the case is reached in the amplifier at every code there. The X
+port carries the difference between the M2 and M6 branches, about 205 nA on
+ideal rails, which over Rx (9.7 kΩ) reads -2.04 mV. Both conveyors carry the
+same shortfall and their X terminals are joined, so it does not reach the
+differential output, and the amplifier's rows at ss_cold and 3.0 V are met.
+
+IX/ISS reaches 0.9 at ss_cold and 3.0 V when M2 has about 0.70 V from drain
+to source, or when its output conductance falls to about two thirds. MZT1
+sits 0.05 V above its threshold of 0.79 V at ss_cold, so a wider top Z pair
+lowers VSG by only about n VT ln of the width ratio, some 40 mV for four
+times the width at -40 C. Longer M1 and M2 (1 µm today) lower the
+output conductance, and by hand, with the conductance falling in proportion
+to length, 2 µm would give about 0.93 at ss_cold and 3.0 V and about 1.04 at
+ff_hot and 3.6 V, where it reads 1.087 today. At 3.3 V the longer pair adds
+gate capacitance at the conveyors' inner nodes, whose poles lie at 19.5 MHz
+or more against the amplifier's bandwidth of about 1 MHz, and moves Rx a
+little where M1 and M5 sit in moderate inversion. By hand no binding row at
+3.3 V would lose more than a small part of its margin, but the mend changes
+the drawn conveyor and needs a new layout, extraction, the whole sign-off and
+the 500-sample study again, so it was not made, and the conveyor cases are
+kept.
+
+8.5 Resistor and capacitor corners
+----------------------------------
+
+The corners ss_hot and ss_cold take the kit's res and cap sections wcs, and
+ff_hot and ff_cold take bcs, as the limits file sets them. The crossing of
+the resistor and capacitor corners against the opposite MOS corner does not
+act on this design, because the design holds no kit resistor or capacitor
+and the corners' res and cap sections set only those models' parameters.
+
+``make crossings`` checks both on every run, and tests/test_crossings.py
+holds the check on case files and on the kit with the schematics. The study
+reads the sections of cornerRES.lib and cornerCAP.lib under
+$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models. They set rsh_rhigh,
+rsh_rppd, rsh_rsil, res_area, res_rpara, cap_carea and cap_cpara, and the
+same names with _norm in the statistical sections. It reads the libraries
+that those sections include (resistors_mod.lib, resistors_mod_mismatch.lib,
+resistors_stat.lib, capacitors_mod.lib, capacitors_mod_mismatch.lib and
+capacitors_stat.lib), which define 13 subcircuits and models, among them
+rsil, rppd, rhigh, ptap1, ntap1, cap_cmim, cap_rfcmim, Rparasitic and
+cparasitic. It searches every other library of that folder (cornerMOShv.lib,
+cornerMOSlv.lib, the hv and lv MOS model, parameter and mismatch files,
+cornerDIO.lib, diodes.lib, cornerHBT.lib, and the HBT, ESD, Schottky, varicap
+and bondpad files) for the parameters, and the schematics under cells/ and
+the extracted netlists of bias_gen, cccii and ccia for the models. None is
+found. The extracted wiring is 11,355 resistors and 1,692 capacitors whose
+values are plain numbers. The kit's Rparasitic and cparasitic would scale
+wiring by res_rpara, which is 1.0 in every section, and by cap_cpara (0.9 to
+1.1), but the extraction writes plain elements, so the wiring capacitance
+stays at its extracted value at every corner.
+
+9. Gain over VC
+===============
+
+The ac bench drives VC from its bench parameter vc, which is VDD unless a
+run sets it, and it refuses a level outside 0 to VDD. At tt on the extracted
+amplifier the bench reads 19.9776 dB and 1340.221 kHz both before and after
+that change (``signoff sim signoff/ccia.toml ac --corner tt --samples 0`` on
+commit ed70c88 and with this change). ``make crossings`` runs it at mid code
+for VC from 2.8 V to VDD (3.3 V) in 0.1 V steps at tt, ss_hot and ff_cold.
+The figures are reported and not held against the rows, which bind at
+VC = VDD. The table gives the gain in dB and the bandwidth in kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VC (V)
+     - tt gain
+     - tt bandwidth
+     - ss_hot gain
+     - ss_hot bandwidth
+     - ff_cold gain
+     - ff_cold bandwidth
+   * - 2.8
+     - 30.11
+     - 418.9
+     - 30.12
+     - 313.1
+     - 30.10
+     - 595.3
+   * - 2.9
+     - 27.29
+     - 579.7
+     - 27.33
+     - 432.8
+     - 27.24
+     - 827.6
+   * - 3.0
+     - 24.94
+     - 759.2
+     - 25.01
+     - 565.0
+     - 24.81
+     - 1094.8
+   * - 3.1
+     - 22.99
+     - 949.5
+     - 23.09
+     - 703.6
+     - 22.78
+     - 1380.8
+   * - 3.2
+     - 21.36
+     - 1145.2
+     - 21.50
+     - 844.2
+     - 21.08
+     - 1676.4
+   * - 3.3
+     - 19.98
+     - 1340.2
+     - 20.15
+     - 983.0
+     - 19.63
+     - 1972.6
+
+Lowering VC raises RA, so the gain rises and the bandwidth falls in
+proportion. From 3.3 V to 2.8 V the gain rises by 10.0 dB to 10.5 dB and the
+bandwidth falls 3.1 to 3.3 times, so the gain-bandwidth product holds within
+1%. The bandwidth falls under 500 kHz at VC = 2.8 V at tt and at 2.9 V and
+under at ss_hot. The gain lies above 23 dB from VC = 3.1 V down at ss_hot and
+from 3.0 V down at tt and ff_cold.
+
+10. Faults
+==========
 
 Every fault entry of signoff/ccia.toml is applied to a copy of the sources
 and built from its patch, and signoff judges the named check on the copy.
@@ -919,15 +1501,15 @@ and 153.0 mV. The gain at code 15 of the ac_codes bench on the clean design,
 23.60 dB, gives 151.4 mV for the 10 mV input, 1.0% from the dead circuit's
 distance (pytest of tests/test_faults.py on commit 0b3d7a9).
 
-9. Record of earlier runs
-=========================
+11. Record of earlier runs
+==========================
 
 This section keeps the centring of the gain and the figures of earlier
 commits, in the order they were made. Every figure names its commit. None of
 them is current where Sections 1 to 8 give a later one.
 
-9.1 Centring
-------------
+11.1 Centring
+-------------
 
 The gain was centred on the ac bench at the seven corners, and the sizing
 attempts are recorded in Potwell CCIA loop hand analysis, Section 8. The
@@ -935,8 +1517,8 @@ sizes of commit d839538 gave 20.20 dB at tt, within 0.5 dB of 20 dB, and a
 spread of 0.93 dB over the corners, against about 1 dB in the second
 simulation of the loop with a tracking reference that the plan quotes.
 
-9.2 Figures on commit d839538
------------------------------
+11.2 Figures on commit d839538
+------------------------------
 
 These figures are from runs on commit d839538: ``make signoff`` (the rows'
 items on the schematic), ``make blocks`` (the corners without mismatch and
@@ -1054,18 +1636,18 @@ it on the schematic item, which ran in the tt samples alone: the gain read
 patch gave 24.46 dB at tt and 23.77 dB to 24.82 dB at the seven corners in a
 ``signoff sim ac --samples 0`` run on a patched copy of the working tree.
 
-9.3 Figures on commit 9199089
------------------------------
+11.3 Figures on commit 9199089
+------------------------------
 
 Commit 9199089 adds the PD pin, the power-down switches and the start-up
 kick. The figures below are from ``make power``, ``make supply-range``,
 ``make blocks`` and ``make signoff`` on that commit. ``make blocks`` gave the
-corner figures of Section 9.2 to the printed digits. The mismatch samples
+corner figures of Section 11.2 to the printed digits. The mismatch samples
 moved a little, because the kit draws mismatch for the new devices too. In
 ``make signoff`` the gain read 19.26 dB to 20.90 dB, the bandwidth 1399 kHz
 to 1486 kHz, the supply current 25.4 µA to 31.5 µA and the CMRR 68.2 dB
 (sample 7) to 124.6 dB, and ``make cmrr-corners`` gave the same worst sample
-and worst figure at every corner as in Section 9.2.
+and worst figure at every corner as in Section 11.2.
 
 Before the kick, the start-up device MS alone could lift NG only while PG
 stood a threshold above it, with its source at NG and its body at VSS. At
@@ -1216,10 +1798,10 @@ startup_time, so the entry startup_removed was not caught and stood in the
 pending list as a 'tool:' row. The same patch against the own row
 startup_time_corners (entry startup_removed_corners) was caught. From commit
 2abe84a startup_time is judged at the seven corners without samples, and
-the entry startup_removed is caught there (Section 8).
+the entry startup_removed is caught there (Section 10).
 
-9.4 Figures with the drawn fingers, commit f9961aa
---------------------------------------------------
+11.4 Figures with the drawn fingers, commit f9961aa
+---------------------------------------------------
 
 From commit f9961aa the schematics carry each device's drawn fingers as ng,
 and the triode pair and RB are drawn in 0.3 µm fingers at 6 µm (Potwell CCIA
@@ -1266,8 +1848,8 @@ the corners itself, gives the same figures to the printed digits (Section
      - 47.3 dB (sample 27) to 76.4 dB
      - no corners, because without mismatch it is solver residue
 
-9.5 Figures of the rows on the schematic
-----------------------------------------
+11.5 Figures of the rows on the schematic
+-----------------------------------------
 
 The table gives every row of the specification and the project's two
 amplifier stretch rows on the schematic, before ccia was drawn, with the

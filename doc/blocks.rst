@@ -471,10 +471,10 @@ supplies), because RB's gate drive is VDD - REF less its threshold, about
 way, so RA and RB move together and the gain RA/Rx follows their ratio. At
 3.6 V and ff_cold ISS at code 15 is 6.18 µA, which puts the estimate 8 ISS +
 3 Iref of the supply current at about 55 µA, near the 60 µA of the
-supply_current row. That crossing lies outside the binding 3.3 V, and it
-stands in plan:study:supply_range. Of the fourteen points at 3.0 V and 3.6 V,
-the Iref row is missed at six and the ISS row at five. The rows bind at 3.3 V
-only, as the specification's rows do.
+supply_current row. On the extracted amplifier the supply bench reads
+55.0 µA there (Potwell CCIA amplifier, Section 8.2). Of the fourteen points
+at 3.0 V and 3.6 V, the Iref row is missed at six and the ISS row at five.
+The rows bind at 3.3 V only, as the specification's rows do.
 
 3.4 Start-up device and toy run
 -------------------------------

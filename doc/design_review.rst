@@ -100,7 +100,7 @@ are built.
      - The startup_time rows after extraction (ccia:spec:startup_time, ccia:spec:startup_time_mismatch).
    * - R3
      - The bias generator's RB with its gate at VDD and its drain at REF. ``make blocks`` in CI tables RA/RB per corner (2.085 to 2.140) and the gain with ISS from the reference (19.44 dB to 20.46 dB), and runs the reference bench at 3.0 V and 3.6 V. The amplifier's gain at 3.3 V spreads 0.80 dB over the corners (19.73 dB to 20.52 dB, ``make signoff`` on commit 2abe84a).
-     - The amplifier's gain at 3.0 V and 3.6 V and over VC (plan:study:supply_range, plan:study:crossings).
+     - None for the amplifier's rows. ``make crossings`` meets every binding row at 3.0 V and 3.6 V at tt, ss_cold and ff_hot on the extracted amplifier, with the gain at 19.15 dB to 20.57 dB, and reports the gain and bandwidth over VC (Potwell CCIA amplifier, Sections 8 and 9). Iref and ISS at mid code miss their own rows at 3.0 V at tt and ss_cold, and are kept as listed cases (plan:crossing:reference_iref_3v0_tt and three more rows).
    * - R4
      - Matched groups with terminal nets in potwell/sizing.toml. potwell/checks/centroid.py assigns devices by the whole net tuple on every cell in CI (``make checks``), with a test in which one pair is broken alone, and the centroid_broken fault of ``make signoff``. The drawn conveyor's four groups and the triode pair each have a centroid offset of 0.000 µm (Potwell CCIA block layouts, Section 2).
      - None.

@@ -146,8 +146,9 @@ With 4/2 µm diodes IX/ISS agreed with the second simulation within 0.01 at
 both supplies where it was compared, and the top diode sat 0.975 V below VDD
 at 3.3 V, as there. The unit tests hold the schematic with 4/2 µm diodes to
 those two figures within 0.02. With the wider diodes the X branch still
-carries 15% less than ISS at ss_cold and 3.0 V, which stands in
-plan:study:supply_range.
+carries 15% less than ISS at ss_cold and 3.0 V, which is kept as the listed
+case plan:crossing:conveyor_ix_ratio_3v0_ss_cold (Potwell CCIA amplifier,
+Section 8.4).
 
 4. Toy run
 ==========

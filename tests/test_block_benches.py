@@ -33,12 +33,14 @@ def cell_device(cell, name):
 # ----------------------------------------------------------------- sizes --
 
 @pytest.mark.parametrize("bench, instance, cell, device", [
-    ("conveyor.sp",       "XPB",  "bias_gen", "MPP"),
-    ("conveyor.sp",       "XNB",  "bias_gen", "MND"),
-    ("conveyor_probe.sp", "XPB",  "bias_gen", "MPP"),
-    ("conveyor_probe.sp", "XNB",  "bias_gen", "MND"),
-    ("reference.sp",      "XSNK", "cccii",    "MSNK"),
-    ("reference.sp",      "XSRC", "cccii",    "MSRC"),
+    ("conveyor.sp",        "XPB",  "bias_gen", "MPP"),
+    ("conveyor.sp",        "XNB",  "bias_gen", "MND"),
+    ("conveyor_probe.sp",  "XPB",  "bias_gen", "MPP"),
+    ("conveyor_probe.sp",  "XNB",  "bias_gen", "MND"),
+    ("crossings_probe.sp", "XPB",  "bias_gen", "MPP"),
+    ("crossings_probe.sp", "XNB",  "bias_gen", "MND"),
+    ("reference.sp",       "XSNK", "cccii",    "MSNK"),
+    ("reference.sp",       "XSRC", "cccii",    "MSRC"),
 ])
 def test_bench_bias_devices_are_the_blocks_sizes(bench, instance, cell, device):
     # the benches stand in for the other block, so they must hold its devices
@@ -92,3 +94,16 @@ def test_power_benches_refuse_a_pd_level_between_the_rails(bench, figure):
     runs = ROOT / "build" / "signoff" / f"ccia.sim.{bench}" / "spec" / bench
     (log,) = runs.glob("tt*_vpd_1.65*/run.log")
     assert f"{bench}: the bench parameter vpd = 1.65 V is not VDD = 3.3 V" in log.read_text()
+
+
+@pytest.mark.parametrize("vc", ["3.31", "-0.01"])
+def test_ac_bench_refuses_a_vc_just_outside_0_to_vdd(vc):
+    result = subprocess.run(["signoff", "sim", "signoff/ccia.toml", "ac", "--schematic", "--samples", "0",
+                             "--corner", "tt", "--at", f"vc={vc}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0
+    assert "gain_mid_db=" not in output
+    runs = ROOT / "build" / "signoff" / "ccia.sim.ac" / "spec" / "ac"
+    (log,) = runs.glob(f"tt*_vc_{vc}*/run.log")
+    assert f"ac: the bench parameter vc = {float(vc):g} V lies outside 0 to VDD = 3.3 V" in log.read_text()

@@ -16,7 +16,6 @@ from potwell.analysis import common, signoff_sim
 from potwell.analysis.common import CORNERS, StudyError, run_figures
 
 SUPPLIES = ("3.0", "3.6")
-RANGE_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 SHUTDOWN = ("idd_pd_0_ua", "idd_pd_15_ua", "idd_pd_ua")
 BLOCKS   = ("bias_pd_ua", "conveyors_pd_ua", "resistor_pd_ua", "blocks_pd_ua")
@@ -162,21 +161,6 @@ def run(out, cells, cox):
             "checks": checks}
 
 
-def supply_range(out):
-    """shutdown and startup at 3.0 V and 3.6 V at three corners."""
-    out, found = pathlib.Path(out), {}
-    at = f"vdd={','.join(SUPPLIES)}"
-    for corner in RANGE_CORNERS:
-        down = signoff_sim.simulate("shutdown", out / f"shutdown_{corner}", corner=corner, at=at)
-        up   = signoff_sim.simulate("startup", out / f"startup_{corner}", corner=corner, samples=0, at=at)
-        for vdd in SUPPLIES:
-            found[(corner, vdd)] = {
-                **run_figures(down, "shutdown", f"{corner}_temp_27_vdd_{vdd}", SHUTDOWN),
-                **run_figures(up, "startup", f"{corner}_vdd_{vdd}", STARTUP),
-            }
-    return found
-
-
 # ------------------------------------------------------------------ report --
 
 def _passes(check):
@@ -240,42 +224,20 @@ def report(r):
     return "\n".join(text) + "\n"
 
 
-def range_report(found):
-    text = ["# Shutdown and start-up at 3.0 V and 3.6 V", "",
-            "Made by python -m potwell.analysis.power_report --supply-range (make supply-range).", "",
-            "| corner | VDD (V) | shutdown (pA) | start-up code 0 (µs) | code 8 (µs) | code 15 (µs) |",
-            "|---|---|---|---|---|---|"]
-    for (corner, vdd), row in found.items():
-        text.append(f"| {corner} | {vdd} | {row['idd_pd_ua'] * 1e6:.2f} | {row['t_settle_us_code0']:.2f} | "
-                    f"{row['t_settle_us_code8']:.2f} | {row['t_settle_us_code15']:.2f} |")
-    return "\n".join(text) + "\n"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="shutdown, start-up and PSRR of the amplifier")
     parser.add_argument("--out", default="build/power")
-    parser.add_argument("--supply-range", action="store_true", help="run at 3.0 V and 3.6 V instead")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
 
     try:
-        if args.supply_range:
-            most   = common.row_bound("shutdown_current", "max")
-            longest = common.row_bound("startup_time", "max")
-            found  = supply_range(out)
-            text   = range_report(found)
-            failed = [f"{corner} at {vdd} V: shutdown {row['idd_pd_ua']:g} µA or start-up {row['t_settle_us']:g} µs "
-                      f"misses its row" for (corner, vdd), row in found.items()
-                      if row["idd_pd_ua"] > most or row["t_settle_us"] > longest]
-        else:
-            result = run(out, sizing.load(), kit_oxide())
-            text   = report(result)
-            failed = [name for name, check in result["checks"].items() if not check["passed"]]
+        result = run(out, sizing.load(), kit_oxide())
     except (StudyError, sizing.SizingError) as problem:
         print(f"power_report: {problem}", file=sys.stderr)
         return 1
 
-    return common.write_report(out / ("range.md" if args.supply_range else "report.md"), text, "power_report",
+    failed = [name for name, check in result["checks"].items() if not check["passed"]]
+    return common.write_report(out / "report.md", report(result), "power_report",
                                [f"{failure} fails" for failure in failed])
 
 

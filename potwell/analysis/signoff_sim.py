@@ -39,9 +39,9 @@ def run(bench, out, error, config=None, schematic=True, corner=None, samples=Non
     folder = pathlib.Path(out).resolve()
     try:
         done = subprocess.run(command + ["--out", str(folder)], cwd=common.ROOT, capture_output=True, text=True,
-                              timeout=TIMEOUT)
+                              timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise error(f"{shown}: no answer within {TIMEOUT} s") from None
+        raise error(f"{shown}: no answer within {timeout} s") from None
     except OSError as problem:
         raise error(f"{shown}: {problem}") from None
     said = (done.stdout + done.stderr).strip().splitlines()

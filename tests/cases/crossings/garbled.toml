@@ -1,0 +1,3 @@
+[[spec]
+name = "gain_mid"
+figure = 
