@@ -12,14 +12,15 @@ module ccia(VDD, VSS, INP, INN, OUTP, OUTN, REF, VC, PD, CODE0, CODE1, CODE2, CO
 
     // ------------------------------------------------------------ parameters --
 
-    // Defaults are fitted to the extracted amplifier at tt, on the layout of
-    // commit 6ebdb3c, by python -m potwell.analysis.model_check --fit.
+    // Defaults are fitted to the extracted amplifier at tt, on the layout with
+    // the distribution's cascode MNC (sign-off run of commit ed70c88), by
+    // python -m potwell.analysis.model_check --fit.
 
     // gain by code: ISS = (1 + code) ilsb, and the X conductance of both
     // conveyors gx = (ISS/vslope) 2/(1 + sqrt(1 + 4 ISS/ispec)), so Rx = 1/gx
-    parameter real ilsb        = 0.18068e-6  from (0:inf);    // A
-    parameter real vslope      = 11.285e-3   from (0:inf);    // V
-    parameter real ispec       = 1.5013e-6   from (0:inf);    // A
+    parameter real ilsb        = 0.18075e-6  from (0:inf);    // A
+    parameter real vslope      = 11.586e-3   from (0:inf);    // V
+    parameter real ispec       = 1.5194e-6   from (0:inf);    // A
 
     // gain by VC: each triode device RA = 1/(beta_ra (VC - VREF - vth_ra))
     parameter real beta_ra     = 13.275e-6   from (0:inf);    // A/V2
@@ -29,19 +30,19 @@ module ccia(VDD, VSS, INP, INN, OUTP, OUTN, REF, VC, PD, CODE0, CODE1, CODE2, CO
     parameter real vsoft       = 10e-3       from (0:inf);    // V
 
     // output pole: RA against the load and this capacitance on each output
-    parameter real cout        = 18.108e-15  from [0:inf);    // F
+    parameter real cout        = 16.941e-15  from [0:inf);    // F
 
     // X-over-Y voltage transfer of each conveyor; only K1 - K2 over their
     // mean reaches the outputs, as the common-mode gain
-    parameter real k1          = 0.99253     from (0:inf);
-    parameter real k2          = 0.99253     from (0:inf);
+    parameter real k1          = 0.99257     from (0:inf);
+    parameter real k2          = 0.99257     from (0:inf);
 
     // supply drawn from VDD (a fixed part and a multiple of ISS) and from
     // REF (the reference); in power-down the leakage alone, from VDD
-    parameter real idd_base    = 1.0041e-6   from [0:inf);    // A
-    parameter real idd_per_iss = 8.1741      from [0:inf);
+    parameter real idd_base    = 1.0133e-6   from [0:inf);    // A
+    parameter real idd_per_iss = 7.9685      from [0:inf);
     parameter real iref_drawn  = 1.7409e-6   from [0:inf);    // A
-    parameter real ileak       = 4.7431e-12  from [0:inf);    // A
+    parameter real ileak       = 8.943e-12   from [0:inf);    // A
 
     // ------------------------------------------------------------- variables --
 
