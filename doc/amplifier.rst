@@ -159,11 +159,13 @@ PSRR row (Section 7.4).
 
 The table gives every row of the specification and the project's own rows
 with the figure nearest its limit, its corner or sample, and the least and
-greatest, on the amplifier extracted with R and C, from ``make signoff`` on
-commit 1a67301. The table is written by ``make rows``
+greatest, on the amplifier extracted with R and C, from the CI run on commit
+ed70c88 (``make signoff``). The table is written by ``make rows``
 (potwell/analysis/rows_table.py) from that run's values. Every binding row
-is met, and so is the stretch row area. The stretch row cmrr_stretch
-misses, and noise and thd have no bench yet.
+is met, and so are the stretch rows thd and area and the project's own
+stretch rows bandwidth_codes, psrr and ib. The stretch rows cmrr_stretch
+(122 of the 280 samples under 80 dB) and noise (all seven corners over
+100 nV/rtHz) are missed.
 
 .. list-table::
    :header-rows: 1
@@ -177,83 +179,93 @@ misses, and noise and thd have no bench yet.
    * - gain_mid
      - 17 dB to 23 dB
      - seven corners
-     - 20.47 dB (ff_hot, layout)
-     - 19.68 dB (ss_cold) to 20.47 dB (ff_hot)
+     - 19.43 dB (ss_cold, layout)
+     - 19.43 dB (ss_cold) to 20.31 dB (ff_hot)
    * - gain_mid_mismatch
      - 17 dB to 23 dB
      - 40 tt samples
-     - 21 dB (tt sample 28, layout)
-     - 19.04 dB (tt sample 5) to 21 dB (tt sample 28)
+     - 18.6 dB (tt sample 39, layout)
+     - 18.6 dB (tt sample 39) to 20.62 dB (tt sample 30)
    * - bandwidth_mid
      - at least 500 kHz
      - seven corners
-     - 983.8 kHz (ss_hot, layout)
-     - 983.8 kHz (ss_hot) to 1975 kHz (ff_cold)
+     - 983 kHz (ss_hot, layout)
+     - 983 kHz (ss_hot) to 1973 kHz (ff_cold)
    * - bandwidth_mid_mismatch
      - at least 500 kHz
      - 40 tt samples
-     - 1302 kHz (tt sample 30, layout)
-     - 1302 kHz (tt sample 30) to 1369 kHz (tt sample 4)
+     - 1314 kHz (tt sample 38, layout)
+     - 1314 kHz (tt sample 38) to 1373 kHz (tt sample 22)
    * - cmrr
      - at least 50 dB
      - 40 samples at each of 7 corners
-     - 66.17 dB (ss_cold sample 26, layout)
-     - 66.17 dB (ss_cold sample 26) to 130.5 dB (sf sample 3)
+     - 70.34 dB (ss_cold sample 6, layout)
+     - 70.34 dB (ss_cold sample 6) to 135.2 dB (ss_hot sample 8)
    * - gain_monotonic
      - at least 0.01 dB
      - seven corners
-     - 0.3498 dB (ff_cold, layout)
-     - 0.3498 dB (ff_cold) to 0.3837 dB (ss_hot)
+     - 0.3391 dB (ff_cold, layout)
+     - 0.3391 dB (ff_cold) to 0.3872 dB (ss_hot)
    * - gain_monotonic_mismatch
      - at least 0.01 dB
      - 40 tt samples
-     - 0.3404 dB (tt sample 16, layout)
-     - 0.3404 dB (tt sample 16) to 0.3913 dB (tt sample 25)
+     - 0.3412 dB (tt sample 22, layout)
+     - 0.3412 dB (tt sample 22) to 0.3863 dB (tt sample 39)
    * - gain_span
      - at least 8 dB
      - seven corners
-     - 17.78 dB (ff_cold, layout)
-     - 17.78 dB (ff_cold) to 19.65 dB (ss_hot)
+     - 17.84 dB (ff_cold, layout)
+     - 17.84 dB (ff_cold) to 19.86 dB (ss_hot)
    * - gain_span_mismatch
      - at least 8 dB
      - 40 tt samples
-     - 18.46 dB (tt sample 4, layout)
-     - 18.46 dB (tt sample 4) to 19.69 dB (tt sample 25)
+     - 18.54 dB (tt sample 34, layout)
+     - 18.54 dB (tt sample 34) to 19.64 dB (tt sample 39)
    * - supply_current
      - at most 60 uA
      - seven corners
-     - 33.73 uA (ff_cold, layout)
-     - 21.76 uA (ss_hot) to 33.73 uA (ff_cold)
+     - 32.84 uA (ff_cold, layout)
+     - 21.22 uA (ss_cold) to 32.84 uA (ff_cold)
    * - supply_current_mismatch
      - at most 60 uA
      - 40 tt samples
-     - 28.73 uA (tt sample 28, layout)
-     - 22.19 uA (tt sample 5) to 28.73 uA (tt sample 28)
+     - 28.58 uA (tt sample 30, layout)
+     - 21.65 uA (tt sample 39) to 28.58 uA (tt sample 30)
    * - shutdown_current
      - at most 1 uA
      - seven corners, at temp = 27
-     - 0.3788 uA (ss_cold temp=27, layout)
-     - 4.131e-06 uA (fs temp=27) to 0.3788 uA (ss_hot temp=27)
+     - 3.977e-05 uA (ff_cold temp=27, layout)
+     - 6.732e-06 uA (ss_cold temp=27) to 3.977e-05 uA (ff_hot temp=27)
    * - startup_time
      - at most 100 us
      - seven corners
-     - 8.258 us (ss_cold, layout)
-     - 3.519 us (ff_hot) to 8.258 us (ss_cold)
+     - 7.292 us (ss_cold, layout)
+     - 4.224 us (ff_hot) to 7.292 us (ss_cold)
    * - startup_time_mismatch
      - at most 100 us
      - 40 tt samples
-     - 5.919 us (tt sample 37, layout)
-     - 4.589 us (tt sample 9) to 5.919 us (tt sample 37)
+     - 6.661 us (tt sample 9, layout)
+     - 4.44 us (tt sample 4) to 6.661 us (tt sample 9)
    * - cmrr_stretch (stretch)
      - at least 80 dB
      - 40 samples at each of 7 corners
-     - 66.17 dB (ss_cold sample 26, layout)
-     - 66.17 dB (ss_cold sample 26) to 130.5 dB (sf sample 3)
+     - 70.34 dB (ss_cold sample 6, layout)
+     - 70.34 dB (ss_cold sample 6) to 135.2 dB (ss_hot sample 8)
+   * - noise (stretch)
+     - at most 100 nV/rtHz
+     - seven corners
+     - 226.6 nV/rtHz (ss_hot, layout)
+     - 163.9 nV/rtHz (ff_cold) to 226.6 nV/rtHz (ss_hot)
+   * - thd (stretch)
+     - at most 1 %
+     - seven corners
+     - 0.04235 % (ss_cold, layout)
+     - 0.02435 % (ff_hot) to 0.04235 % (ss_cold)
    * - area (stretch)
      - at most 50,000 um2
      - the drawn cell
-     - 44,419 um2 (the bounding box of ccia, layout)
-     - 44,419 um2 (the bounding box of ccia) to 44,419 um2 (the bounding box of ccia)
+     - 44,945 um2 (the bounding box of ccia, layout)
+     - 44,945 um2 (the bounding box of ccia) to 44,945 um2 (the bounding box of ccia)
    * - conveyor_ix_ratio
      - 0.9 to 1.1
      - seven corners
@@ -287,40 +299,47 @@ misses, and noise and thd have no bench yet.
    * - reference_iss_mid
      - 0.9 uA to 3 uA
      - seven corners
-     - 1.347 uA (ss_hot, layout)
-     - 1.347 uA (ss_hot) to 2.074 uA (ff_cold)
+     - 1.348 uA (ss_hot, layout)
+     - 1.348 uA (ss_hot) to 2.075 uA (ff_cold)
    * - bandwidth_codes (stretch)
      - at least 500 kHz
      - seven corners
-     - 872.3 kHz (ss_hot, layout)
-     - 872.3 kHz (ss_hot) to 1770 kHz (ff_cold)
+     - 870.5 kHz (ss_hot, layout)
+     - 870.5 kHz (ss_hot) to 1765 kHz (ff_cold)
    * - psrr (stretch)
      - at least 40 dB
      - 40 tt samples
-     - 40.05 dB (tt sample 26, layout)
-     - 40.05 dB (tt sample 26) to 80.57 dB (tt sample 30)
+     - 44.05 dB (tt sample 6, layout)
+     - 44.05 dB (tt sample 6) to 87.68 dB (tt sample 16)
+   * - ib (stretch)
+     - at most 20 nA
+     - seven corners
+     - 17.5 nA (ff_hot, layout)
+     - 5.007 nA (fs) to 17.5 nA (ff_hot)
    * - resistor_ra
      - 55 kOhm to 178 kOhm
      - seven corners
      - 158.8 kOhm (ss_hot, layout)
      - 79.19 kOhm (ff_cold) to 158.8 kOhm (ss_hot)
 
-Two figures of that run came from operating points that fell back to
-ngspice's transient, at ss_hot and ss_cold for the shutdown row and at
-ss_cold and ff_cold for the startup row. The shutdown and startup benches
-now give every node 1e15 Ω to ground and allow up to 1000 direct
-iterations; on a later extraction they converged at every corner, and the
-shutdown current read 6.0 pA to 39.3 pA (Potwell CCIA run budget,
-Section 3). The codes bench of that run took steps of up to 1 µs and now
-takes 200 ns, at which its gain per code lies within 0.04 dB of a run with
-the trapezoidal rule at 100 ns at tt (same section).
+The shutdown row runs at 27 C, so ff_cold and ff_hot read the same
+39.8 pA. In the startup bench the powered-down operating point of tt samples
+18, 32, 34, 37 and 40 converged only through ngspice's transient fallback,
+which signoff notes, so those samples' start-up times (5.28 µs to 6.21 µs)
+start from the state where the fallback ended. Every corner of the startup
+and shutdown benches and the worst startup sample (9) converged without it.
+Both benches give every node 1e15 Ω to ground and allow up to 1000 direct
+iterations for that operating point (Potwell CCIA run budget, Section 3).
 
 3.3 Figures per corner
 ----------------------
 
-The table gives the rows without samples at each corner from the same run,
-with the input bias current (ib_na, the larger input current at code 8) that
-the supply bench prints beside them.
+The table gives the rows without samples at each corner on the schematic,
+from ``make signoff`` on commit 2abe84a, with the input bias current (ib_na,
+the larger input current at code 8) that the supply bench prints beside
+them. The input bias current predates the cascode MNC of the bias
+generator's distribution, which cut it to 5.0 nA to 17.5 nA after
+extraction (Section 3.2).
 
 .. list-table::
    :header-rows: 1
@@ -1454,7 +1473,8 @@ from 3.0 V down at tt and ff_cold.
 Every fault entry of signoff/ccia.toml is applied to a copy of the sources
 and built from its patch, and signoff judges the named check on the copy.
 The table gives the entries aimed at the amplifier's rows and the two wiring
-cuts, from ``make signoff`` on commit 1a67301, on the extracted amplifier.
+cuts, from the CI run on commit ed70c88 (``make signoff``), on the
+extracted amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -1467,7 +1487,7 @@ cuts, from ``make signoff`` on commit 1a67301, on the extracted amplifier.
    * - m5_quarter
      - tests/faults/m5_quarter.patch narrows M5 of the conveyor_p group to 2 of its 8 fingers in the sizing file
      - ``make cells gds``
-     - spec:gain_mid, 23.80 dB to 24.75 dB (ff_hot) at the seven corners, each above 23 dB
+     - spec:gain_mid, 23.62 dB (ss_cold) to 24.63 dB (ff_hot) at the seven corners, each above 23 dB
    * - startup_removed
      - tests/faults/startup_removed.patch removes MS and MK, the two devices that start the reference, from the sizing file
      - ``make cells gds``
@@ -1475,22 +1495,24 @@ cuts, from ``make signoff`` on commit 1a67301, on the extracted amplifier.
    * - code_reversed
      - tests/faults/code_reversed.patch makes the register load its code bits in reversed order
      - ``make rtl``
-     - spec:gain_monotonic, -14.07 dB (ss_hot) to -12.33 dB at the seven corners
+     - spec:gain_monotonic, -13.95 dB (ss_hot) to -12.37 dB (ff_cold) at the seven corners
    * - z_cut_lvs, z_cut_gain
      - tests/faults/z_cut.patch leaves the first conveyor's Z port off the OUTP track in the amplifier generator
      - ``make gds``
-     - lvs:ccia, 37 nets in the layout against 36 in the schematic; spec:gain_mid, 13.66 dB (ss_cold) to 14.45 dB at the seven corners
+     - lvs:ccia, 38 nets in the layout against 37 in the schematic; spec:gain_mid, 13.41 dB (ss_cold) to 14.29 dB (ff_hot) at the seven corners
    * - z_open
      - tests/faults/z_open.patch cuts the Z strap of the drawn conveyor
      - ``make gds``
-     - lvs:cccii (commit 2abe84a: port Z lacks one pmos source/drain)
+     - lvs:cccii, 12 nets in the layout against 11 in the schematic, port Z lacking one pmos source/drain
 
-In the run on commit 1a67301 the builds of z_open and ring_removed stopped in
-the amplifier generator: the conveyor without its Z strap moved its Z label,
-so the OUTP and OUTN tracks met, and the conveyor without its ring labels no
+In that run every fault entry built and was caught, 9 of 9, and
+ring_removed was caught by the own guard-ring check on the conveyor. In the
+run on commit 1a67301 the builds of z_open and ring_removed stopped in the
+amplifier generator: the conveyor without its Z strap moved its Z label, so
+the OUTP and OUTN tracks met, and the conveyor without its ring labels no
 VSS. From commit 0b71f32 the generator moves a track clear of another net's
 and places a block without a VSS label, whose ring the own checks judge, and
-both patched copies build (``make gds`` on each copy).
+both patched copies build.
 
 Both sizing faults build the layouts as well as the schematics, so that the
 netlist extracted from a drawn cell carries the fault too (CCIA design

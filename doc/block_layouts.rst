@@ -350,7 +350,8 @@ tracks or risers come closer than 0.7 µm centre to centre. VSS joins the
 blocks' rings to each other and to the amplifier's own ptap ring, 1.5 µm
 outside the blocks, with 0.8 µm Metal1 bridges.
 
-The table gives the blocks' places in the amplifier's frame.
+The table gives the blocks' places in the amplifier's frame, read from the
+layout of the CI run on commit ed70c88.
 
 .. list-table::
    :header-rows: 1
@@ -361,19 +362,19 @@ The table gives the blocks' places in the amplifier's frame.
      - orientation
    * - B
      - bias_gen
-     - -6.29 to 142.28 by -1.81 to 186.51
+     - -6.29 to 142.98 by -1.81 to 188.61
      - as drawn
    * - C1
      - cccii
-     - 1.27 to 61.04 by 188.51 to 283.53
+     - 1.61 to 61.38 by 190.61 to 285.63
      - as drawn
    * - C2
      - cccii
-     - 74.96 to 134.73 by 188.51 to 283.53
+     - 75.31 to 135.07 by 190.61 to 285.63
      - mirrored about the vertical axis
    * - R
      - active_res
-     - 62.54 to 73.46 by 188.51 to 242.42
+     - 62.88 to 73.81 by 190.61 to 244.52
      - turned by 90 degrees
 
 Each pin of the amplifier is labelled in the top cell on a port of the
@@ -381,67 +382,72 @@ first block that carries it, in the order B, R, C1, C2, so OUTP, OUTN and VC
 sit on the triode pair's pads, INP and INN on the conveyors' Y ports, and REF,
 PD, CODE0 to CODE3 and VDD on the
 bias generator's. VDD is labelled on Metal2, VSS on Metal1 of the own ring
-and the other pins on Metal3. The amplifier is 153.19 µm by 289.96 µm.
+and the other pins on Metal3. The amplifier is 153.89 µm by 292.06 µm.
 
 7.2 Sign-off and own checks
 ---------------------------
 
-ccia is listed with parasitics = "rc" and its layout. In ``make signoff`` on
-commit 1a67301 it passes drc, lvs and pex with the other fourteen cells (15
-of 15 each), and its LEF, written from the layout by potwell/views/lef.py,
-passes the lef check (13 pins, 153.19 µm by 289.96 µm, no metal outside a
-PIN or OBS). ``make checks`` on the working tree after commit 1a67301
-passes on ccia: it holds its
-own closed ptap ring around all 225 gates, each placed block is judged in its
-own GDS, the largest distance from N+ to a substrate tie is 5.22 µm against
-20 µm (LU.b), and the wide-metal rules hold on Metal1 to Metal5. The amplifier
-declares no matched group of its own, because its pairs lie inside the blocks.
+ccia is listed with parasitics = "rc" and its layout. In the CI run on
+commit ed70c88 (``make signoff``) it passes drc, lvs and pex with the other
+fourteen cells (15 of 15 each), and its LEF, written from the layout by
+potwell/views/lef.py, passes the lef check (13 pins, 153.89 µm by
+292.06 µm, no metal outside a PIN or OBS). ``make checks`` in the same CI
+run passes on ccia: it holds its own closed ptap ring around all 230 gates,
+each placed block is judged in its own GDS, the largest distance from N+ to
+a substrate tie is 5.22 µm against 20 µm (LU.b), and the wide-metal rules
+hold on Metal1 to Metal5. The amplifier declares no matched group of its
+own, because its pairs lie inside the blocks.
 
-The extracted amplifier holds 7,273 resistors and 869 capacitors. 5,190 of
-the resistors join the pieces of VSS, which makes each run several times
-slower than on the schematic (Potwell CCIA run budget, Section 2).
+The amplifier extracted in that run holds 7,211 resistors and 941
+capacitors, and 5,091 of the resistors join pieces of VSS (counted from the
+lines of its extracted netlist). The dense VSS mesh makes each run several
+times slower than on the schematic (Potwell CCIA run budget, Section 2,
+which measured the extraction of commit 1a67301 with 7,273 resistors).
 
 7.3 Schematic against extraction
 --------------------------------
 
 ``make extraction`` tables the amplifier's rows per corner on the schematic,
 extracted with C alone and with R and C. The figures below are from ``make
-extraction`` on the working tree after commit 1d9c6f6, whose R and C
-figures are those of ``make signoff`` on commit 1a67301. The mid-code gain
-falls by 0.19% to 0.34% and the supply current by 0.13% to 0.33%, both
-through R. The bandwidth falls by 2.5% at every corner, through C (1376.9
-kHz to 1341.5 kHz at tt, 1009.8 kHz to 983.8 kHz at ss_hot). The worst CMRR
-sample reads 66.2 dB to 68.3 dB after extraction against 70.5 dB to 72.1 dB
-on the schematic, 5% to 7% lower; the worst extracted sample is sample 26 at
-every corner, while the schematic's is sample 27 or 9, because the flat
+extraction`` in the CI run on commit ed70c88, whose R and C figures are
+those of ``make signoff`` in the same run. The mid-code gain falls by 0.19%
+to 0.33% and the supply current at the code that draws most by 0.17% to
+0.32%, both through R. The bandwidth falls by 2.5% to 2.6% at every corner,
+through C (1375.6 kHz to 1340.2 kHz at tt, 1008.9 kHz to 983.0 kHz at
+ss_hot). The worst CMRR sample reads 70.34 dB to 74.00 dB after extraction
+against 70.44 dB to 72.00 dB on the schematic, from 0.3% lower to 3.0%
+higher. The worst extracted sample is sample 6 at every corner but ss_hot
+(sample 36), while the schematic's is sample 27 or 9, because the flat
 extracted netlist draws each seed's mismatch over other devices.
 
-The start-up time moves by 7% to 40%, from 4.54 µs to 6.07 µs at tt (code
-0, the slowest of the three) and from 5.89 µs to 8.26 µs at ss_cold. At tt
-and code 0 the
-PB rail of the ISS sources settles within 1 mV 3.45 µs after the release on
-the schematic, 3.71 µs with C alone and 4.72 µs with R and C, and the
-output follows it by about 1.4 µs. PB runs from the bias generator's pmos
-diode on its Metal5 track and risers to the gates of both conveyors' ISS
-sources. That R adds more than C alone points at the wire's resistance in
-series with their gate capacitance, which at code 0 the smallest ISS
-charges; no run here splits the move by piece of wire. The
-figure stays under a tenth of the startup_time row's 100 µs.
+The start-up time moves by 10.6% to 30.9%, from 4.60 µs to 5.49 µs at tt
+(code 0, the slowest of the three) and from 6.01 µs to 7.29 µs at ss_cold.
+C alone makes more than half of the move at every corner but ff_hot. On the
+extraction of commit 1a67301, at tt and code 0, the PB rail of the ISS
+sources settled within 1 mV 3.45 µs after the release on the schematic,
+3.71 µs with C alone and 4.72 µs with R and C, and the output followed it by
+about 1.4 µs. PB runs from the bias generator's pmos diode on its Metal5
+track and risers to the gates of both conveyors' ISS sources. That rail
+reading was not repeated on the present layout, and no run here splits the
+move by piece of wire. The figure stays under a tenth of the startup_time
+row's 100 µs.
 
-In that run the shutdown current read 0.379 µA at ss_hot and ss_cold after
-extraction against 0.94 pA on the schematic. The operating point had then
-started with gmin stepping, which failed there and fell back to a
-transient. Direct iteration read 1.76 pA at ss_cold on the same extracted
-netlist, but on a later extraction of the same layout it fell back too and
-read 15 µA, because the powered-down amplifier holds some nodes by leakage
-alone. The shutdown and startup benches now give every node 1e15 Ω to
-ground and allow up to 1000 direct iterations, and the shutdown bench reads
-6.0 pA (ss) to 39.3 pA (ff) at 27 C on that extraction (Potwell CCIA run
-budget, Section 3).
+The shutdown current reads 6.7 pA (ss) to 39.8 pA (ff) at 27 C after
+extraction against 1.3 pA to 100.1 pA on the schematic. Its operating point
+converged at every corner without ngspice's transient fallback. The
+shutdown and startup benches give every node 1e15 Ω to ground and allow up
+to 1000 direct iterations for it, because the powered-down amplifier holds
+some nodes by leakage alone. In ``make signoff`` on commit 1a67301, before
+those changes, the operating point at ss_hot and ss_cold fell back to a
+transient and read 0.379 µA (Potwell CCIA run budget, Section 3).
 
 7.4 Area
 --------
 
-signoff gives ccia.area_um2 = 44,419 (153.19 µm by 289.96 µm), within the
-50,000 µm² of the stretch row area and 1% over the estimate of Section 5.
-The four blocks take 39,926 µm² of it.
+In the CI run on commit ed70c88 signoff gives ccia.area_um2 = 44,945
+(153.89 µm by 292.06 µm), within the 50,000 µm² of the stretch row area and
+2% over the estimate of Section 5. The four blocks take 40,371 µm² of it.
+The cascode MNC grew the bias generator from 27,979 µm² to 28,424 µm²
+(148.57 µm by 188.32 µm to 149.27 µm by 190.42 µm), and with it the
+amplifier from 44,419 µm² (153.19 µm by 289.96 µm, ``make signoff`` on
+commit 1a67301).

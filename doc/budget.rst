@@ -12,7 +12,9 @@ From commit 6ebdb3c the amplifier ccia is drawn, so every bench of the
 amplifier runs on its netlist extracted with R and C. The whole sign-off run
 of ``make signoff`` on commit 1a67301, pinned to cores 0 and 1, took 46 min
 57 s, over the budget by 17%. The budget stays open in signoff/pending
-(plan:budget:signoff_time).
+(plan:budget:signoff_time). The CI run on commit ed70c88, which adds the
+noise and thd benches, was timed on a machine loaded by other runs, so its
+time is not a budget figure (Section 4).
 
 1. Counting
 ===========
@@ -24,10 +26,12 @@ samples at tt, so the ac, supply, startup and codes benches run 47 times
 each. The cmrr and cmrr_stretch rows take 40 samples at each of the seven
 corners, 280 runs of the cmrr bench. The stretch row psrr takes 40 samples at
 tt. shutdown_current runs at 27 C at each corner. The block rows and the
-stretch row bandwidth_codes run at the seven corners.
+stretch rows bandwidth_codes, noise and thd run at the seven corners. The
+stretch row ib reads the supply bench's runs and adds none.
 
 The table gives the runs of each bench in one spec check. The spec check of
-``make signoff`` on commit 1a67301 wrote exactly these 543 run folders.
+the CI run on commit ed70c88 (``make signoff``) wrote exactly these 557 run
+folders.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +70,7 @@ The table gives the runs of each bench in one spec check. The spec check of
      - ccia, extracted
      - 280
    * - supply
-     - supply_current and its mismatch row
+     - supply_current and its mismatch row, ib (stretch)
      - ccia, extracted
      - 47
    * - shutdown
@@ -81,10 +85,18 @@ The table gives the runs of each bench in one spec check. The spec check of
      - psrr (stretch)
      - ccia, extracted
      - 40
+   * - noise
+     - noise (stretch)
+     - ccia, extracted
+     - 7
+   * - thd
+     - thd (stretch)
+     - ccia, extracted
+     - 7
    * - total
      -
      -
-     - 543
+     - 557
 
 A fault costs its build and the runs on its patched copy. The faults check
 plants each fault in a copy of the project, runs the fault's build there and,
@@ -325,6 +337,14 @@ the faults check 422 s and drc, lvs and pex 110 s, 46 min 57 s in all. The
 codes and startup benches take 63% of the runs' time, 73% with their
 faults.
 
+The table does not count the 14 runs of the noise and thd benches. Their
+seconds on the extracted amplifier are given in Potwell CCIA noise and
+distortion, Section 7. In the CI run on commit ed70c88 the spec check took
+4,715 s, the faults check 514 s and drc, lvs and pex 134 s, and the whole
+sign-off run 87 min 10 s. Other runs loaded the machine at the time (a
+500-sample study on four other cores), so these times are not a budget
+figure.
+
 5. CI targets outside the sign-off run
 ======================================
 
@@ -333,8 +353,10 @@ CI also runs the unit tests, the own checks and the studies: ``make test``,
 loop-bench``, ``make loop-extraction``, ``make analysis``, ``make blocks``,
 ``make power``, ``make extraction``, ``make cmrr-corners``, ``make
 codes-check``, ``make rows`` and ``make model-check``. On commit 5f251f2
-these took 2 min 47 s. ``make extraction`` now also runs the amplifier's
-ac, supply, shutdown and startup benches at the seven corners on the
+these took 2 min 47 s. From commit cba0072 CI also runs ``make datasheet``,
+and from commit ed70c88 ``make noise``. Neither was timed alone. ``make
+extraction`` now also runs the amplifier's ac, supply, shutdown and startup
+benches at the seven corners on the
 schematic and extracted with C alone, and the cmrr bench in its 280 samples
 on the schematic; its amplifier figures with R and C are read from the run
 of ``make signoff``. ``make test`` took 1 min 20 s on two cores on the working

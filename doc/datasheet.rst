@@ -15,16 +15,17 @@ returned to REF, so the differential output OUTP - OUTN is RA/Rx times the
 differential input.
 
 The gain is set in two ways. A 4-bit code sets the conveyors' bias current
-and so sets Rx, from 4.45 dB at code 0 to 23.54 dB at code 15. The
+and so sets Rx, from 4.24 dB at code 0 to 23.35 dB at code 15. The
 control voltage VC sets the gate drive of the triode pair and so sets RA,
 which trims the gain at a fixed code. At mid code (8) and VC at VDD the gain
-is 20.2 dB and the bandwidth 1.34 MHz with 1 pF loads at tt. The amplifier
+is 20.0 dB and the bandwidth 1.34 MHz with 1 pF loads at tt. The amplifier
 draws 26 µA at code 15 at tt, REF included, and a power-down pin turns every
 bias branch off.
 
-The cell is drawn in 153.19 µm by 289.96 µm (44,419 µm²). Every figure in
+The cell is drawn in 153.89 µm by 292.06 µm (44,945 µm²). Every figure in
 this document is taken on the netlist extracted with R and C from that
-layout, unless a section says otherwise.
+layout, unless a section says otherwise. A figure that names no other run
+comes from the CI run on commit ed70c88 (``make signoff``).
 
 2. Pins
 =======
@@ -125,9 +126,9 @@ highest supply simulated is 3.6 V, in the studies of the supply range.
 ----------------------
 
 The table gives every row of the specification, binding and stretch, and
-the project's own stretch rows bandwidth_codes and psrr. Each figure is the
-one nearest its limit over the corners or samples that the row names, on the
-extracted netlist, from ``make signoff`` on commit 1a67301.
+the project's own stretch rows bandwidth_codes, psrr and ib. Each figure is
+the one nearest its limit over the corners or samples that the row names, on
+the extracted netlist, from the CI run on commit ed70c88 (``make signoff``).
 
 .. list-table::
    :header-rows: 1
@@ -141,123 +142,130 @@ extracted netlist, from ``make signoff`` on commit 1a67301.
    * - gain_mid
      - seven corners
      - 17 dB to 23 dB
-     - 20.47 dB (ff_hot)
+     - 19.43 dB (ss_cold)
      - met
    * - gain_mid_mismatch
      - 40 tt samples
      - 17 dB to 23 dB
-     - 21.00 dB (sample 28)
+     - 18.60 dB (sample 39)
      - met
    * - bandwidth_mid
      - seven corners
      - at least 500 kHz
-     - 983.8 kHz (ss_hot)
+     - 983.0 kHz (ss_hot)
      - met
    * - bandwidth_mid_mismatch
      - 40 tt samples
      - at least 500 kHz
-     - 1302 kHz (sample 30)
+     - 1314 kHz (sample 38)
      - met
    * - cmrr
      - 40 samples at each of the seven corners
      - at least 50 dB
-     - 66.17 dB (ss_cold, sample 26)
+     - 70.34 dB (ss_cold, sample 6)
      - met
    * - gain_monotonic
      - seven corners
      - at least 0.01 dB
-     - 0.3498 dB (ff_cold)
+     - 0.3391 dB (ff_cold)
      - met
    * - gain_monotonic_mismatch
      - 40 tt samples
      - at least 0.01 dB
-     - 0.3404 dB (sample 16)
+     - 0.3412 dB (sample 22)
      - met
    * - gain_span
      - seven corners
      - at least 8 dB
-     - 17.78 dB (ff_cold)
+     - 17.84 dB (ff_cold)
      - met
    * - gain_span_mismatch
      - 40 tt samples
      - at least 8 dB
-     - 18.46 dB (sample 4)
+     - 18.54 dB (sample 34)
      - met
    * - supply_current
      - seven corners
      - at most 60 µA
-     - 33.73 µA (ff_cold)
+     - 32.84 µA (ff_cold)
      - met
    * - supply_current_mismatch
      - 40 tt samples
      - at most 60 µA
-     - 28.73 µA (sample 28)
+     - 28.58 µA (sample 30)
      - met
    * - shutdown_current
      - each process corner at 27 °C
      - at most 1 µA
-     - 39.3 pA (ff_cold, ff_hot), see note 1
+     - 39.8 pA (ff_cold, ff_hot)
      - met
    * - startup_time
      - seven corners
      - at most 100 µs
-     - 8.258 µs (ss_cold)
+     - 7.292 µs (ss_cold)
      - met
    * - startup_time_mismatch
      - 40 tt samples
      - at most 100 µs
-     - 5.919 µs (sample 37)
+     - 6.661 µs (sample 9), see note 1
      - met
    * - cmrr_stretch (stretch)
      - 40 samples at each of the seven corners
      - at least 80 dB
-     - 66.17 dB (ss_cold, sample 26)
-     - missed, 92 of 280 samples under 80 dB
+     - 70.34 dB (ss_cold, sample 6)
+     - missed, 122 of 280 samples under 80 dB
    * - noise (stretch)
      - seven corners
      - at most 100 nV/√Hz
-     - no bench
-     - not measured
+     - 226.6 nV/√Hz (ss_hot), see note 2
+     - missed at all seven corners
    * - thd (stretch)
      - seven corners
      - at most 1%
-     - no bench
-     - not measured
+     - 0.04235% (ss_cold)
+     - met
    * - area (stretch)
      - the drawn cell
      - at most 50,000 µm²
-     - 44,419 µm²
+     - 44,945 µm²
      - met
    * - bandwidth_codes (own stretch)
      - seven corners, least of the 16 codes
      - at least 500 kHz
-     - 872.3 kHz (ss_hot)
+     - 870.5 kHz (ss_hot)
      - met
    * - psrr (own stretch)
      - 40 tt samples
      - at least 40 dB
-     - 40.05 dB (sample 26)
+     - 44.05 dB (sample 6)
+     - met
+   * - ib (own stretch)
+     - seven corners, the larger of the two inputs at mid code
+     - at most 20 nA
+     - 17.50 nA (ff_hot)
      - met
 
-Note 1. In that run the shutdown bench read 0.379 µA at ss_hot and ss_cold,
-because their operating point failed and fell back to ngspice's transient.
-The bench now gives every node 1e15 Ω to ground and allows up to 1000
-direct iterations. Run with ngspice on the extracted netlist of a later
-sign-off run (commit d7bb169), it converged at all seven corners and read
-6.0 pA (ss_cold, ss_hot) to 39.3 pA (ff_cold, ff_hot); the shunts add a few
-picoamperes to each figure.
+Note 1. In the startup bench of that run the powered-down operating point
+of tt samples 18, 32, 34, 37 and 40 converged only through ngspice's
+transient fallback, which signoff notes. The start-up times of those
+samples (5.28 µs to 6.21 µs) therefore start from the state where the
+fallback ended. The worst sample and every corner converged without it, and
+so did every corner of the shutdown bench. Both benches give every node 1e15 Ω to ground, which
+adds a few picoamperes to each shutdown figure.
 
-No bench for noise or THD is built yet, so their rows stand open. A review
-run on the schematic estimated the noise at about twice its row, because of
-the flicker noise of the conveyors' loop devices (Potwell CCIA architecture,
-Section 4.5).
+Note 2. The noise row is missed at every corner, from 163.9 nV/√Hz (ff_cold)
+to 226.6 nV/√Hz (ss_hot), because of the flicker noise of the conveyors'
+loop devices and Z mirrors. Larger loop and mirror devices that meet it on
+the schematic are described in Potwell CCIA noise and distortion, Section 4.
+The THD reads 0.02435% (ff_hot) to 0.04235% (ss_cold) for 10 mVpp of
+differential input at 1 kHz.
 
 5.2 Gain and bandwidth per code
 -------------------------------
 
 The table gives the ac_codes bench at tt, with the gain at 1 kHz and the
--3 dB bandwidth of the differential output at every code, from ``make
-signoff`` on commit 1a67301.
+-3 dB bandwidth of the differential output at every code, from the CI run on
+commit ed70c88 (``make signoff``).
 
 .. list-table::
    :header-rows: 1
@@ -266,84 +274,96 @@ signoff`` on commit 1a67301.
      - gain (dB)
      - bandwidth (kHz)
    * - 0
-     - 4.45
-     - 1193
+     - 4.24
+     - 1190
    * - 1
-     - 9.85
-     - 1268
+     - 9.64
+     - 1267
    * - 2
-     - 12.85
-     - 1294
+     - 12.64
+     - 1293
    * - 3
-     - 14.88
-     - 1308
+     - 14.67
+     - 1307
    * - 4
-     - 16.40
-     - 1317
+     - 16.20
+     - 1316
    * - 5
-     - 17.61
-     - 1325
+     - 17.41
+     - 1324
    * - 6
-     - 18.61
-     - 1331
+     - 18.40
+     - 1330
    * - 7
-     - 19.45
-     - 1337
+     - 19.25
+     - 1335
    * - 8
-     - 20.18
-     - 1341
+     - 19.98
+     - 1340
    * - 9
-     - 20.81
-     - 1346
+     - 20.62
+     - 1345
    * - 10
-     - 21.38
-     - 1350
+     - 21.19
+     - 1349
    * - 11
-     - 21.89
-     - 1354
+     - 21.70
+     - 1353
    * - 12
-     - 22.36
-     - 1358
+     - 22.17
+     - 1356
    * - 13
-     - 22.78
-     - 1361
+     - 22.59
+     - 1360
    * - 14
-     - 23.17
-     - 1365
+     - 22.98
+     - 1363
    * - 15
-     - 23.54
-     - 1368
+     - 23.35
+     - 1366
 
 The output pole is set by RA and the load, so the bandwidth moves by 15%
-alone over the codes while the gain moves by 19 dB. Over the seven corners the least bandwidth of the 16 codes
-is 872.3 kHz (ss_hot) and lies at code 0.
+alone over the codes while the gain moves by 19 dB. Over the seven corners
+the least bandwidth of the 16 codes is 870.5 kHz (ss_hot) and lies at code 0.
 
 5.3 Input bias current
 ----------------------
 
 The input bias current is the difference between each conveyor's ISS source
 and sink. The table gives the larger of the two input currents at mid code
-with the inputs at REF (ib_na of the supply bench), from ``make signoff`` on
-commit 1a67301.
+with the inputs at REF (ib_na of the supply bench), from the CI run on commit
+ed70c88 (``make signoff``). The last column gives ``make signoff`` on commit
+1a67301, before the cascode MNC was added to the bias generator's
+distribution. MNC holds the drain of the ISS sources' copy near the level of
+the sinks' drains, which removes most of the difference between the sources
+and the sinks.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - input bias current (nA)
+     - before the cascode, commit 1a67301 (nA)
    * - tt
+     - 8.6
      - 95.1
    * - ss_hot
+     - 5.4
      - 66.5
    * - ss_cold
+     - 5.1
      - 114.5
    * - ff_hot
+     - 17.5
      - 84.6
    * - ff_cold
+     - 16.7
      - 146.9
    * - sf
+     - 11.3
      - 85.4
    * - fs
+     - 5.0
      - 106.8
 
 5.4 Supply rejection and output offset
@@ -353,7 +373,8 @@ The psrr bench drives 1 V AC on VDD alone at 1 kHz and mid code and reads
 the differential gain over the supply's gain to the differential output. It
 also prints the differential output offset at rest (vos_mv). Without
 mismatch both figures are solver residue, so they are given over the 40 tt
-samples. The table gives them from ``make signoff`` on commit 1a67301.
+samples. The table gives them from the CI run on commit ed70c88 (``make
+signoff``).
 
 .. list-table::
    :header-rows: 1
@@ -363,14 +384,14 @@ samples. The table gives them from ``make signoff`` on commit 1a67301.
      - worst
      - range
    * - PSRR at 1 kHz
-     - 40.05 dB (sample 26)
-     - 40.05 dB to 80.57 dB
+     - 44.05 dB (sample 6)
+     - 44.05 dB to 87.68 dB
    * - differential output offset
-     - -77.4 mV (sample 26)
-     - -77.4 mV to +40.9 mV
+     - +47.7 mV (sample 6)
+     - -32.0 mV to +47.7 mV
 
-The standard deviation of the output offset over the 40 samples is 21.9 mV,
-about 2.1 mV referred to the input at the mid-code gain. The sample with the
+The standard deviation of the output offset over the 40 samples is 20.2 mV,
+about 2.0 mV referred to the input at the mid-code gain. The sample with the
 largest offset has the worst PSRR, because the supply moves ISS through the
 reference and the offset scales with ISS.
 
@@ -389,13 +410,13 @@ it carries, and with it the bias and the output common mode.
 6.2 Input bias return
 ---------------------
 
-Each input draws 66 nA to 147 nA over the corners (Section 5.3), so both
+Each input draws 5.0 nA to 17.5 nA over the corners (Section 5.3), so both
 inputs need a DC path to REF through the source. An input left floating, or
 coupled through a capacitor alone, drifts until a conveyor leaves its
 operating range. The bias current flows through the source impedance. With
-1 MΩ electrodes it shifts the input common mode by about 0.1 V, and a
-100 kΩ difference between the two electrodes gives about 9.5 mV of
-differential offset at tt.
+1 MΩ electrodes it shifts the input common mode by about 8.6 mV at tt and
+17.5 mV at ff_hot, and a 100 kΩ difference between the two electrodes gives
+about 0.86 mV of differential offset at tt.
 
 6.3 Electrode offset
 --------------------
@@ -419,10 +440,11 @@ Lowering VC lowers the overdrive of the triode pair, which raises RA, so the
 gain rises and the bandwidth falls in the same proportion. The fitted model
 gives RA = 1/(β (VC - VREF - Vth)) with β = 13.3 µA/V² and Vth = 1.005 V at
 tt, so VC at VDD leaves an overdrive of 0.645 V. The bandwidth row allows RA
-to rise by 1341 kHz / 500 kHz = 2.7 at tt, which is about 8.6 dB of trim at
-VC of about 2.89 V. At ss_hot the mid-code bandwidth is 983.8 kHz, which
+to rise by 1340 kHz / 500 kHz = 2.7 at tt, which is about 8.6 dB of trim at
+VC of about 2.89 V. At ss_hot the mid-code bandwidth is 983.0 kHz, which
 leaves a factor of 2.0 (5.9 dB). These are hand numbers from the model's
-fitted parameters. No VC sweep of the amplifier was run for this document.
+fitted parameters. A sweep of VC on the extracted amplifier is given in
+Potwell CCIA amplifier, Section 9.
 
 7. Views
 ========
@@ -442,7 +464,7 @@ each.
      - tests/test_symbol.py netlists the testbench with xschem in batch mode, holds the symbol's pins to the subcircuit's port order, and runs one operating point at tt with the kit's models
    * - LEF
      - lef/ccia.lef, written from the layout by potwell/views/lef.py (``make lef``)
-     - held to the build by a rebuilt entry and judged by signoff's lef check, which the run at commit 1a67301 passes with 13 pins and a size of 153.19 µm by 289.96 µm
+     - held to the build by a rebuilt entry and judged by signoff's lef check, which the CI run on commit ed70c88 passes with 13 pins and a size of 153.89 µm by 292.06 µm
    * - model
      - models/ccia.va (Verilog-A, compiled by OpenVAF with ``make model``)
      - ``make model-check`` runs the ac_codes, ac, supply and cmrr benches on the model at tt and holds it to the extracted amplifier: gain per code within 0.3 dB, mid-code bandwidth within 10%, supply current within 5%, CMRR at seed 1 within 3 dB

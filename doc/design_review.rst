@@ -170,15 +170,15 @@ parts are pending and stand in signoff/pending. The table below lists them.
    * - S1
      - In power-down the plan pulls the reference's pmos gate rail to VDD. The diode-connected pmos has its source and n-well at REF (1.65 V), so its p+ drain at 3.3 V forward-biases the junction to the n-well and current flows from VDD into REF. A shutdown figure that sums the VDD and REF currents with their signs can net this to zero.
      - In power-down the bias generator pulls the pmos gate rail to REF, not to VDD. The supply and shutdown benches add only the current drawn out of each source, so current returned into REF cannot cancel current drawn from VDD.
-     - Covered on the schematic. In power-down the switch MQG pulls the reference pair's gate rail PG to REF (Potwell CCIA amplifier, Section 7.1). The supply and shutdown benches add only the current drawn out of VDD and out of REF; the shutdown bench reads 1 pA to 100 pA at 27 C, and each block alone sums to the amplifier's figure at tt. After extraction the shutdown bench reads 6.0 pA (ss) to 39.3 pA (ff) at 27 C, with every node given 1e15 Ω to ground so that the powered-down operating point converges (Potwell CCIA run budget, Section 3).
+     - Covered on the schematic. In power-down the switch MQG pulls the reference pair's gate rail PG to REF (Potwell CCIA amplifier, Section 7.1). The supply and shutdown benches add only the current drawn out of VDD and out of REF; the shutdown bench reads 1 pA to 100 pA at 27 C, and each block alone sums to the amplifier's figure at tt. After extraction the shutdown bench reads 6.7 pA (ss) to 39.8 pA (ff) at 27 C in the CI run on commit ed70c88 (``make signoff``), with every node given 1e15 Ω to ground so that the powered-down operating point converges (Potwell CCIA run budget, Section 3).
    * - S2
      - CMRR runs with mismatch at tt only. Without mismatch the CMRR is solver residue, so the other six corners pass trivially, although the ISS sink is nearest to triode at ss_cold.
      - The study of Potwell CCIA architecture, Section 8.3, runs the cmrr bench with the 40 mismatch seeds at each of the other six corners, and every sample must reach 50 dB.
-     - Covered on the schematic. ``make cmrr-corners`` in CI runs the cmrr bench in the 40 samples at every corner and fails on a sample under 50 dB. From commit 2abe84a the cmrr row of ``make signoff`` takes the same 40 samples at every corner, and the worst is 70.5 dB at ss_cold on the schematic. On the extracted amplifier in ``make signoff`` on commit 1a67301 the worst is 66.2 dB (ss_cold sample 26), and ``make cmrr-corners`` now holds the hand form at the worst samples of the schematic cmrr run of ``make extraction`` (Potwell CCIA amplifier).
+     - Covered on the schematic. ``make cmrr-corners`` in CI runs the cmrr bench in the 40 samples at every corner and fails on a sample under 50 dB. From commit 2abe84a the cmrr row of ``make signoff`` takes the same 40 samples at every corner, and the worst is 70.5 dB at ss_cold on the schematic. On the extracted amplifier in the CI run on commit ed70c88 (``make signoff``) the worst is 70.3 dB (ss_cold sample 6), and ``make cmrr-corners`` now holds the hand form at the worst samples of the schematic cmrr run of ``make extraction`` (Potwell CCIA amplifier).
    * - S3
      - The startup bench names no code. At code 0 ISS is 0.2 µA and start-up can take longer than 100 µs, while a run at code 8 passes.
      - The startup bench runs at codes 0, 8 and 15 with a fixed non-zero differential input (a zero output has no 1% band). It takes the final value from the operating point at that code and prints the longest of the three times as t_settle_us.
-     - Covered on the schematic. The startup bench runs codes 0, 8 and 15 with a fixed 10 mV differential input, takes each final value from the operating point at that code with PD = 0, stops at 120 µs, and prints the longest time; code 0 is the slowest at every corner on the schematic (Potwell CCIA amplifier, Section 7.2). From commit 23a26d3 it integrates with Gear's method at steps of at most 1 µs (Potwell CCIA run budget, Section 3), and on the extracted amplifier it reads 3.52 µs (ff_hot) to 8.26 µs (ss_cold) in ``make signoff`` on commit 1a67301.
+     - Covered on the schematic. The startup bench runs codes 0, 8 and 15 with a fixed 10 mV differential input, takes each final value from the operating point at that code with PD = 0, stops at 120 µs, and prints the longest time; code 0 is the slowest at every corner on the schematic (Potwell CCIA amplifier, Section 7.2). From commit 23a26d3 it integrates with Gear's method at steps of at most 1 µs (Potwell CCIA run budget, Section 3), and on the extracted amplifier it reads 4.22 µs (ff_hot) to 7.29 µs (ss_cold) in the CI run on commit ed70c88 (``make signoff``).
 
 4. Cases from a third review of the plan
 ========================================
@@ -251,14 +251,14 @@ covers it now. A part that is not built names its row in signoff/pending.
      - high
      - The planned gain fault reused the conveyor generator's Z strap cut, which opens both conveyors once ccia places the cell twice. The Z pin still carries one mirror's current, whose DC shift moves the triode pair's resistance. With the pin on the top mirror the gain read 19.6 dB, 21.4 dB and 18.2 dB at tt, ss_hot and ff_cold, inside the row, and 12.4 dB with it on the bottom mirror. One conveyor opened with the pin on the top mirror read 19.9 dB, 20.9 dB and 19.1 dB.
      - The strap cut stays as the fault of lvs:cccii. A second entry cuts one conveyor's Z wire to OUTP in the amplifier generator. It reads 13.9 dB to 14.3 dB and must fail lvs:ccia and spec:gain_mid at every corner.
-     - The strap cut z_open is caught by lvs:cccii. The amplifier generator's Z-wire cut tests/faults/z_cut.patch leaves the first conveyor's Z port off the OUTP track, and its two entries z_cut_lvs and z_cut_gain are caught in ``make signoff`` on commit 1a67301: lvs:ccia reads 37 nets in the layout against 36 in the schematic, and spec:gain_mid reads 13.66 dB (ss_cold) to 14.45 dB at the seven corners on the extracted amplifier. In that run the z_open build stopped in the amplifier generator, whose OUTP and OUTN tracks met once the conveyor lost its Z strap; from commit 0b71f32 the generator moves a track clear of another net's, and the patched copy builds.
+     - The strap cut z_open is caught by lvs:cccii. The amplifier generator's Z-wire cut tests/faults/z_cut.patch leaves the first conveyor's Z port off the OUTP track, and its two entries z_cut_lvs and z_cut_gain are caught in the CI run on commit ed70c88 (``make signoff``): lvs:ccia reads 38 nets in the layout against 37 in the schematic, and spec:gain_mid reads 13.41 dB (ss_cold) to 14.29 dB at the seven corners on the extracted amplifier. In ``make signoff`` on commit 1a67301 the z_open build stopped in the amplifier generator, whose OUTP and OUTN tracks met once the conveyor lost its Z strap; from commit 0b71f32 the generator moves a track clear of another net's, and in the CI run on commit ed70c88 the patched copy builds and lvs:cccii catches it.
    * - U2
      - high
      - m5_quarter and startup_removed patched the sizing file and were built with ``make cells`` alone. Once ccia is drawn its rows run on the netlist extracted from the unchanged GDS, so the gain stays at 19.3 dB to 20.9 dB and the start-up at about 4 µs, and neither fault is caught.
      - Both entries build with ``make cells gds``. A patch that removes a device also keeps its generator drawing, because a device missing from a row must not stop the build.
-     - The [[fault]] entries m5_quarter and startup_removed in signoff/ccia.toml build with ``make cells gds``, and the copy's amplifier is drawn from its patched blocks. In ``make signoff`` on commit 1a67301, on the extracted amplifier, spec:gain_mid catches m5_quarter (23.80 dB to 24.75 dB at the seven corners) and spec:startup_time catches startup_removed (119 µs at every corner). The generators leave out a row whose devices are removed (tests/test_blocks_layout.py). The demonstration on the drawn conveyor is recorded in Potwell CCIA faults on drawn cells, Section 2.
+     - The [[fault]] entries m5_quarter and startup_removed in signoff/ccia.toml build with ``make cells gds``, and the copy's amplifier is drawn from its patched blocks. In the CI run on commit ed70c88 (``make signoff``), on the extracted amplifier, spec:gain_mid catches m5_quarter (23.62 dB to 24.63 dB at the seven corners) and spec:startup_time catches startup_removed (119 µs at every corner). The generators leave out a row whose devices are removed (tests/test_blocks_layout.py). The demonstration on the drawn conveyor is recorded in Potwell CCIA faults on drawn cells, Section 2.
    * - U3
      - medium
      - The budget left out the codes bench. At 13 s to 38 s a codes run the schematic total is 1,560 to 2,910 core-seconds. With the slowdown of R and C extraction at 3 and a 25 s codes run the whole CI reaches 62 minutes, over the 60-minute limit.
      - The codes bench is timed when it first runs and counted. The R and C slowdown is measured on the drawn conveyor now. The ac bench sweeps only the mid code in sign-off.
-     - The sign-off ac bench sweeps the mid code alone, and gain and bandwidth per code run in their own deck benches/ac_codes.sp, held at the seven corners by the stretch row bandwidth_codes. On the extracted amplifier the codes bench takes 38 s a run on one core and the startup bench 32 s, after the shortening of Potwell CCIA run budget, Section 3. The whole sign-off run took 46 min 57 s on cores 0 and 1 in ``make signoff`` on commit 1a67301, over the 40 minutes of the plan, and the miss stands in signoff/pending (plan:budget:signoff_time).
+     - The sign-off ac bench sweeps the mid code alone, and gain and bandwidth per code run in their own deck benches/ac_codes.sp, held at the seven corners by the stretch row bandwidth_codes. On the extracted amplifier the codes bench takes 38 s a run on one core and the startup bench 32 s, after the shortening of Potwell CCIA run budget, Section 3. The whole sign-off run took 46 min 57 s on cores 0 and 1 in ``make signoff`` on commit 1a67301, over the 40 minutes of the plan, and the miss stands in signoff/pending (plan:budget:signoff_time). The CI run on commit ed70c88, which adds the noise and thd benches, was timed on a machine loaded by other runs, so its time does not measure the budget (Potwell CCIA run budget, Section 4).

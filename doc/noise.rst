@@ -5,10 +5,14 @@ Potwell CCIA noise and distortion
 This document describes the noise, the distortion and the input bias current
 of the amplifier ccia, the benches that measure them, the device noise table,
 and the attempts to size the loop and the Z mirrors for the noise row. Every
-run named here was made on the working tree of this change, based on commit
-1a67301 and not yet committed, unless another commit is named. The attempts of
-Section 4 ran on copies of that tree that differed from it in the sizes of
-Section 4.2 alone.
+run named here was made on an uncommitted working tree based on commit
+1a67301, from which commit ed70c88 was made, unless another run is named. The
+attempts of Section 4 ran on copies of that tree that differed from it in the
+sizes of Section 4.2 alone. The extracted figures of the committed sizes
+(the noise figure, the thd figures of Sections 1.3 and 6 and the ib figures
+with five fingers of MNC in Section 5) were read again in the CI run on
+commit ed70c88 (``make signoff``), which gives the same figures to the digits
+shown.
 
 1. Design
 =========
@@ -46,9 +50,10 @@ sources about 6% stronger than the sinks. The cascode MNC (five fingers of
 -----------
 
 The table gives the figures of the rows of this document at the seven corners
-on the amplifier extracted with R and C (``signoff sim signoff/ccia.toml noise
-thd supply --samples 0``), beside the same benches on the schematic (the same
-command with ``--schematic``).
+on the amplifier extracted with R and C, from the CI run on commit ed70c88
+(``make signoff``), beside the same benches on the schematic (``signoff sim
+signoff/ccia.toml noise thd supply --samples 0 --schematic`` on the working
+tree).
 
 .. list-table::
    :header-rows: 1
@@ -583,8 +588,9 @@ ff_hot, but three findings keep the sizing file at the earlier sizes:
   until the step was read 4 µs after it. The codes bench then takes 40% longer.
 
 The noise row therefore stays unmet at 226.6 nV/rtHz at ss_hot after
-extraction. Attempt 5 is the sizing to take up once the powered-down operating
-point converges on the extracted amplifier. Its loop needs a length and a
+extraction (the CI run on commit ed70c88, ``make signoff``). Attempt 5 is
+the sizing to take up once the powered-down operating point converges on
+the extracted amplifier. Its loop needs a length and a
 finger width of its own for each pair in potwell/analysis/loop_sizing.py,
 which now takes one of each for both.
 
@@ -610,7 +616,9 @@ MNC now has five fingers, which hold NC at 0.445 V against 0.396 V at B at
 tt, so the sources' copy is stronger by the share that the wiring takes away.
 The table gives ib_na in nA at each corner, before the cascode (commit
 1a67301) and with it (``signoff sim signoff/ccia.toml supply --samples 0``,
-with ``--schematic`` for the schematic columns).
+with ``--schematic`` for the schematic columns). The CI run on commit ed70c88
+(``make signoff``) reads the figures of the extracted column with five
+fingers at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -688,6 +696,8 @@ schematic), and the check keeps its 10%.
 
 The table gives thd_pct at the seven corners, extracted and on the schematic
 (``signoff sim signoff/ccia.toml thd --samples 0``, and with ``--schematic``).
+The CI run on commit ed70c88 (``make signoff``) reads the extracted figures
+at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -754,11 +764,11 @@ command at all seven corners with ``-j 1``, less one extraction.
 
 - The noise and thd rows are judged at the seven corners without mismatch
   samples. No noise figure of the 40 samples was run.
-- The faults of the sign-off were not run through ``signoff run`` on this
-  change. The patches m5_quarter and startup_removed were moved to the new
-  lines of the sizing file and apply with ``patch --dry-run -p1``.
-- ``make extraction`` and ``make cmrr-corners`` read the whole run of ``make
-  signoff`` and were not run on the final tree, whose rows were judged by
-  ``signoff run signoff/ccia.toml --only spec,rebuilt,lef -j 4``.
-- The record of the run budget (Potwell CCIA run budget) does not yet count
-  the two benches.
+- The faults of the sign-off were not run through ``signoff run`` on the
+  working tree. The CI run on commit ed70c88 ran them, and each of the nine
+  was caught.
+- ``make extraction`` and ``make cmrr-corners`` were not run on the working
+  tree, whose rows were judged by ``signoff run signoff/ccia.toml --only
+  spec,rebuilt,lef -j 4``. The CI run on commit ed70c88 ran both.
+- The run budget (Potwell CCIA run budget) counts the runs of the two
+  benches but not yet their seconds.
