@@ -1085,7 +1085,7 @@ at ff_cold and 3.6 V, outside the crossings, reads 55.0 µA against 60 µA
 --at vdd=3.6`` on the same tree). Start-up is slowest at ss_cold and 3.0 V
 (17.99 µs at code 0), where Iref and so the DAC's unit current are 0.39 of
 their 3.3 V values. The least CMRR sample reads 64.98 dB (ss_cold, 3.0 V,
-sample 6) against 66.17 dB at 3.3 V (Section 3.2). The stretch row
+sample 6) against 70.34 dB at 3.3 V (ss_cold, sample 6, Section 3.2). The stretch row
 cmrr_stretch misses at every crossing, as it does at 3.3 V, and the stretch
 row ib misses at
 3.6 V at ss_cold and ff_hot, where ISS and so the difference between the

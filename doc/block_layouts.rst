@@ -166,7 +166,8 @@ strip for the top ring and straps take about 100 µm of height and the bias
 generator 188.3 µm below them, so the amplifier is about 151 µm by 292 µm,
 about 44,000 µm². That is an estimate, under the 50,000 µm² stretch row by
 12%, and it leaves little room for the gate area that the noise row asks for
-(Potwell CCIA architecture, Section 4.5). The blocks alone take 39,926 µm².
+(Potwell CCIA architecture, Section 4.5). The blocks alone took 39,926 µm²
+before the cascode MNC was added to the bias generator (Section 7).
 
 6. Bias generator
 =================
@@ -202,9 +203,9 @@ following:
    * - kick_p, kick_n, kick
      - MKU; MKD, MKE; MK
      - lone fingers, three rows, because KX is the drain of MKU and MKD and the gate of MK
-   * - startup
-     - MS
-     - one nmos finger of 0.3/10 µm
+   * - long_n
+     - MS, MNC
+     - lone nmos fingers of 0.3/10 µm, one of the start-up device and five of the distribution's cascode
    * - MRB
      - MRB
      - four nmos fingers of 0.3/6 µm, gate on VDD
@@ -241,8 +242,9 @@ wide, so it is folded: the first row takes the left half of the
 mirror-symmetric finger order and the second row the right half, each
 between its own dummies, with the fingers lined up. Each device then has
 as many fingers in each row, placed as mirror images about the rows'
-middle, so every device's centroid is the same point. The block is 148.6 µm
-by 188.3 µm after the fold, against 259.5 µm by 172.9 µm before it.
+middle, so every device's centroid is the same point. The block is 149.3 µm
+by 190.4 µm with the cascode MNC (148.6 µm by 188.3 µm before MNC was added,
+Section 7), against 259.5 µm by 172.9 µm before the fold.
 
 MP1's source and the well of both reference devices sit at REF. The row
 takes REF as the body, so MP1's source and the dummies are tied to the row's ntap ring, which
@@ -257,7 +259,7 @@ the 10 nm grid, a pmos well on a net that is not a port, a pair whose two
 counts are odd, an order that cannot be folded about a common centroid,
 lone devices of unlike size in one row, and a device that no row draws.
 With the start-up devices MS and MK removed (the fault startup_removed) it
-draws every other row.
+draws every other row, and MNC alone stays in the row long_n.
 
 6.2 Sign-off and own checks
 ---------------------------

@@ -139,8 +139,11 @@ row's seven corners. The table gives the cost of each fault.
 2. Seconds per run
 ==================
 
-The extracted amplifier holds 7,273 resistors and 869 capacitors around its
-225 devices. 5,190 of the resistors join 322 pieces of VSS, 60 of which meet
+The figures of this section were taken on the extracted amplifier of commit
+1a67301, before the distribution's cascode MNC was added. That netlist held
+7,273 resistors and 869 capacitors around its 225 devices (the one of the CI
+run on commit ed70c88 holds 7,211 resistors and 941 capacitors, Potwell CCIA
+block layouts, Section 7). 5,190 of the resistors join 322 pieces of VSS, 60 of which meet
 more than 50 others, and 1,110 more join 208 pieces of VDD. A Newton
 iteration costs about 10 ms on this netlist. With the VSS pieces merged into one node (a
 copy made for the measurement alone, not signed off) the startup bench's
