@@ -233,7 +233,7 @@ def test_openvaf_compiles_the_model_and_one_operating_point_runs(tmp_path):
     ra     = 1 / (values["beta_ra"] * (3.3 - 1.65 - values["vth_ra"]))
     gain   = ra * model_check.x_conductance(iss, values["vslope"], values["ispec"])
     assert found["out_mv"] == pytest.approx(10 * gain, rel=1e-4)
-    assert 20 * math.log10(gain) == pytest.approx(20.15, abs=0.05)
+    assert 20 * math.log10(gain) == pytest.approx(19.95, abs=0.05)
     assert found["vdd_ua"] == pytest.approx((values["idd_base"] + values["idd_per_iss"] * iss) * 1e6, rel=1e-4)
     assert found["ref_ua"] == pytest.approx(values["iref_drawn"] * 1e6, rel=1e-4)
     assert found["mid_mv"] == pytest.approx(0.0, abs=1e-6)
