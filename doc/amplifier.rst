@@ -424,9 +424,24 @@ and over its max. The rows cmrr and cmrr_stretch hold the same figure. The
 report (``build/mismatch_500/report.md``) lists every sample that misses a
 row with its figure, and gives the run count and the one-core seconds. The
 seconds of a run are the time from the write of its command file to the
-last write of its log, summed over the runs, which equals the one-core time
-because no two runs share a core. The table is not filled yet, because the
-500-sample run has not finished.
+last write of its log, summed over the runs.
+
+The figures come from ``signoff sim signoff/ccia.toml cmrr ac codes --corner
+tt --samples 500 -j 6 --out RUN`` on commit 8a930a0, whose cells and
+sizes are those of ed70c88 (the CI run of Section 3.2) and whose ac bench
+adds the parameter vc of Section 9 at its default, VDD, with the report
+written by ``python -m potwell.analysis.mismatch_500 --run RUN``. The run
+took six cores in place of the target's two, so that it ended within the
+working day, and the CI run of commit 4cb29fc held the other two cores
+meanwhile: six runs at a time on six cores, so no two shared a core, but
+with every core of the machine busy the summed seconds are likely above a
+quiet machine's. It made 1,506 runs in 31,384 one-core seconds (88 min
+wall), of which the codes bench took 28,028 s, about 56 s a run; on two
+cores the target would take about 4.4 h. signoff sim's own summary of the
+same run prints the same range of each row (for example 18.601 dB to
+20.94 dB for gain_mid_mismatch and 67.587 dB to 129.34 dB for cmrr, 226
+samples outside cmrr_stretch), so the worst figures and the miss count were
+read twice.
 
 .. list-table::
    :header-rows: 1
@@ -440,46 +455,64 @@ because no two runs share a core. The table is not filled yet, because the
      - over the max
    * - gain_mid_mismatch
      - 17 dB to 23 dB
-     -
-     -
-     -
-     -
-     -
+     - 18.6012 dB (sample 39)
+     - 19.98 dB
+     - 0.3988 dB
+     - 0
+     - 0
    * - bandwidth_mid_mismatch
      - at least 500 kHz
-     -
-     -
-     -
-     -
+     - 1296.38 kHz (sample 81)
+     - 1338 kHz
+     - 14.86 kHz
+     - 0
      - no max
    * - cmrr
      - at least 50 dB
-     -
-     -
-     -
-     -
+     - 67.5873 dB (sample 144)
+     - 83.21 dB
+     - 9.256 dB
+     - 0
      - no max
    * - gain_monotonic_mismatch
      - at least 0.01 dB
-     -
-     -
-     -
-     -
+     - 0.33433 dB (sample 280)
+     - 0.3642 dB
+     - 0.01044 dB
+     - 0
      - no max
    * - gain_span_mismatch
      - at least 8 dB
-     -
-     -
-     -
-     -
+     - 18.1803 dB (sample 151)
+     - 19.11 dB
+     - 0.3476 dB
+     - 0
      - no max
    * - cmrr_stretch (stretch)
      - at least 80 dB
-     -
-     -
-     -
-     -
+     - 67.5873 dB (sample 144)
+     - 83.21 dB
+     - 9.256 dB
+     - 226
      - no max
+
+Every binding row holds in every one of the 500 samples. The least margin
+is the cmrr row's, 17.6 dB above its 50 dB at sample 144 (67.59 dB), against
+the least of the first 40 samples, which are those of ``make signoff`` at tt,
+of 72.04 dB (sample 6). The CMRR in dB is the log of a difference of
+mismatches and is not normal, so its mean and standard deviation only
+locate the spread; the count is the figure that tells: 226 of the 500
+samples (45%) read under the 80 dB of the stretch row cmrr_stretch, which
+stays in signoff/pending. The report lists all 226 with their figures; the
+ten lowest are samples 144 (67.59 dB), 216 (68.44 dB), 41 (69.05 dB), 331
+(69.23 dB), 259 (69.42 dB), 329 (70.40 dB), 43 (70.49 dB), 274 (71.07 dB),
+186 (71.27 dB) and 461 (71.54 dB). The gain at mid code spreads 0.40 dB (one standard
+deviation) about 19.98 dB, so its worst sample, 18.60 dB at sample 39, lies
+3.5 standard deviations below the mean and 1.6 dB above the row's 17 dB.
+The same sample with the same figure, 18.6 dB, is the worst of the 40 of
+``make signoff`` (Section 3.2), as the shared seeds would have it.
+The bandwidth at mid code, the least step and the span lie far from their
+limits in every sample.
 
 4. Benches
 ==========

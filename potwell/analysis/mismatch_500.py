@@ -21,9 +21,11 @@ SAMPLES = 500
 JOBS    = 2
 OUT     = pathlib.Path("build") / "mismatch_500"
 
-# The run takes about 2 h on two cores after extraction; the guard stops a
-# hung run, since signoff bounds each ngspice run but not the whole.
-TIMEOUT = 5 * 3600
+# The run took 31,384 one-core seconds (1,506 runs, six at a time on six
+# cores with all eight cores of the machine busy), about 4.4 h on two cores;
+# the guard stops a hung run, since signoff bounds each ngspice run but not
+# the whole. It is not a measurement limit.
+TIMEOUT = 10 * 3600
 
 RUN_NAME = re.compile(rf"^{CORNER}(?:_sample_(\d+))?$")
 
