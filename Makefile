@@ -179,7 +179,7 @@ crossings: gds rtl
 	$(PYTHON) -m potwell.analysis.crossings --out build/crossings
 
 # The cmrr, ac and codes benches in 500 mismatch samples at tt on the
-# extracted amplifier, pinned to two cores; a study outside CI of about 2 h
+# extracted amplifier, pinned to two cores; a study outside CI of about 4.4 h
 # (build/mismatch_500/report.md)
 mismatch-500: gds rtl
 	taskset -c $(MISMATCH_CORES) $(PYTHON) -m potwell.analysis.mismatch_500 --out build/mismatch_500
