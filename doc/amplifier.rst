@@ -952,7 +952,12 @@ named. An earlier run on the same tree gave the same figures to the printed
 digits but for the shutdown and startup rows, which moved by up to 0.6 µs
 (startup at tt and 3.0 V, 10.31 µs against 10.89 µs) and 0.01 pA. Both
 benches start from the powered-down operating point, and the cause of the
-move was not traced.
+move was not traced. A third run, ``taskset -c 4,5 make crossings`` on a
+clean clone of commit 527b756 (the same cells and benches), made 300 runs in
+2,697 one-core seconds and passed; it gave the same figures to the printed
+digits but again for shutdown and startup, which read 6.20 pA to 59.55 pA
+and 3.02 µs to 17.99 µs (startup at tt and 3.0 V 10.97 µs, shutdown at tt
+and 3.6 V 11.76 pA against 11.88 pA).
 
 8.2 Figures
 -----------
