@@ -11,8 +11,9 @@ export PDK = ihp-sg13g2
 # supplies of the studies outside the binding 3.3 V
 STUDY_VDD = 3.0 3.6
 
-# cores of the 500-sample study, which runs two ngspice runs at a time
+# cores of the 500-sample study and its ngspice runs at a time, two unless set
 MISMATCH_CORES ?= 0,1
+MISMATCH_JOBS  ?= 2
 
 SOURCES := potwell/sizing.toml $(wildcard potwell/*.py potwell/*/*.py potwell/views/templates/*.j2)
 
@@ -182,7 +183,7 @@ crossings: gds rtl
 # extracted amplifier, pinned to two cores; a study outside CI of about 4.4 h
 # (build/mismatch_500/report.md)
 mismatch-500: gds rtl
-	taskset -c $(MISMATCH_CORES) $(PYTHON) -m potwell.analysis.mismatch_500 --out build/mismatch_500
+	taskset -c $(MISMATCH_CORES) $(PYTHON) -m potwell.analysis.mismatch_500 --jobs $(MISMATCH_JOBS) --out build/mismatch_500
 
 # The drawn blocks' bench figures on the schematic, extracted with C alone
 # and with R and C, and the amplifier's rows per corner on the schematic and
