@@ -14,7 +14,13 @@ of ``make signoff`` on commit 1a67301, pinned to cores 0 and 1, took 46 min
 57 s, over the budget by 17%. The budget stays open in signoff/pending
 (plan:budget:signoff_time). The CI run on commit ed70c88, which adds the
 noise and thd benches, was timed on a machine loaded by other runs, so its
-time is not a budget figure (Section 4).
+time is not a budget figure (Section 4). The plan's 60 minutes for the whole
+CI run on a 2-core machine are not shown to be met either, and stay open in
+signoff/pending (plan:budget:ci_time): the CI run on a clean clone of commit
+b3d81f8 took 90 min 3 s on cores 0 and 1, 79 min 25 s of it in the sign-off
+run, while a 500-sample study held the other six cores for its first 74
+minutes, and no whole CI run has been timed on a quiet machine since the
+noise and thd benches came in.
 
 1. Counting
 ===========
