@@ -506,9 +506,10 @@ samples (45%) read under the 80 dB of the stretch row cmrr_stretch, which
 stays in signoff/pending. The report lists all 226 with their figures; the
 ten lowest are samples 144 (67.59 dB), 216 (68.44 dB), 41 (69.05 dB), 331
 (69.23 dB), 259 (69.42 dB), 329 (70.40 dB), 43 (70.49 dB), 274 (71.07 dB),
-186 (71.27 dB) and 461 (71.54 dB). The gain at mid code spreads 0.40 dB (one standard
-deviation) about 19.98 dB, so its worst sample, 18.60 dB at sample 39, lies
-3.5 standard deviations below the mean and 1.6 dB above the row's 17 dB.
+186 (71.27 dB) and 461 (71.54 dB). The gain at mid code spreads 0.40 dB
+(one standard deviation) about 19.98 dB, so its worst sample, 18.60 dB at
+sample 39, lies 3.5 standard deviations below the mean and 1.6 dB above the
+row's 17 dB.
 The same sample with the same figure, 18.6 dB, is the worst of the 40 of
 ``make signoff`` (Section 3.2), as the shared seeds would have it.
 The bandwidth at mid code, the least step and the span lie far from their

@@ -42,7 +42,7 @@ The table lists the make targets.
 | `make power` | runs the shutdown and startup benches at every corner and the psrr bench in the 40 samples, and holds each to a second simulation or a hand estimate (`build/power/report.md`) |
 | `make noise` | runs the noise and thd benches at every corner and the supply bench for the input bias current on the schematic, tables each device's noise at tt by matched group beside the hand sum (within 10% at 1 kHz and from 0.5 Hz to 150 Hz), and holds the triode pair's thermal noise to 4kT/R and HD3 of the DC transfer to the thd bench (`build/noise/report.md`) |
 | `make crossings` | outside CI: runs the ac, codes, supply, startup, shutdown, reference and conveyor benches once and the cmrr bench in its rows' 40 samples at tt, ss_cold and ff_hot, each at 3.0 V and 3.6 V, on the extracted cells, and judges each figure against its row. It checks that the kit's res and cap corners reach no device of the design, runs the ac bench for VC from 2.8 V to VDD at tt, ss_hot and ff_cold, fails on a miss that no `plan:crossing:` row of `signoff/pending` keeps, and prints its run count and one-core seconds (`build/crossings/report.md`) |
-| `make mismatch-500` | runs the cmrr, ac and codes benches in 500 mismatch samples at tt on the extracted amplifier with `signoff sim --samples 500 -j 2`, pinned to the cores in `MISMATCH_CORES` (0 and 1 unless set) with `MISMATCH_JOBS` runs at a time (2 unless set), and writes each row's worst sample, mean and standard deviation over the samples, the samples under or over each row, and the run count and one-core seconds (`build/mismatch_500/report.md`); outside CI; 1,506 runs in 31,384 one-core seconds, about 4.4 h on two cores, in the run of Potwell CCIA amplifier, Section 3.4; `python -m potwell.analysis.mismatch_500 --run DIR` writes the report from a finished run folder without simulating |
+| `make mismatch-500` | runs the cmrr, ac and codes benches in 500 mismatch samples at tt on the extracted amplifier with `signoff sim --samples 500 -j MISMATCH_JOBS` (2 unless set), pinned to the cores in `MISMATCH_CORES` (0 and 1 unless set), and writes each row's worst sample, mean and standard deviation over the samples, the samples under or over each row, and the run count and one-core seconds (`build/mismatch_500/report.md`); outside CI; 1,506 runs in 31,384 one-core seconds, about 4.4 h on two cores, in the run of Potwell CCIA amplifier, Section 3.4; `python -m potwell.analysis.mismatch_500 --run DIR` writes the report from a finished run folder without simulating |
 | `make extraction` | after `make signoff`: runs the conveyor, resistor and reference benches on the schematics and on the drawn blocks extracted with C alone and with R and C, and the amplifier's ac, supply, shutdown and startup benches per corner on the schematic and extracted, with the worst cmrr sample of each corner from the two (`build/extraction/report.md`) |
 | `make model` | compiles the Verilog-A model `models/ccia.va` with OpenVAF (`build/models/ccia.osdi`) |
 | `make model-check` | after `make signoff`: runs the ac_codes, ac, supply and cmrr benches at tt on the model and holds it to the same benches' runs on the extracted netlist in the run of make signoff: the gain per code within 0.3 dB, the mid code's bandwidth within 10%, the supply current within 5% and the CMRR at seed 1 within 3 dB (`build/model/report.md`) |
