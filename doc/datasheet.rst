@@ -85,7 +85,7 @@ The table gives the conditions under which the figures of Section 5 hold.
    * - parameter
      - condition
    * - supply VDD
-     - 3.3 V for every figure of Section 5, and 3.0 V to 3.6 V as the operating range studied outside sign-off
+     - 3.3 V for every figure of Section 5. The kit rates the devices for at most 3.3 V from gate to source, and the PD inverter and the power-down switches see the whole supply, so VDD must not exceed 3.3 V.
    * - temperature
      - -40 °C to 85 °C
    * - process corners
@@ -94,6 +94,8 @@ The table gives the conditions under which the figures of Section 5 hold.
      - 40 fixed-seed samples at tt, and for the CMRR rows 40 samples at each of the seven corners
    * - REF
      - 1.65 V from an ideal source in the testbenches
+   * - input sources
+     - ideal in the testbenches. Each input's resistance is finite (set by the output resistance of the conveyor's ISS source and sink, whose currents meet at Y), so a source impedance lowers the gain and the bandwidth, and a difference between the two sources lowers the CMRR.
    * - input common mode
      - REF
    * - VC
@@ -117,7 +119,8 @@ pin outside the rails forward-biases a junction to the substrate or to a
 well.
 
 No stress, overvoltage, latch-up or ESD test was run on the amplifier. The
-highest supply simulated is 3.6 V, in the studies of the supply range.
+highest supply simulated is 3.6 V, in the studies of the supply range, which
+lies beyond the devices' rating of 3.3 V from gate to source (Section 3).
 
 5. Electrical characteristics
 =============================
@@ -185,27 +188,27 @@ the extracted netlist, from the CI run on commit ed70c88 (``make signoff``).
      - 18.54 dB (sample 34)
      - met
    * - supply_current
-     - seven corners
+     - seven corners, largest of codes 0, 8 and 15
      - at most 60 µA
      - 32.84 µA (ff_cold)
      - met
    * - supply_current_mismatch
-     - 40 tt samples
+     - 40 tt samples, largest of codes 0, 8 and 15
      - at most 60 µA
      - 28.58 µA (sample 30)
      - met
    * - shutdown_current
-     - each process corner at 27 °C
+     - each process corner at 27 °C, larger of codes 0 and 15
      - at most 1 µA
      - 39.8 pA (ff_cold, ff_hot)
      - met
    * - startup_time
-     - seven corners
+     - seven corners, longest of codes 0, 8 and 15
      - at most 100 µs
      - 7.292 µs (ss_cold)
      - met
    * - startup_time_mismatch
-     - 40 tt samples
+     - 40 tt samples, longest of codes 0, 8 and 15
      - at most 100 µs
      - 6.661 µs (sample 9), see note 1
      - met
@@ -240,7 +243,7 @@ the extracted netlist, from the CI run on commit ed70c88 (``make signoff``).
      - 44.05 dB (sample 6)
      - met
    * - ib (own stretch)
-     - seven corners, the larger of the two inputs at mid code
+     - seven corners without mismatch, the larger of the two inputs at mid code
      - at most 20 nA
      - 17.50 nA (ff_hot)
      - met
@@ -331,12 +334,14 @@ the least bandwidth of the 16 codes is 870.5 kHz (ss_hot) and lies at code 0.
 
 The input bias current is the difference between each conveyor's ISS source
 and sink. The table gives the larger of the two input currents at mid code
-with the inputs at REF (ib_na of the supply bench), from the CI run on commit
-ed70c88 (``make signoff``). The last column gives ``make signoff`` on commit
-1a67301, before the cascode MNC was added to the bias generator's
-distribution. MNC holds the drain of the ISS sources' copy near the level of
-the sinks' drains, which removes most of the difference between the sources
-and the sinks.
+with the inputs at REF, without mismatch (ib_na of the supply bench), from
+the CI run on commit ed70c88 (``make signoff``). The last column gives ``make
+signoff`` on commit 1a67301, before the cascode MNC was added to the bias
+generator's distribution. MNC holds the drain of the ISS sources' copy near
+the level of the sinks' drains, which removes most of the difference between
+the sources and the sinks. Mismatch between each conveyor's ISS source and
+sink adds a bias current of its own, which differs between the two inputs
+and can be several times larger than the figures of the table.
 
 .. list-table::
    :header-rows: 1
@@ -410,28 +415,42 @@ it carries, and with it the bias and the output common mode.
 6.2 Input bias return
 ---------------------
 
-Each input draws 5.0 nA to 17.5 nA over the corners (Section 5.3), so both
-inputs need a DC path to REF through the source. An input left floating, or
-coupled through a capacitor alone, drifts until a conveyor leaves its
-operating range. The bias current flows through the source impedance. With
-1 MΩ electrodes it shifts the input common mode by about 8.6 mV at tt and
+Without mismatch each input draws 5.0 nA to 17.5 nA over the corners, and
+mismatch adds a bias current of its own, which differs between the two
+inputs and can be several times larger (Section 5.3). Both inputs therefore
+need a DC path to REF through the source. An input left floating, or coupled
+through a capacitor alone, drifts until a conveyor leaves its operating
+range.
+
+The bias current flows through the source impedance. Without mismatch,
+1 MΩ electrodes shift the input common mode by about 8.6 mV at tt and
 17.5 mV at ff_hot, and a 100 kΩ difference between the two electrodes gives
-about 0.86 mV of differential offset at tt.
+about 0.86 mV of differential offset at tt. With mismatch the two inputs draw
+different currents, so equal electrodes also give a differential offset,
+which an offset budget must allow for.
+
+The figures of Section 5 hold for ideal input sources. Each input's
+resistance is finite, because it is set by the output resistance of the
+conveyor's ISS source and sink, whose currents meet at Y. Electrodes of 1 MΩ
+therefore form a divider with it. The source impedance lowers the gain and
+the bandwidth, and a difference between the two electrodes lowers the CMRR.
+No row of Section 5 is judged with a source impedance, so a front end with
+electrodes of this size must allow for the divider in its gain, bandwidth
+and CMRR.
 
 6.3 Electrode offset
 --------------------
 
 The gain is DC-coupled, so an electrode offset must be removed ahead of the
 block (AC coupling with a bias return, or a servo loop). At mid code the
-gain is about 20 dB (10 V/V), and each output moves by half the
-differential output from REF. An output can move at most 1.65 V down to VSS,
-and at VDD = 3.0 V at most 1.35 V up to VDD. The hand bound on the
-differential input is therefore 2 × 1.35 V / 10 = 0.27 V at 3.0 V and
-0.33 V at 3.3 V and 3.6 V, before an output meets a rail. At code 15
-(15 V/V) it falls to 0.18 V at 3.0 V. The triode pair leaves its linear
-range well before that: a review run on the schematic held the gain within
-1 dB only for ±41 mV of differential input (Potwell CCIA architecture,
-Section 4.6), which is the useful input range.
+gain is about 20 dB (10 V/V), and each output moves by half the differential
+output from REF. An output can move at most 1.65 V down to VSS, and at VDD =
+3.0 V at most 1.35 V up to VDD. The hand bound on the differential input is
+therefore 2 × 1.35 V / 10 = 0.27 V at 3.0 V and 0.33 V at 3.3 V, before an
+output meets a rail. At code 15 (15 V/V) it falls to 0.18 V at 3.0 V. The
+triode pair leaves its linear range well before that: a review run on the
+schematic held the gain within 1 dB only for ±41 mV of differential input
+(Potwell CCIA architecture, Section 4.6), which is the useful input range.
 
 6.4 Gain trim with VC
 ---------------------
