@@ -11,16 +11,13 @@ sign-off run and of its whole run, pinned to cores 0 and 1.
 From commit 6ebdb3c the amplifier ccia is drawn, so every bench of the
 amplifier runs on its netlist extracted with R and C. The whole sign-off run
 of ``make signoff`` on commit 1a67301, pinned to cores 0 and 1, took 46 min
-57 s, over the budget by 17%. The budget stays open in signoff/pending
-(plan:budget:signoff_time). The CI run on commit ed70c88, which adds the
-noise and thd benches, was timed on a machine loaded by other runs, so its
-time is not a budget figure (Section 4). The plan's 60 minutes for the whole
-CI run on a 2-core machine are not shown to be met either, and stay open in
-signoff/pending (plan:budget:ci_time): the CI run on a clean clone of commit
-b3d81f8 took 90 min 3 s on cores 0 and 1, 79 min 25 s of it in the sign-off
-run, while a 500-sample study held the other six cores for its first 74
-minutes, and no whole CI run has been timed on a quiet machine since the
-noise and thd benches came in.
+57 s, over the budget by 17%. Commit ed70c88 adds the noise and thd
+benches. The CI run on a clean clone of commit 5d1c8d4, with an empty HOME
+and nothing else running on the machine, took 74 min 47 s in the sign-off
+run and 84 min 16 s in all on cores 0 and 1. Neither the 40 minutes of the
+sign-off run nor the plan's 60 minutes for the whole CI run on a 2-core
+machine is met, and both stay open in signoff/pending
+(plan:budget:signoff_time and plan:budget:ci_time).
 
 1. Counting
 ===========
@@ -352,7 +349,8 @@ distortion, Section 7. In the CI run on commit ed70c88 the spec check took
 4,715 s, the faults check 514 s and drc, lvs and pex 134 s, and the whole
 sign-off run 87 min 10 s. Other runs loaded the machine at the time (a
 500-sample study on four other cores), so these times are not a budget
-figure.
+figure. The quiet CI run on commit 5d1c8d4 took 74 min 47 s for the whole
+sign-off run. Its split between the checks was not kept.
 
 5. CI targets outside the sign-off run
 ======================================
